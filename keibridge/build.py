@@ -1,0 +1,43 @@
+import argparse
+import pathlib
+import sys
+
+from keibridge import tech as kit_tables
+from keibridge.devices.mos import MosSize
+from keibridge.primitives.guardring import RingCell, write_ring_cell
+
+# PRIMITIVE SWEEP
+SWEEPS = {
+    "sky130": [
+        RingCell("guardring_nfet_a", MosSize("nfet_g5v0d10v5", w=2.0, l=0.5, fingers=2), "ptap", 0.5),
+        RingCell("guardring_pfet_b", MosSize("pfet_g5v0d10v5", w=2.0, l=0.5, fingers=2), "ntap", 0.5),
+        RingCell("guardring_nfet_c", MosSize("nfet_g5v0d10v5", w=1.0, l=1.0, fingers=1), "ptap", 1.0),
+    ],
+}
+
+
+def build(kit, root):
+    tech = kit_tables.load(kit)
+    gds_folder = root / "gds" / kit
+    spice_folder = root / "spice" / kit
+    gds_folder.mkdir(parents=True, exist_ok=True)
+    spice_folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for spec in SWEEPS[kit]:
+        write_ring_cell(tech, spec, gds_folder / f"{spec.name}.gds", spice_folder / f"{spec.name}.spice")
+        written.append(spec.name)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m keibridge.build")
+    parser.add_argument("kit", choices=sorted(SWEEPS))
+    parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("build"))
+    options = parser.parse_args(argv)
+    for name in build(options.kit, options.out):
+        print(f"built {options.kit} {name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

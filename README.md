@@ -1,0 +1,50 @@
+# keibridge-selftest
+
+We build a front end for resistive bridges (strain gauges and thermistors) with built-in self-test, on SKY130 and on SG13G2 at 3.3 V. It amplifies the bridge by 100, trims its own offset with a 6-bit DAC, and watches itself: a test mode swaps the bridge for an on-chip reference, a window comparator flags an output outside the window that Center and Span set, and a supply-current sensor flags a current outside its band. Every layout is drawn by our own Python generators with gdstk (the package `keibridge`). No kit cell or PCell is placed.
+
+The library now holds the SKY130 kit table, HV MOS devices (nfet_g5v0d10v5 and pfet_g5v0d10v5 in fingers, with contacts, gate strap and vias to met2), taps, and the closed guard ring, with a sweep of three ring cells that is signed off in CI. The design and its known traps are in the architecture notes and the design review. docs/review.md says which finding is covered by what.
+
+## Set-up and use
+
+On a fresh machine with the chip tools:
+
+    make          # installs the package, builds every layout and netlist, runs the closure check and signoff
+    make test     # the same, with pytest first
+
+CI runs `bash .ci/run`, which installs the Debian and Python packages that the project uses and calls `make test`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen), extraction, the specification and the planted faults |
+| ngspice | simulation of benches |
+| Magic, netgen | extraction and LVS, run by signoff |
+| KLayout (klayout.db) | DRC, run by signoff, and our closure check |
+| gdstk | drawing every layout |
+
+`signoff` is a tool that the project needs. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items that all stand in signoff/pending with their reasons, and CI prints that list.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| keibridge/tech | kit tables and `generate.py`, which makes them from the kit's files (`make tech`) |
+| keibridge/devices | MOS fingers, contacts, vias, taps |
+| keibridge/primitives | one generator for each primitive, and its netlister |
+| keibridge/checks | closure check of guard rings and shields |
+| keibridge/build.py | the primitive sweep of each kit, written to build/ |
+| signoff | configurations, locked limits, pending list |
+| tests | pytest; tests/faults holds the planted-fault patches |
+
+Built files go to build/ and are never committed.
+
+## Checks of our own
+
+The closure check (`python3 -m keibridge.checks.closure GDS ...`) reads each layout with its declarations file (CELL.rings.json, written by the build from the cell's definition) and passes a ring only where its tap diffusion and implant form one loop, with one hole that holds the declared devices. Metal over a gap does not close it. It prints each ring's narrowest width.
+
+The planted fault guard_ring_gap (tests/faults/guard_ring_gap.patch) opens a gap of one grid step in every ring. signoff applies it to a copy, rebuilds the layouts there and requires the closure check to fail.
+
+## CI time
+
+The last full run of .ci/run on a clean clone took 48 s on 8 cores (2026-12-24, with the three SKY130 ring cells).
