@@ -4,7 +4,9 @@ import sys
 
 from keibridge import tech as kit_tables
 from keibridge.devices.mos import MosSize
-from keibridge.primitives.guardring import RingCell, write_ring_cell
+from keibridge.primitives.diffpair import DiffPair, write_pair
+from keibridge.primitives.guardring import RingCell, SpacingPair, write_ring_cell, write_spacing_pair
+from keibridge.primitives.mirror import CascodeMirror, write_mirror
 
 # PRIMITIVE SWEEP
 SWEEPS = {
@@ -12,8 +14,17 @@ SWEEPS = {
         RingCell("guardring_nfet_a", MosSize("nfet_g5v0d10v5", w=2.0, l=0.5, fingers=2), "ptap", 0.5),
         RingCell("guardring_pfet_b", MosSize("pfet_g5v0d10v5", w=2.0, l=0.5, fingers=2), "ntap", 0.5),
         RingCell("guardring_nfet_c", MosSize("nfet_g5v0d10v5", w=1.0, l=1.0, fingers=1), "ptap", 1.0),
+        DiffPair("diffpair_nfet_a", "nfet_g5v0d10v5", w=2.0, l=1.0, fingers=4, tap="ptap"),
+        DiffPair("diffpair_pfet_b", "pfet_g5v0d10v5", w=2.0, l=1.0, fingers=4, tap="ntap"),
+        DiffPair("diffpair_nfet_c", "nfet_g5v0d10v5", w=1.0, l=0.5, fingers=8, tap="ptap"),
+        CascodeMirror("mirror_nfet_a", "nfet_g5v0d10v5", w=2.0, l=1.0, cascode_l=0.5, ratio=2, tap="ptap"),
+        CascodeMirror("mirror_pfet_b", "pfet_g5v0d10v5", w=2.0, l=1.0, cascode_l=0.5, ratio=1, tap="ntap"),
+        SpacingPair("nwell_spacing_pfet", RingCell("", MosSize("pfet_g5v0d10v5", w=2.0, l=0.5, fingers=2), "ntap", 0.5)),
+        CascodeMirror("mirror_nfet_c", "nfet_g5v0d10v5", w=1.0, l=2.0, cascode_l=1.0, ratio=4, tap="ptap"),
     ],
 }
+
+WRITERS = {RingCell: write_ring_cell, SpacingPair: write_spacing_pair, DiffPair: write_pair, CascodeMirror: write_mirror}
 
 
 def build(kit, root):
@@ -24,7 +35,7 @@ def build(kit, root):
     spice_folder.mkdir(parents=True, exist_ok=True)
     written = []
     for spec in SWEEPS[kit]:
-        write_ring_cell(tech, spec, gds_folder / f"{spec.name}.gds", spice_folder / f"{spec.name}.spice")
+        WRITERS[type(spec)](tech, spec, gds_folder / f"{spec.name}.gds", spice_folder / f"{spec.name}.spice")
         written.append(spec.name)
     return written
 

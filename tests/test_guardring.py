@@ -4,7 +4,8 @@ import pytest
 
 from keibridge.build import SWEEPS, build
 from keibridge.checks import closure
-from keibridge.devices.mos import MosSize, draw_mos
+from keibridge.devices.mos import MosSize
+from keibridge.devices.row import draw_mos
 from keibridge.devices.shapes import Box
 from keibridge.primitives.guardring import RingCell, build_ring_cell, draw_ring, ring_cell_netlist
 from keibridge.tech import load

@@ -3,8 +3,8 @@ from dataclasses import dataclass
 
 import gdstk
 
-from keibridge.devices.mos import (HV_MARKER_ENCLOSURE, IMPLANT_ENCLOSURE, SELECT_IMPLANTS, Drawn, MosSize, draw_mos,
-                                  mos_netlist)
+from keibridge.devices.mos import HV_MARKER_ENCLOSURE, IMPLANT_ENCLOSURE, SELECT_IMPLANTS, Drawn, MosSize, mos_netlist
+from keibridge.devices.row import draw_mos
 from keibridge.devices.shapes import Box, cut_positions, label, rect, snap_up
 
 TAPS = ("ptap", "ntap")
@@ -131,20 +131,31 @@ def declaration(tech, name, tap, guarded):
     }
 
 
-def build_ring_cell(tech, spec):
-    """The drawn cell and its ring declarations; the declared box is the device's diffusion and gates."""
-    cell = gdstk.Cell(spec.name)
-    device = draw_mos(cell, tech, spec.device)
-    inner = inner_box(tech, device, spec.tap)
-    ring = draw_ring(cell, tech, spec.tap, inner, spec.width)
+def enclose(cell, tech, name, device, tap, width):
+    """Ring the devices already drawn in `cell`, label every port and return the ring declarations."""
+    inner = inner_box(tech, device, tap)
+    ring = draw_ring(cell, tech, tap, inner, width)
     guarded = device.extent("diff").union(device.extent("poly"))
     ports = dict(device.ports)
     ports.update(ring.ports)
     for port, (metal, box) in ports.items():
         x, y = box.center
         label(cell, tech, metal, port, x, y)
-    rings = {"cell": spec.name, "rings": [declaration(tech, "body", spec.tap, guarded)]}
-    return cell, rings
+    return {"cell": name, "rings": [declaration(tech, "body", tap, guarded)]}
+
+
+def write_cell(cell, rings, netlist, gds_path, spice_path):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    library.write_gds(gds_path)
+    gds_path.with_suffix(".rings.json").write_text(json.dumps(rings, indent=1) + "\n")
+    spice_path.write_text(netlist)
+
+
+def build_ring_cell(tech, spec):
+    cell = gdstk.Cell(spec.name)
+    device = draw_mos(cell, tech, spec.device)
+    return cell, enclose(cell, tech, spec.name, device, spec.tap, spec.width)
 
 
 def ring_cell_netlist(tech, spec):
@@ -156,9 +167,47 @@ def ring_cell_netlist(tech, spec):
 
 def write_ring_cell(tech, spec, gds_path, spice_path):
     cell, rings = build_ring_cell(tech, spec)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell)
-    library.write_gds(gds_path)
-    rings_path = gds_path.with_suffix(".rings.json")
-    rings_path.write_text(json.dumps(rings, indent=1) + "\n")
-    spice_path.write_text(ring_cell_netlist(tech, spec))
+    write_cell(cell, rings, ring_cell_netlist(tech, spec), gds_path, spice_path)
+
+
+@dataclass(frozen=True)
+class SpacingPair:
+    """Two ring cells side by side, their wells at the kit's HV n-well spacing."""
+    name: str
+    ring: RingCell
+
+
+def build_spacing_pair(tech, spec):
+    cell = gdstk.Cell(spec.name)
+    rings = []
+    x = 0.0
+    for suffix in ("1", "2"):
+        part = gdstk.Cell(f"{spec.name}_{suffix}")
+        device = draw_mos(part, tech, spec.ring.device)
+        declared = enclose(part, tech, spec.name, device, spec.ring.tap, spec.ring.width)["rings"][0]
+        (x0, _), (x1, _) = part.bounding_box()
+        for polygon in part.polygons:
+            cell.add(polygon.copy().translate(x - x0, 0))
+        for text in part.labels:
+            ox, oy = text.origin
+            cell.add(gdstk.Label(text.text + suffix, (ox + x - x0, oy), layer=text.layer, texttype=text.texttype))
+        inner = declared["inner"]
+        declared["inner"] = [round(inner[0] + x - x0, 4), inner[1], round(inner[2] + x - x0, 4), inner[3]]
+        declared["name"] = f"body{suffix}"
+        rings.append(declared)
+        x += x1 - x0 + tech.rule("hv_nwell_space")
+    return cell, {"cell": spec.name, "rings": rings}
+
+
+def spacing_pair_netlist(tech, spec):
+    lines = [f".subckt {spec.name} D1 G1 S1 B1 D2 G2 S2 B2"]
+    for suffix in ("1", "2"):
+        lines += mos_netlist(tech, spec.ring.device, f"D{suffix}", f"G{suffix}", f"S{suffix}", f"B{suffix}",
+                             prefix=f"M{suffix}_")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def write_spacing_pair(tech, spec, gds_path, spice_path):
+    cell, rings = build_spacing_pair(tech, spec)
+    write_cell(cell, rings, spacing_pair_netlist(tech, spec), gds_path, spice_path)
