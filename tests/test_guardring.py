@@ -28,8 +28,18 @@ def region(gds, layer):
     return db.Region(top.begin_shapes_rec(index)).merged()
 
 
-def test_every_sweep_ring_is_closed_at_its_width(built):
+RING_CELLS = [spec for spec in SWEEPS["sky130"] if isinstance(spec, RingCell)]
+
+
+def test_every_sweep_cell_is_ringed(built):
     for spec in SWEEPS["sky130"]:
+        gds = built / "gds" / "sky130" / f"{spec.name}.gds"
+        results = closure.check(gds, gds.with_suffix(".rings.json"))
+        assert results and all(result.closed for result in results)
+
+
+def test_every_ring_cell_is_closed_at_its_width(built):
+    for spec in RING_CELLS:
         gds = built / "gds" / "sky130" / f"{spec.name}.gds"
         results = closure.check(gds, gds.with_suffix(".rings.json"))
         assert [result.closed for result in results] == [True]
@@ -37,7 +47,7 @@ def test_every_sweep_ring_is_closed_at_its_width(built):
 
 
 def test_ring_keeps_the_kit_spacing_to_the_device(built):
-    for spec in SWEEPS["sky130"]:
+    for spec in RING_CELLS:
         gds = built / "gds" / "sky130" / f"{spec.name}.gds"
         tap = region(gds, "tap")
         diff = region(gds, "diff")
@@ -53,6 +63,14 @@ def test_nwell_encloses_the_ntap_ring(built):
     tap = region(gds, "tap")
     assert nwell.enclosing_check(tap, round(TECH.rule("nwell_enclose_ntap_hv") * 1000)).is_empty()
     assert (tap - nwell).is_empty()
+
+
+def test_spacing_cell_wells_stand_at_the_hv_rule(built):
+    nwell = region(built / "gds" / "sky130" / "nwell_spacing_pfet.gds", "nwell")
+    limit = round(TECH.rule("hv_nwell_space") * 1000)
+    assert nwell.count() == 2
+    assert nwell.space_check(limit).is_empty()
+    assert not nwell.space_check(limit + 5).is_empty()
 
 
 def test_drain_and_source_alternate_in_the_netlist():
