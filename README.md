@@ -2,7 +2,7 @@
 
 We build a front end for resistive bridges (strain gauges and thermistors) with built-in self-test, on SKY130 and on SG13G2 at 3.3 V. It amplifies the bridge by 100, trims its own offset with a 6-bit DAC, and watches itself: a test mode swaps the bridge for an on-chip reference, a window comparator flags an output outside the window that Center and Span set, and a supply-current sensor flags a current outside its band. Every layout is drawn by our own Python generators with gdstk (the package `keibridge`). No kit cell or PCell is placed.
 
-The library now holds the SKY130 kit table, HV MOS devices (nfet_g5v0d10v5 and pfet_g5v0d10v5 in fingers, with contacts, gate strap and vias to met2), taps, and the closed guard ring, with a sweep of three ring cells that is signed off in CI. The design and its known traps are in the architecture notes and the design review. docs/review.md says which finding is covered by what.
+The library now holds the SKY130 kit table, HV MOS devices (nfet_g5v0d10v5 and pfet_g5v0d10v5 in rows of fingers, with contacts, gate straps, dummies and buses to met2), taps, the closed guard ring, the common-centroid differential pair and the cascode current mirror. Their SKY130 sweep (docs/primitives.md) is checked by signoff in CI. The design and its known traps are in the architecture notes and the design review. docs/review.md says which finding is covered by what.
 
 ## Set-up and use
 
@@ -34,6 +34,7 @@ CI runs `bash .ci/run`, which installs the Debian and Python packages that the p
 | keibridge/primitives | one generator for each primitive, and its netlister |
 | keibridge/checks | closure check of guard rings and shields |
 | keibridge/build.py | the primitive sweep of each kit, written to build/ |
+| benches | ngspice decks of the characterisation benches; benches/studies holds studies of the plan |
 | signoff | configurations, locked limits, pending list |
 | tests | pytest; tests/faults holds the planted-fault patches |
 
