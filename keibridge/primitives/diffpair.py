@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import gdstk
 
 from keibridge.devices.row import DUMMY, Row, bus_height, bus_pitch, draw_bus, draw_row, row_netlist
-from keibridge.primitives.guardring import enclose, write_cell
+from keibridge.primitives.guardring import enclose, subckt, write_cell
 
 PORTS = ("DA", "DB", "GA", "GB", "S", "B")
 
@@ -46,10 +46,7 @@ def build_pair(tech, spec):
 
 
 def pair_netlist(tech, spec):
-    lines = [f".subckt {spec.name} {' '.join(PORTS)}"]
-    lines += row_netlist(tech, pair_row(spec), "B", "M")
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
+    return subckt(spec.name, PORTS, row_netlist(tech, pair_row(spec), "B", "M"))
 
 
 def write_pair(tech, spec, gds_path, spice_path):

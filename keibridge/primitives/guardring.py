@@ -144,6 +144,10 @@ def enclose(cell, tech, name, device, tap, width):
     return {"cell": name, "rings": [declaration(tech, "body", tap, guarded)]}
 
 
+def subckt(name, ports, lines):
+    return "\n".join([f".subckt {name} {' '.join(ports)}", *lines, ".ends"]) + "\n"
+
+
 def write_cell(cell, rings, netlist, gds_path, spice_path):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell)
@@ -159,10 +163,7 @@ def build_ring_cell(tech, spec):
 
 
 def ring_cell_netlist(tech, spec):
-    lines = [f".subckt {spec.name} D G S B"]
-    lines += mos_netlist(tech, spec.device, "D", "G", "S", "B")
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
+    return subckt(spec.name, ("D", "G", "S", "B"), mos_netlist(tech, spec.device, "D", "G", "S", "B"))
 
 
 def write_ring_cell(tech, spec, gds_path, spice_path):
@@ -200,12 +201,11 @@ def build_spacing_pair(tech, spec):
 
 
 def spacing_pair_netlist(tech, spec):
-    lines = [f".subckt {spec.name} D1 G1 S1 B1 D2 G2 S2 B2"]
+    lines = []
     for suffix in ("1", "2"):
         lines += mos_netlist(tech, spec.ring.device, f"D{suffix}", f"G{suffix}", f"S{suffix}", f"B{suffix}",
                              prefix=f"M{suffix}_")
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
+    return subckt(spec.name, ("D1", "G1", "S1", "B1", "D2", "G2", "S2", "B2"), lines)
 
 
 def write_spacing_pair(tech, spec, gds_path, spice_path):

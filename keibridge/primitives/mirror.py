@@ -6,7 +6,7 @@ import gdstk
 from keibridge.devices.mos import Drawn
 from keibridge.devices.row import DUMMY, Row, bus_height, bus_pitch, draw_bus, draw_row, row_netlist
 from keibridge.devices.shapes import Box, rect, snap_up
-from keibridge.primitives.guardring import enclose, write_cell
+from keibridge.primitives.guardring import enclose, subckt, write_cell
 
 PORTS = ("DR", "DO", "G", "GC", "S", "B")
 BRANCH_NETS = {"R": ("XR", "DR"), "O": ("XO", "DO")}
@@ -130,11 +130,8 @@ def build_mirror(tech, spec):
 
 
 def mirror_netlist(tech, spec):
-    lines = [f".subckt {spec.name} {' '.join(PORTS)}"]
-    lines += row_netlist(tech, mirror_row(spec), "B", "M")
-    lines += row_netlist(tech, cascode_row(spec), "B", "C")
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
+    lines = row_netlist(tech, mirror_row(spec), "B", "M") + row_netlist(tech, cascode_row(spec), "B", "C")
+    return subckt(spec.name, PORTS, lines)
 
 
 def write_mirror(tech, spec, gds_path, spice_path):
