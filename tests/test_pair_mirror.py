@@ -83,3 +83,25 @@ def test_cells_label_exactly_their_ports(build, spec):
     assert labels == sorted(["DA", "DB", "GA", "GB", "S", "B"] if build is build_pair else
                             ["DR", "DO", "G", "GC", "S", "B"])
     assert [ring["name"] for ring in rings["rings"]] == ["body"]
+
+
+def test_gate_without_a_free_column_for_its_pad_is_refused():
+    row = Row("nfet_g5v0d10v5", 1.0, 1.0, ((("G", "G"), ("S", "D", "S")),), {"G": "top"}, {"S": "top", "D": "top"})
+    with pytest.raises(ValueError):
+        draw_row(gdstk.Cell("x"), TECH, row)
+
+
+def test_dummy_under_straps_on_both_sides_is_refused():
+    islands = ((("A", "B"), ("S", "D", "S")), ((DUMMY,), ("S", "S")), (("A", "B"), ("S", "D", "S")))
+    row = Row("nfet_g5v0d10v5", 1.0, 1.0, islands, {"A": "top", "B": "bottom"}, {"S": "bottom", "D": "top"})
+    with pytest.raises(ValueError, match="covered by gate straps"):
+        draw_row(gdstk.Cell("x"), TECH, row)
+
+
+def test_mirror_rows_keep_their_middle_nodes_apart():
+    cell, _ = build_mirror(TECH, CascodeMirror("m", "nfet_g5v0d10v5", 2.0, 1.0, 0.5, 2, "ptap"))
+    met2 = TECH.layer("met2")
+    bars = sorted({(round(p.bounding_box()[0][1], 3), round(p.bounding_box()[1][1], 3)) for p in cell.polygons
+                   if (p.layer, p.datatype) == met2})
+    for (low0, high0), (low1, high1) in zip(bars, bars[1:]):
+        assert low1 - high0 >= TECH.rule("met2_space") - 1e-9 or low1 == low0
