@@ -78,9 +78,9 @@ def test_drain_and_source_alternate_in_the_netlist():
     lines = ring_cell_netlist(TECH, spec).splitlines()
     assert lines[0] == ".subckt ring D G S B"
     assert lines[1:4] == [
-        "XM1 D G S B sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5",
-        "XM2 S G D B sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5",
-        "XM3 D G S B sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5",
+        "XM1 S G D B sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5",
+        "XM2 D G S B sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5",
+        "XM3 S G D B sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5",
     ]
     assert lines[-1] == ".ends"
 

@@ -44,13 +44,3 @@ class MosSize:
 
 def column_pitch(tech, l):
     return l + tech.rule("licon_width") + 2 * tech.rule("licon_gate_space")
-
-
-def mos_netlist(tech, size, drain, gate, source, body, prefix="M"):
-    """One instance line for each finger; fingers alternate source and drain like the drawing."""
-    model = tech.recipe(size.device)["model"]
-    lines = []
-    for index in range(size.fingers):
-        left, right = (source, drain) if index % 2 == 0 else (drain, source)
-        lines.append(f"X{prefix}{index + 1} {right} {gate} {left} {body} {model} W={size.w:g} L={size.l:g}")
-    return lines

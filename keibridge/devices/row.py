@@ -262,17 +262,27 @@ def draw_bus(cell, tech, drawn, columns, net, y0):
     return bus
 
 
-def draw_mos(cell, tech, size, x=0.0, y=0.0):
-    """Multi-finger HV MOS; sources join in a bus below the diffusion, drains above the gate strap."""
+def mos_row(size):
+    """A plain multi-finger MOS: columns alternate source and drain, one gate strap on top."""
     if size.fingers < 1:
         raise ValueError("a MOS needs at least one finger")
     columns = tuple("S" if index % 2 == 0 else "D" for index in range(size.fingers + 1))
-    row = Row(size.device, size.w, size.l, ((("G",) * size.fingers, columns),),
-              {"G": "top"}, {"S": "bottom", "D": "top"})
-    placed = draw_row(cell, tech, row, x, y)
+    return Row(size.device, size.w, size.l, ((("G",) * size.fingers, columns),),
+               {"G": "top"}, {"S": "bottom", "D": "top"})
+
+
+def draw_mos(cell, tech, size, x=0.0, y=0.0):
+    """Sources join in a bus below the diffusion, drains above the gate strap."""
+    placed = draw_row(cell, tech, mos_row(size), x, y)
     draw_bus(cell, tech, placed.drawn, placed.columns, "D", placed.top)
     draw_bus(cell, tech, placed.drawn, placed.columns, "S", placed.bottom - bus_height(tech))
     return placed.drawn
+
+
+def mos_netlist(tech, size, drain, gate, source, body, prefix="M"):
+    nets = {"D": drain, "G": gate, "S": source}
+    lines = row_netlist(tech, mos_row(size), body, prefix)
+    return [" ".join(nets.get(field, field) for field in line.split()) for line in lines]
 
 
 def row_netlist(tech, row, body, prefix):

@@ -3,8 +3,8 @@ from dataclasses import dataclass
 
 import gdstk
 
-from keibridge.devices.mos import HV_MARKER_ENCLOSURE, IMPLANT_ENCLOSURE, SELECT_IMPLANTS, Drawn, MosSize, mos_netlist
-from keibridge.devices.row import draw_mos
+from keibridge.devices.mos import HV_MARKER_ENCLOSURE, IMPLANT_ENCLOSURE, SELECT_IMPLANTS, Drawn, MosSize
+from keibridge.devices.row import draw_mos, mos_netlist
 from keibridge.devices.shapes import Box, cut_positions, label, rect, snap_up
 
 TAPS = ("ptap", "ntap")
