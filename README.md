@@ -48,4 +48,4 @@ The planted fault guard_ring_gap (tests/faults/guard_ring_gap.patch) opens a gap
 
 ## CI time
 
-The last full run of .ci/run on a clean clone took 24 s on 8 cores (2026-12-24, with the ten SKY130 primitive cells and 40-sample benches).
+The last full run of .ci/run on a clean clone took 28 s on 8 cores (2026-12-24, with the ten SKY130 primitive cells and 40-sample benches).
