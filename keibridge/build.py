@@ -21,6 +21,14 @@ SWEEPS = {
         CascodeMirror("mirror_pfet_b", "pfet_g5v0d10v5", w=2.0, l=1.0, cascode_l=0.5, ratio=1, tap="ntap"),
         SpacingPair("nwell_spacing_pfet", RingCell("", MosSize("pfet_g5v0d10v5", w=2.0, l=0.5, fingers=2), "ntap", 0.5)),
         CascodeMirror("mirror_nfet_c", "nfet_g5v0d10v5", w=1.0, l=2.0, cascode_l=1.0, ratio=4, tap="ptap"),
+        # Odd multiples of the grid in every size
+        RingCell("guardring_nfet_odd", MosSize("nfet_g5v0d10v5", w=1.505, l=0.505, fingers=2), "ptap", 0.505),
+        DiffPair("diffpair_nfet_odd", "nfet_g5v0d10v5", w=1.505, l=0.505, fingers=4, tap="ptap", ring_width=0.505),
+        DiffPair("diffpair_pfet_odd", "pfet_g5v0d10v5", w=2.005, l=1.005, fingers=4, tap="ntap", ring_width=0.555),
+        CascodeMirror("mirror_nfet_odd", "nfet_g5v0d10v5", w=1.505, l=1.005, cascode_l=0.505, ratio=2, tap="ptap",
+                      ring_width=0.505),
+        CascodeMirror("mirror_pfet_odd", "pfet_g5v0d10v5", w=2.005, l=1.505, cascode_l=0.755, ratio=1, tap="ntap",
+                      ring_width=0.555),
     ],
 }
 

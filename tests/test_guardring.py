@@ -1,3 +1,5 @@
+import math
+
 import gdstk
 import klayout.db as db
 import pytest
@@ -114,11 +116,40 @@ def test_device_at_the_kit_minimum_is_drawn():
 
 
 def test_ring_narrower_than_its_contacts_is_refused():
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="ring width = 0.285 um is below"):
         draw_ring(gdstk.Cell("x"), TECH, "ptap", Box(0, 0, 5, 5), 0.285)
     draw_ring(gdstk.Cell("y"), TECH, "ptap", Box(0, 0, 5, 5), 0.29)
+
+
+def test_ring_width_off_the_grid_is_refused():
+    with pytest.raises(ValueError, match="ring width = 0.2925 um is off the kit's grid"):
+        draw_ring(gdstk.Cell("x"), TECH, "ptap", Box(0, 0, 5, 5), 0.2925)
 
 
 def test_unknown_tap_is_refused():
     with pytest.raises(ValueError):
         draw_ring(gdstk.Cell("x"), TECH, "nokit", Box(0, 0, 5, 5), 0.5)
+
+
+def ring_region(cell, layer):
+    number, datatype = TECH.layer(layer)
+    shapes = db.Region()
+    for polygon in cell.get_polygons(layer=number, datatype=datatype):
+        shapes.insert(db.Polygon([db.Point(round(x * 1000), round(y * 1000)) for x, y in polygon.points]))
+    return shapes.merged()
+
+
+@pytest.mark.parametrize("width", [0.29, 0.295, 0.505, 0.555])
+def test_ring_contacts_keep_their_size_spacing_and_enclosure_at_any_width(width):
+    cell = gdstk.Cell("ring")
+    draw_ring(cell, TECH, "ptap", Box(0, 0, 5.005, 4.995), width)
+    tap, licon, met1, mcon = (ring_region(cell, layer) for layer in ("tap", "licon", "met1", "mcon"))
+    for cuts, space in ((licon, "licon_space"), (mcon, "mcon_space")):
+        assert {(box.width(), box.height()) for box in (polygon.bbox() for polygon in cuts.each())} == {(170, 170)}
+        assert cuts.space_check(round(TECH.rule(space) * 1000)).is_empty()
+    assert tap.enclosing_check(licon, round(TECH.rule("diff_enclose_licon_end") * 1000)).is_empty()
+    assert met1.enclosing_check(mcon, round(TECH.rule("met1_enclose_mcon") * 1000)).is_empty()
+    # An odd width leaves the cuts half a step nearer one edge, so the lesser enclosure is the grid step below half.
+    lesser = math.floor((width - TECH.rule("licon_width")) / 2 / TECH.grid + 1e-9) * round(TECH.grid * 1000)
+    assert tap.enclosing_check(licon, lesser).is_empty()
+    assert not tap.enclosing_check(licon, lesser + 1).is_empty()

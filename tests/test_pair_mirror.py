@@ -1,4 +1,5 @@
 import gdstk
+import klayout.db as db
 import pytest
 
 from keibridge.devices.row import DUMMY, Row, draw_row, row_netlist
@@ -105,3 +106,29 @@ def test_mirror_rows_keep_their_middle_nodes_apart():
                    if (p.layer, p.datatype) == met2})
     for (low0, high0), (low1, high1) in zip(bars, bars[1:]):
         assert low1 - high0 >= TECH.rule("met2_space") - 1e-9 or low1 == low0
+
+
+def layer_region(cell, layer):
+    number, datatype = TECH.layer(layer)
+    shapes = db.Region()
+    for polygon in cell.get_polygons(layer=number, datatype=datatype):
+        shapes.insert(db.Polygon([db.Point(round(x * 1000), round(y * 1000)) for x, y in polygon.points]))
+    return shapes.merged()
+
+
+@pytest.mark.parametrize("build, spec", [
+    (build_pair, DiffPair("pair", "nfet_g5v0d10v5", 1.505, 0.505, 4, "ptap")),
+    (build_pair, DiffPair("pair", "pfet_g5v0d10v5", 2.0, 1.005, 8, "ntap")),
+    (build_mirror, CascodeMirror("mirror", "nfet_g5v0d10v5", 1.505, 1.005, 0.505, 2, "ptap")),
+    (build_mirror, CascodeMirror("mirror", "pfet_g5v0d10v5", 2.0, 0.5, 0.755, 3, "ntap")),
+])
+def test_poly_contacts_stay_inside_their_poly_at_odd_lengths(build, spec):
+    cell, _ = build(TECH, spec)
+    poly, licon, npc = (layer_region(cell, layer) for layer in ("poly", "licon", "npc"))
+    on_poly = licon.interacting(poly)
+    dummies = 2 if build is build_pair else 2 + 2 * len(cascode_row(spec).islands)
+    assert on_poly.count() >= dummies
+    assert {(box.width(), box.height()) for box in (polygon.bbox() for polygon in on_poly.each())} == {(170, 170)}
+    assert (on_poly - poly).is_empty()
+    assert poly.enclosing_check(on_poly, round(TECH.rule("poly_enclose_licon") * 1000)).is_empty()
+    assert (on_poly - npc).is_empty()

@@ -123,6 +123,21 @@ def test_table_is_current(tmp_path, pdk_root):
     assert out.read_text(encoding="utf-8") == TABLE.read_text(encoding="utf-8")
 
 
+def test_lengths_are_on_the_grid(sky130, table):
+    step = round(sky130.grid * 1000)
+    lengths = {key: entry["value"] for key, entry in table["rules"].items() if not key.endswith("_area")}
+    assert len(lengths) > 50
+    for key, value in lengths.items():
+        assert round(value * 1000, 6) % step == 0, key
+
+
+def test_cut_widths_are_even_steps(sky130):
+    # Generators place contacts and vias by their centres, so half a cut must be on the grid too.
+    step = round(sky130.grid * 1000)
+    for key in ("licon_width", "mcon_width", "via_width"):
+        assert round(sky130.rule(key) * 1000) % (2 * step) == 0, key
+
+
 # LOADER
 
 def test_loader(sky130):

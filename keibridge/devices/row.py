@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from keibridge.devices.mos import (HV_MARKER_ENCLOSURE, IMPLANT_ENCLOSURE, SELECT_IMPLANTS, TIP_IMPLANTS, Drawn,
                                    column_pitch)
-from keibridge.devices.shapes import Box, cut_array, rect, snap_up
+from keibridge.devices.shapes import Box, cut_array, rect, require_on_grid, snap_down, snap_up
 
 DUMMY = "dummy"
 
@@ -43,8 +43,10 @@ class DrawnRow:
 
 def _check(tech, row):
     recipe = tech.recipe(row.device)
-    if row.l < recipe["min_length"] - 1e-9 or row.w < recipe["min_width"] - 1e-9:
-        raise ValueError(f"{row.device} W={row.w} L={row.l} is below the kit's minimum")
+    for name, value, least in (("W", row.w, recipe["min_width"]), ("L", row.l, recipe["min_length"])):
+        require_on_grid(f"{row.device} {name}", value, tech.grid)
+        if value < least - 1e-9:
+            raise ValueError(f"{row.device} {name} = {value} um is below the kit's minimum of {least} um")
     for gates, columns in row.islands:
         if len(columns) != len(gates) + 1:
             raise ValueError("an island needs one column more than it has fingers")
@@ -63,6 +65,16 @@ def _check(tech, row):
     if row.l < tech.rule("licon_width") + 2 * tech.rule("poly_enclose_licon_end") and DUMMY in row.gates:
         raise ValueError("a dummy finger this short cannot hold its own poly contact")
     return recipe
+
+
+def _column_loads(row, finger_columns, count):
+    """Active fingers that each column feeds."""
+    loads = [0] * count
+    for gate, (left, right) in zip(row.gates, finger_columns):
+        if gate != DUMMY:
+            loads[left] += 1
+            loads[right] += 1
+    return loads
 
 
 def _place(cell, tech, drawn, layer, box):
@@ -129,11 +141,22 @@ def draw_row(cell, tech, row, x=0.0, y=0.0):
                       tech.rule("via_width") + 2 * tech.rule("met1_enclose_via"))
     metal_width = snap_up(metal_width, 2 * grid)
     reach = tech.rule("li_enclose_licon_end")
+    # Contacts follow the current: a column that feeds one finger, where other columns of its net
+    # feed two, gets every other contact, so each finger sees the same source drop. A column that
+    # feeds only a dummy gets one, because Magic's extraction merges it with the neighbouring column.
     column_li = []
     columns = []
-    for column_x, net in zip(xs, nets):
+    loads = _column_loads(row, finger_columns, len(xs))
+    for column_x, net, load in zip(xs, nets, loads):
         zone = Box(column_x - half_licon, y + end_enclosure, column_x + half_licon, y + w - end_enclosure)
-        licons = drawn.add("licon", cut_array(cell, tech, "licon", zone, licon, tech.rule("licon_space")))
+        licon_space = tech.rule("licon_space")
+        licon_zone = zone
+        if load == 1 and max(other for other, name in zip(loads, nets) if name == net) == 2:
+            licon_space = 2 * licon_space + licon
+        elif load == 0:
+            middle = snap_up((zone.y0 + zone.y1) / 2 - half_licon, grid)
+            licon_zone = Box(zone.x0, middle, zone.x1, middle + licon)
+        licons = drawn.add("licon", cut_array(cell, tech, "licon", licon_zone, licon, licon_space))
         mcons = drawn.add("mcon", cut_array(cell, tech, "mcon", zone, tech.rule("mcon_width"), tech.rule("mcon_space")))
         column_li.append(Box(column_x - half_licon, min(licons.y0, mcons.y0) - reach,
                              column_x + half_licon, max(licons.y1, mcons.y1) + reach))
@@ -204,17 +227,20 @@ def draw_row(cell, tech, row, x=0.0, y=0.0):
             raise ValueError(f"dummy finger {index} is covered by gate straps on both sides")
         side = free[0]
         flip = side == "bottom"
-        contact = Box(centre - half_licon, licon_low, centre + half_licon, licon_low + licon)
+        # An odd L puts the finger's centre half a grid step off, so the contact sits on the step left of it.
+        contact_x = snap_down(centre - half_licon, grid)
+        contact = Box(contact_x, licon_low, contact_x + licon, licon_low + licon)
         _place(cell, tech, drawn, "poly", _mirror(
             Box(finger_left[index], y + w, finger_left[index] + l, contact.y1 + poly_enclosure), axis, flip))
         finger_ends[index][side] = y + w if not flip else y
         _place(cell, tech, drawn, "licon", _mirror(contact, axis, flip))
         _place(cell, tech, drawn, "npc", _mirror(contact.grown(npc_margin), axis, flip))
-        tie = Box(min(xs[outer], centre) - half_licon - reach, contact.y0,
-                  max(xs[outer], centre) + half_licon + reach, contact.y1)
+        tie = Box(min(xs[outer] - half_licon, contact.x0) - reach, contact.y0,
+                  max(xs[outer] + half_licon, contact.x1) + reach, contact.y1)
         _place(cell, tech, drawn, "li", _mirror(tie, axis, flip))
         column = column_li[outer]
-        column_li[outer] = column.union(_mirror(Box(column.x0, y + w / 2, column.x1, contact.y1), axis, flip))
+        reach_in = Box(column.x0, snap_down(axis, grid), column.x1, contact.y1)
+        column_li[outer] = column.union(_mirror(reach_in, axis, flip))
 
     # FINGERS
     for index, ends in enumerate(finger_ends):
@@ -241,7 +267,7 @@ def draw_bus(cell, tech, drawn, columns, net, y0):
     grid = tech.grid
     via = tech.rule("via_width")
     height = bus_height(tech)
-    via_y = y0 + (height - via) / 2
+    via_y = y0 + snap_down((height - via) / 2, grid)
     reach = tech.rule("met1_enclose_via_end")
     xs = []
     for index, (column_x, column_net, metal) in enumerate(columns):

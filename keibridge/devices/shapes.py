@@ -50,9 +50,46 @@ def snap(value, grid):
     return round(value / grid) * grid
 
 
+# GRID
+# A coordinate within this of a grid point is on it: far below the 1 nm database
+# unit, far above the noise of float sums.
+GRID_TOLERANCE = 1e-6
+
+
+class OffGridError(ValueError):
+    pass
+
+
+def on_grid(value, grid):
+    return math.isfinite(value) and abs(value - round(value / grid) * grid) <= GRID_TOLERANCE
+
+
+def require_on_grid(name, value, grid):
+    """Refuse a size off the kit's grid before anything is drawn with it."""
+    if not on_grid(value, grid):
+        raise ValueError(f"{name} = {value} um is off the kit's grid; it must be a multiple of {grid:g} um")
+
+
+def check_polygon(points, grid, what):
+    for x, y in points:
+        if not (on_grid(x, grid) and on_grid(y, grid)):
+            raise OffGridError(f"{what} has a vertex off the {grid:g} um grid at ({x:.6f}, {y:.6f})")
+
+
+def check_cell(cell, grid):
+    """Raise on the first polygon vertex or label of `cell`, subcells included, that is off the grid."""
+    for polygon in cell.get_polygons(include_paths=True):
+        check_polygon(polygon.points, grid, f"{cell.name}: polygon on layer {polygon.layer}/{polygon.datatype}")
+    for text in cell.get_labels():
+        check_polygon([text.origin], grid, f"{cell.name}: label {text.text!r} on layer {text.layer}/{text.texttype}")
+
+
+# DRAWING
+
 def rect(cell, tech, layer, box):
     if box.width <= 0 or box.height <= 0:
         raise ValueError(f"empty {layer} box {box}")
+    check_polygon([(box.x0, box.y0), (box.x1, box.y1)], tech.grid, f"{layer} box")
     layer_number, datatype = tech.layer(layer)
     shape = gdstk.rectangle((box.x0, box.y0), (box.x1, box.y1), layer=layer_number, datatype=datatype)
     cell.add(shape)
@@ -60,21 +97,27 @@ def rect(cell, tech, layer, box):
 
 
 def label(cell, tech, metal, text, x, y):
+    """A text at the grid point nearest (x, y), which a box's centre need not be."""
+    grid = tech.grid
     layer_number, datatype = tech.layer(f"{metal}_label")
-    cell.add(gdstk.Label(text, (x, y), layer=layer_number, texttype=datatype))
+    cell.add(gdstk.Label(text, (snap(x, grid), snap(y, grid)), layer=layer_number, texttype=datatype))
 
 
 def cut_positions(start, stop, size, space, grid):
-    """Centres of the most cuts of `size` at `space` that fit between start and stop, centred."""
+    """Centres of the most cuts of `size` at `space` that fit between start and stop, centred.
+
+    Each cut's edges are on the grid, also for a size that is an odd number of grid steps.
+    """
+    start = snap_up(start, grid)
+    stop = snap_down(stop, grid)
     length = stop - start
     count = int(math.floor((length + space) / (size + space) + 1e-9))
     if count < 1:
         raise ValueError(f"no cut of {size} fits in {length:.3f}")
     used = count * size + (count - 1) * space
-    margin = snap_down((length - used) / 2, grid)
-    first = snap(start + margin + size / 2, grid)
+    first = start + snap_down((length - used) / 2, grid)
     pitch = size + space
-    return [snap(first + index * pitch, grid) for index in range(count)]
+    return [snap(first + index * pitch, grid) + size / 2 for index in range(count)]
 
 
 def cut_array(cell, tech, layer, box, size, space):

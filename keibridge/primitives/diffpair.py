@@ -51,4 +51,4 @@ def pair_netlist(tech, spec):
 
 def write_pair(tech, spec, gds_path, spice_path):
     cell, rings = build_pair(tech, spec)
-    write_cell(cell, rings, pair_netlist(tech, spec), gds_path, spice_path)
+    write_cell(cell, tech, rings, pair_netlist(tech, spec), gds_path, spice_path)

@@ -5,7 +5,7 @@ import gdstk
 
 from keibridge.devices.mos import HV_MARKER_ENCLOSURE, IMPLANT_ENCLOSURE, SELECT_IMPLANTS, Drawn, MosSize
 from keibridge.devices.row import draw_mos, mos_netlist
-from keibridge.devices.shapes import Box, cut_positions, label, rect, snap_up
+from keibridge.devices.shapes import Box, check_cell, cut_positions, label, rect, require_on_grid, snap_down, snap_up
 
 TAPS = ("ptap", "ntap")
 
@@ -64,15 +64,17 @@ def _side_cuts(cell, tech, layer, inner, width, size, space, end):
     grid = tech.grid
     outer = inner.grown(width)
     half = size / 2
+
+    # An odd ring width puts the centre line half a grid step off, so each cut sits on the step below or left of it.
+    bottom, top = (snap_down(centre - half, grid) for centre in (inner.y0 - width / 2, inner.y1 + width / 2))
+    left, right = (snap_down(centre - half, grid) for centre in (inner.x0 - width / 2, inner.x1 + width / 2))
     cuts = []
-    for centre_y in (inner.y0 - width / 2, inner.y1 + width / 2):
+    for y0 in (bottom, top):
         for x in cut_positions(outer.x0 + end, outer.x1 - end, size, space, grid):
-            cuts.append(Box(x - half, centre_y - half, x + half, centre_y + half))
-    low = inner.y0 - width / 2 + half + space
-    high = inner.y1 + width / 2 - half - space
-    for centre_x in (inner.x0 - width / 2, inner.x1 + width / 2):
-        for y in cut_positions(low, high, size, space, grid):
-            cuts.append(Box(centre_x - half, y - half, centre_x + half, y + half))
+            cuts.append(Box(x - half, y0, x + half, y0 + size))
+    for x0 in (left, right):
+        for y in cut_positions(bottom + size + space, top - space, size, space, grid):
+            cuts.append(Box(x0, y - half, x0 + size, y + half))
     for cut in cuts:
         rect(cell, tech, layer, cut)
     return cuts
@@ -86,8 +88,9 @@ def draw_ring(cell, tech, tap, inner, width):
     licon = tech.rule("licon_width")
     minimum = licon + 2 * tech.rule("diff_enclose_licon_end")
     minimum = max(minimum, tech.rule("mcon_width") + 2 * tech.rule("met1_enclose_mcon"))
+    require_on_grid("ring width", width, tech.grid)
     if width < minimum - 1e-9:
-        raise ValueError(f"ring width {width} is below {minimum:.3f}")
+        raise ValueError(f"ring width = {width} um is below the {minimum:.3f} um that its contacts need")
     drawn = Drawn()
     outer = inner.grown(width)
 
@@ -148,7 +151,9 @@ def subckt(name, ports, lines):
     return "\n".join([f".subckt {name} {' '.join(ports)}", *lines, ".ends"]) + "\n"
 
 
-def write_cell(cell, rings, netlist, gds_path, spice_path):
+def write_cell(cell, tech, rings, netlist, gds_path, spice_path):
+    # A vertex off the grid is refused here rather than rounded by gdstk to the 1 nm database unit.
+    check_cell(cell, tech.grid)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell)
     library.write_gds(gds_path)
@@ -168,7 +173,7 @@ def ring_cell_netlist(tech, spec):
 
 def write_ring_cell(tech, spec, gds_path, spice_path):
     cell, rings = build_ring_cell(tech, spec)
-    write_cell(cell, rings, ring_cell_netlist(tech, spec), gds_path, spice_path)
+    write_cell(cell, tech, rings, ring_cell_netlist(tech, spec), gds_path, spice_path)
 
 
 @dataclass(frozen=True)
@@ -210,4 +215,4 @@ def spacing_pair_netlist(tech, spec):
 
 def write_spacing_pair(tech, spec, gds_path, spice_path):
     cell, rings = build_spacing_pair(tech, spec)
-    write_cell(cell, rings, spacing_pair_netlist(tech, spec), gds_path, spice_path)
+    write_cell(cell, tech, rings, spacing_pair_netlist(tech, spec), gds_path, spice_path)

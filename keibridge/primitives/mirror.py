@@ -5,7 +5,7 @@ import gdstk
 
 from keibridge.devices.mos import Drawn
 from keibridge.devices.row import DUMMY, Row, bus_height, bus_pitch, draw_bus, draw_row, row_netlist
-from keibridge.devices.shapes import Box, rect, snap_up
+from keibridge.devices.shapes import Box, rect, require_on_grid, snap_down, snap_up
 from keibridge.primitives.guardring import enclose, subckt, write_cell
 
 PORTS = ("DR", "DO", "G", "GC", "S", "B")
@@ -68,11 +68,13 @@ def _jumper(cell, tech, drawn, x, low_bus, high_bus):
     via = tech.rule("via_width")
     reach = tech.rule("met1_enclose_via_end")
     width = snap_up(via + 2 * tech.rule("met1_enclose_via"), 2 * tech.grid)
+    landings = []
     for bus in (low_bus, high_bus):
-        centre = (bus.y0 + bus.y1) / 2
-        drawn.add("via", rect(cell, tech, "via", Box(x - via / 2, centre - via / 2, x + via / 2, centre + via / 2)))
-    low = (low_bus.y0 + low_bus.y1) / 2 - via / 2 - reach
-    high = (high_bus.y0 + high_bus.y1) / 2 + via / 2 + reach
+        bottom = bus.y0 + snap_down((bus.height - via) / 2, tech.grid)
+        landings.append(bottom)
+        drawn.add("via", rect(cell, tech, "via", Box(x - via / 2, bottom, x + via / 2, bottom + via)))
+    low = landings[0] - reach
+    high = landings[1] + via + reach
     drawn.add("met1", rect(cell, tech, "met1", Box(x - width / 2, low, x + width / 2, high)))
 
 
@@ -80,6 +82,10 @@ def build_mirror(tech, spec):
     """Mirror row below, cascode row above; each row keeps its own pair of buses for the
     middle nodes so that no met1 of one row reaches the other's, and met1 straps at the
     two ends join them."""
+    recipe = tech.recipe(spec.device)
+    require_on_grid("cascode_l", spec.cascode_l, tech.grid)
+    if spec.cascode_l < recipe["min_length"] - 1e-9:
+        raise ValueError(f"cascode_l = {spec.cascode_l} um is below the kit's minimum of {recipe['min_length']} um")
     cell = gdstk.Cell(spec.name)
     lower_row = mirror_row(spec)
     upper_row = cascode_row(spec)
@@ -136,4 +142,4 @@ def mirror_netlist(tech, spec):
 
 def write_mirror(tech, spec, gds_path, spice_path):
     cell, rings = build_mirror(tech, spec)
-    write_cell(cell, rings, mirror_netlist(tech, spec), gds_path, spice_path)
+    write_cell(cell, tech, rings, mirror_netlist(tech, spec), gds_path, spice_path)
