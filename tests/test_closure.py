@@ -8,18 +8,25 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from keibridge.build import SWEEPS, build
 from keibridge.checks import closure
+from keibridge.primitives.guardring import RingCell, SpacingPair, build_ring_cell, build_spacing_pair
+from keibridge.tech import load
 
 TAP = (65, 44)
 PSDM = (94, 20)
 NSDM = (93, 44)
 MET1 = (68, 20)
 DIFF = (65, 20)
+POLY = (66, 20)
+NWELL = (64, 20)
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 OUTER = (0.0, 0.0, 10.0, 10.0)
 INNER = [1.5, 1.5, 8.5, 8.5]
 IMPLANT_ENCLOSURE = 0.125
+NWELL_ENCLOSURE = 0.33
+GATE = (5.75, 5.5, 6.25, 6.5)
 
 
 # FIXTURE LAYOUTS
@@ -57,10 +64,17 @@ def tap_ring(
     return tap + ring(implant_outer, implant_widths, implant, implant_cut)
 
 
-def write_layout(tmp_path, shapes, cell="ring_nfet_a", stem=None, rings=None):
+def device(gate=GATE):
+    x0, y0, x1, y1 = gate
+    return box((x0 - 0.75, y0, x1 + 0.75, y1), DIFF) + box((x0, y0 - 0.3, x1, y1 + 0.3), POLY)
+
+
+def write_layout(tmp_path, shapes, cell="ring_nfet_a", stem=None, rings=None, devices=(GATE,)):
     library = gdstk.Library()
     top = library.new_cell(cell)
     top.add(*shapes)
+    for gate in devices:
+        top.add(*device(gate))
     gds_path = tmp_path / f"{stem or cell}.gds"
     library.write_gds(gds_path)
     if rings is not None:
@@ -86,8 +100,9 @@ def run(argv, capsys):
 
 def single(gds_path):
     results = closure.check(gds_path, closure.declarations_path(gds_path))
-    assert len(results) == 1
-    return results[0]
+    rings = [result for result in results if isinstance(result, closure.RingResult)]
+    assert len(rings) == 1
+    return rings[0]
 
 
 # CLOSED RINGS
@@ -114,6 +129,7 @@ def test_ring_in_rotated_subcell_is_flattened(tmp_path):
     library = gdstk.Library()
     guard = library.new_cell("guard")
     guard.add(*tap_ring(outer=(-5, -5, 5, 5), widths=(0.5, 0.5, 0.5, 0.7)))
+    guard.add(*device((-0.25, -1.0, 0.25, 1.0)))
     top = library.new_cell("ring_nfet_a")
     top.add(gdstk.Reference(guard, origin=(5, 5), rotation=1.5707963267948966))
     gds_path = tmp_path / "ring_nfet_a.gds"
@@ -281,6 +297,8 @@ def test_two_rings_report_their_own_width_and_the_narrower(
 ):
     ptap = tap_ring(outer=(1.0, 1.0, 9.0, 9.0), widths=(inner_width,) * 4, implant=PSDM)
     ntap = tap_ring(outer=(-1.0, -1.0, 11.0, 11.0), widths=(outer_width,) * 4, implant=NSDM)
+    well = (-1.0 - NWELL_ENCLOSURE, -1.0 - NWELL_ENCLOSURE, 11.0 + NWELL_ENCLOSURE, 11.0 + NWELL_ENCLOSURE)
+    ntap += ring(well, (outer_width + 2 * NWELL_ENCLOSURE,) * 4, NWELL)
     declared = [
         {"name": "ptap", "layers": [list(TAP), list(PSDM)], "inner": [2.5, 2.5, 7.5, 7.5]},
         {"name": "ntap", "layers": [list(TAP), list(NSDM)], "inner": [0.7, 0.7, 9.3, 9.3]},
@@ -443,3 +461,310 @@ def test_command_line(tmp_path):
     empty = subprocess.run(command, cwd=REPOSITORY, capture_output=True, text=True)
     assert empty.returncode == 2
     assert empty.stdout.splitlines()[-1] == "CLOSURE FAIL"
+
+
+# LAYOUT FACTS AGAINST THE KIT
+
+TECH = load("sky130")
+MINIMUM_TAP = TECH.rule("tap_width")
+
+
+def ring_spec(tap):
+    return next(spec for spec in SWEEPS["sky130"] if isinstance(spec, RingCell) and spec.tap == tap)
+
+
+def write_built(tmp_path, cell, declared):
+    library = gdstk.Library()
+    library.add(cell)
+    gds_path = tmp_path / f"{cell.name}.gds"
+    library.write_gds(gds_path)
+    write_declarations(gds_path, declared["cell"], declared["rings"])
+    return gds_path
+
+
+def on_layer(cell, layer):
+    return [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
+
+
+def extent(polygons):
+    corners = [polygon.bounding_box() for polygon in polygons]
+    return (
+        min(low[0] for low, _ in corners), min(low[1] for low, _ in corners),
+        max(high[0] for _, high in corners), max(high[1] for _, high in corners),
+    )
+
+
+def cut(cell, layer, *boxes):
+    polygons = on_layer(cell, layer)
+    cell.remove(*polygons)
+    holes = [gdstk.rectangle(corners[:2], corners[2:]) for corners in boxes]
+    cell.add(*gdstk.boolean(polygons, holes, "not", layer=layer[0], datatype=layer[1]))
+
+
+def relayer(cell, old, new):
+    for polygon in on_layer(cell, old):
+        polygon.layer, polygon.datatype = new
+
+
+def failures(results):
+    return [result.line() for result in results if not result.closed]
+
+
+def necked_ring(tmp_path, bottom=None, top=None):
+    cell, declared = build_ring_cell(TECH, ring_spec("ptap"))
+    x0, y0, x1, y1 = extent(on_layer(cell, TAP))
+    middle = (x0 + x1) / 2
+    notches = []
+    if bottom is not None:
+        notches.append((middle - 0.1, y0 - 0.1, middle + 0.1, y0 + ring_spec("ptap").width - bottom))
+    if top is not None:
+        notches.append((middle - 0.1, y1 - ring_spec("ptap").width + top, middle + 0.1, y1 + 0.1))
+    cut(cell, TAP, *notches)
+    return write_built(tmp_path, cell, declared)
+
+
+def test_minimum_tap_width_is_the_kit_rule():
+    assert MINIMUM_TAP == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("neck", [0.005, MINIMUM_TAP - 0.005])
+def test_neck_below_the_minimum_tap_width_fails(tmp_path, capsys, neck):
+    gds_path = necked_ring(tmp_path, bottom=neck)
+
+    result = single(gds_path)
+    assert not result.closed
+    assert result.message.startswith(f"NARROW (narrowest width {neck:.3f} um")
+    assert f"minimum tap width {MINIMUM_TAP:.3f} um" in result.message
+
+    status, lines = run([gds_path], capsys)
+    assert status == 1
+    assert lines[-1] == "CLOSURE FAIL"
+
+
+def test_neck_at_the_minimum_tap_width_passes(tmp_path, capsys):
+    gds_path = necked_ring(tmp_path, bottom=MINIMUM_TAP)
+
+    result = single(gds_path)
+    assert result.closed
+    assert result.narrowest == pytest.approx(MINIMUM_TAP, abs=1e-9)
+    status, lines = run([gds_path], capsys)
+    assert status == 0
+    assert lines[-1] == "CLOSURE PASS"
+
+
+@pytest.mark.parametrize("bottom, top", [(0.2, 0.25), (0.25, 0.2), (0.145, 0.3), (0.3, 0.145)])
+def test_narrower_of_two_necks_is_reported(tmp_path, bottom, top):
+    result = single(necked_ring(tmp_path, bottom=bottom, top=top))
+    assert result.narrowest == pytest.approx(min(bottom, top), abs=1e-9)
+    assert result.closed == (min(bottom, top) >= MINIMUM_TAP)
+
+
+def test_device_moved_out_of_its_ring_fails(tmp_path, capsys):
+    cell, declared = build_ring_cell(TECH, ring_spec("ptap"))
+    for polygon in on_layer(cell, DIFF) + on_layer(cell, POLY):
+        polygon.translate(30, 0)
+    gds_path = write_built(tmp_path, cell, declared)
+
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    lines = failures(results)
+    assert "ring body: FAIL (no device, poly over diff, in the declared inner box)" in lines
+    assert any(line.startswith("device gate@") and "OUTSIDE (in no closed p-tap ring" in line for line in lines)
+
+    status, printed = run([gds_path], capsys)
+    assert status == 1
+    assert printed[-1] == "CLOSURE FAIL"
+
+
+def test_device_outside_every_ring_fails(tmp_path):
+    gds_path = write_layout(tmp_path, tap_ring(), rings=[body()], devices=[GATE, (15.0, 5.0, 15.5, 6.0)])
+
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    assert failures(results) == ["device gate@15.250,5.500: OUTSIDE (in no closed p-tap ring)"]
+
+
+@pytest.mark.parametrize("tap, wrong", [("ntap", PSDM), ("ptap", NSDM)], ids=["ptap in nwell", "ntap outside nwell"])
+def test_ring_of_the_wrong_tap_type_fails(tmp_path, capsys, tap, wrong):
+    cell, declared = build_ring_cell(TECH, ring_spec(tap))
+    right = NSDM if tap == "ntap" else PSDM
+    relayer(cell, right, wrong)
+    declared["rings"][0]["layers"] = [list(TAP), list(wrong)]
+    gds_path = write_built(tmp_path, cell, declared)
+
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    (ring_result,) = [result for result in results if isinstance(result, closure.RingResult)]
+    assert not ring_result.closed
+    if tap == "ntap":
+        assert ring_result.message.startswith("WRONG TAP (p-tap ring, tap AND psdm, lies in n-well")
+    else:
+        assert ring_result.message.startswith("WRONG TAP (n-tap ring, tap AND nsdm, lies outside n-well")
+    needed = "n-tap" if tap == "ntap" else "p-tap"
+    assert any(f"OUTSIDE (in no closed {needed} ring, inside only body of the wrong type" in line
+               for line in failures(results))
+
+    status, lines = run([gds_path], capsys)
+    assert status == 1
+    assert lines[-1] == "CLOSURE FAIL"
+
+
+def test_good_ntap_ring_around_a_device_outside_nwell_fails(tmp_path):
+    well = ring((-0.33, -0.33, 10.33, 10.33), (1.16, 1.16, 1.16, 1.36), NWELL)
+    rings = [body(layers=(TAP, NSDM))]
+    gds_path = write_layout(tmp_path, tap_ring(implant=NSDM) + well, rings=rings)
+
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    assert single(gds_path).closed
+    assert failures(results) == [
+        "device gate@6.000,6.000: OUTSIDE (in no closed p-tap ring, "
+        "inside only body of the wrong type for its p-substrate)"
+    ]
+
+
+def test_gate_across_the_nwell_edge_fails(tmp_path):
+    half_well = box((5.0, 0.0, 12.0, 10.0), NWELL)
+    gds_path = write_layout(tmp_path, tap_ring() + half_well, rings=[body()], devices=[(4.75, 5.5, 5.25, 6.5)])
+
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    assert "device gate@5.000,6.000: FAIL (gate straddles the n-well edge)" in failures(results)
+
+
+def test_tap_loop_under_both_implants_fails(tmp_path):
+    shapes = tap_ring() + box((-1, -1, 11, 11), NSDM)
+    gds_path = write_layout(tmp_path, shapes, rings=[body()])
+    assert single(gds_path).message == "FAIL (tap loop under both psdm and nsdm)"
+
+
+# RINGS THE DECLARATIONS LEAVE OUT
+
+def spacing_pair(tmp_path, second=None, declare_second=False):
+    spec = next(spec for spec in SWEEPS["sky130"] if isinstance(spec, SpacingPair))
+    cell, declared = build_spacing_pair(TECH, spec)
+    taps = on_layer(cell, TAP)
+    middle = sum(extent(taps)[0::2]) / 2
+    x0, y0, x1, y1 = extent([polygon for polygon in taps if polygon.bounding_box()[0][0] > middle])
+    if second == "open":
+        cut(cell, TAP, (x1 - 1.0, (y0 + y1) / 2, x1 + 0.1, (y0 + y1) / 2 + TECH.grid))
+    if second == "narrow":
+        cut(cell, TAP, (x1 - 0.1, (y0 + y1) / 2, x1 + 0.1, (y0 + y1) / 2 + 0.2))
+        cut(cell, TAP, (x1 - spec.ring.width + 0.1, (y0 + y1) / 2, x1 + 0.1, (y0 + y1) / 2 + 0.2))
+    if not declare_second:
+        declared["rings"] = declared["rings"][:1]
+    return write_built(tmp_path, cell, declared), spec
+
+
+def test_both_rings_of_the_spacing_pair_pass(tmp_path, capsys):
+    gds_path, _ = spacing_pair(tmp_path, declare_second=True)
+    status, lines = run([gds_path], capsys)
+    assert status == 0
+    assert [line for line in lines if line.startswith("ring ")] == [
+        "ring body1: closed, narrowest width 0.500 um",
+        "ring body2: closed, narrowest width 0.500 um",
+    ]
+
+
+def test_undeclared_closed_ring_is_checked_and_passes(tmp_path, capsys):
+    gds_path, _ = spacing_pair(tmp_path)
+    status, lines = run([gds_path], capsys)
+    assert status == 0
+    undeclared = [line for line in lines if line.startswith("ring ntap@")]
+    assert len(undeclared) == 1
+    assert undeclared[0].endswith("closed, narrowest width 0.500 um (not declared)")
+
+
+def test_undeclared_open_ring_fails(tmp_path, capsys):
+    gds_path, _ = spacing_pair(tmp_path, second="open")
+
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    lines = failures(results)
+    assert any(line.startswith("ring tap@") and ": OPEN (tap reaches round gate@" in line for line in lines)
+    assert any(line.startswith("device ") and "OUTSIDE (in no closed n-tap ring" in line for line in lines)
+    assert not any(line.startswith("ring body1") for line in lines)
+
+    status, printed = run([gds_path], capsys)
+    assert status == 1
+    assert printed[-1] == "CLOSURE FAIL"
+
+
+def test_undeclared_narrow_ring_fails(tmp_path):
+    gds_path, spec = spacing_pair(tmp_path, second="narrow")
+
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    lines = failures(results)
+    assert len(lines) == 2
+    assert lines[0].startswith("ring ntap@")
+    assert ": NARROW (narrowest width 0.100 um" in lines[0]
+    assert lines[1].startswith("device ") and "UNGUARDED (its n-tap ring ntap@" in lines[1]
+
+
+def test_one_loop_declared_as_two_rings_fails(tmp_path):
+    shapes = tap_ring(outer=(0, 0, 20, 10))
+    rings = [body(inner=[4, 4, 8, 8], name="left"), body(inner=[12, 4, 16, 8], name="right")]
+    gds_path = write_layout(tmp_path, shapes, rings=rings, devices=[GATE, (13.75, 5.5, 14.25, 6.5)])
+
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    assert failures(results) == [
+        "ring left: FAIL (its loop is also declared as ring right)",
+        "ring right: FAIL (its loop is also declared as ring left)",
+    ]
+
+
+def test_open_ring_inside_a_closed_one_fails(tmp_path):
+    inner_ring = tap_ring(outer=(2, 2, 8, 8), widths=(0.5,) * 4, tap_cut=(7.4, 4.0, 8.1, 4.005))
+    shapes = tap_ring(outer=(-2, -2, 12, 12), widths=(0.5,) * 4) + inner_ring
+    gds_path = write_layout(tmp_path, shapes, rings=[body(inner=[3, 3, 7, 7])])
+
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    assert failures(results) == [
+        "ring tap@2.000,2.000: OPEN (tap reaches round gate@6.000,6.000 but does not close into a loop)"
+    ]
+
+
+def test_stray_tap_outside_every_ring_fails(tmp_path):
+    shapes = tap_ring() + box((12, 0, 12.5, 10), TAP) + box((11.875, -0.125, 12.625, 10.125), PSDM)
+    gds_path = write_layout(tmp_path, shapes, rings=[body()])
+
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    assert failures(results) == ["ring tap@12.000,0.000: OPEN (tap outside every tap loop does not close into a loop)"]
+
+
+def test_device_inside_two_undeclared_rings_of_its_type_fails(tmp_path):
+    shapes = tap_ring() + tap_ring(outer=(-3, -3, 13, 13), widths=(0.5,) * 4) + ring(OUTER, (0.5,) * 4, MET1)
+    shield = body(layers=(MET1,), name="shield")
+    gds_path = write_layout(tmp_path, shapes, rings=[shield])
+
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    assert failures(results) == [
+        "device gate@6.000,6.000: FAIL (inside 2 p-tap rings ptap@-3.000,-3.000, ptap@0.000,0.000, one expected)"
+    ]
+
+
+# KIT OPTION
+
+def test_unknown_kit_fails(tmp_path, capsys):
+    gds_path = write_layout(tmp_path, tap_ring(), rings=[body()])
+
+    with pytest.raises(closure.ClosureError, match="no technology table for kit 'nokit'"):
+        closure.check(gds_path, closure.declarations_path(gds_path), kit="nokit")
+    status, lines = run(["--kit", "nokit", gds_path], capsys)
+    assert status == 2
+    assert "no technology table for kit 'nokit'" in lines[0]
+    assert lines[-1] == "CLOSURE FAIL"
+
+
+def test_named_kit_passes(tmp_path, capsys):
+    gds_path = write_layout(tmp_path, tap_ring(), rings=[body()])
+    status, lines = run(["--kit", "sky130", gds_path], capsys)
+    assert status == 0
+    assert lines[-1] == "CLOSURE PASS"
+
+
+# BUILT CELLS
+
+def test_every_built_cell_passes(tmp_path, capsys):
+    build("sky130", tmp_path)
+    layouts = sorted((tmp_path / "gds" / "sky130").glob("*.gds"))
+    assert len(layouts) == len(SWEEPS["sky130"])
+
+    status, lines = run(layouts, capsys)
+    assert status == 0, "\n".join(lines)
+    assert lines[-1] == "CLOSURE PASS"
+    assert not any(line.startswith("device ") for line in lines)

@@ -1,13 +1,16 @@
+import argparse
 import gzip
 import json
 import math
 import sys
 from collections.abc import Mapping
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 import numpy
+
+from keibridge import tech as kit_tables
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 GZIP_MAGIC = b"\x1f\x8b"
@@ -15,9 +18,20 @@ RING_KEYS = {"name", "layers", "inner"}
 DECLARATION_KEYS = {"cell", "rings"}
 GRID_TOLERANCE = 1e-6
 DISTANCE_BLOCK = 256
+DEFAULT_KIT = "sky130"
+TAP_IMPLANTS = {"ptap": "psdm", "ntap": "nsdm"}
+TAP_NAMES = {"ptap": "p-tap", "ntap": "n-tap"}
+
+# The kit's tap width rule is diff/tap.1 (difftap.1_c, 0.15 um) for HV taps as well.
+# diff/tap.14 (diff_width_hv, 0.29 um) covers HV diffusion only, never a tap.
+TAP_WIDTH_RULE = "tap_width"
 
 
 class ClosureError(Exception):
+    pass
+
+
+class UsageError(Exception):
     pass
 
 
@@ -40,12 +54,23 @@ class Declarations:
 @dataclass(frozen=True)
 class RingResult:
     name: str
-    closed: bool
+    closed: bool  # true only when the ring passes every test
     narrowest: float | None
     message: str
 
     def line(self):
         return f"ring {self.name}: {self.message}"
+
+
+@dataclass(frozen=True)
+class DeviceResult:
+    name: str
+    closed: bool
+    narrowest: None
+    message: str
+
+    def line(self):
+        return f"device {self.name}: {self.message}"
 
 
 # DECLARATIONS
@@ -148,6 +173,41 @@ def is_number(value):
     )
 
 
+# KIT
+
+def kit_table(kit):
+    if isinstance(kit, kit_tables.Tech):
+        return kit
+    try:
+        return kit_tables.load(kit)
+    except (ValueError, TypeError) as error:
+        raise ClosureError(f"kit {kit}: {error}") from error
+
+
+@dataclass(frozen=True)
+class KitLayers:
+    tap: tuple[int, int]
+    diff: tuple[int, int]
+    poly: tuple[int, int]
+    nwell: tuple[int, int]
+    implants: dict
+    tap_width: float
+
+
+def kit_layers(tech):
+    try:
+        return KitLayers(
+            tap=tech.layer("tap"),
+            diff=tech.layer("diff"),
+            poly=tech.layer("poly"),
+            nwell=tech.layer("nwell"),
+            implants={kind: tech.layer(implant) for kind, implant in TAP_IMPLANTS.items()},
+            tap_width=tech.rule(TAP_WIDTH_RULE),
+        )
+    except KeyError as error:
+        raise ClosureError(f"kit {tech.kit}: {error.args[0]}") from error
+
+
 # LAYOUT
 
 def read_layout(gds_path):
@@ -175,18 +235,23 @@ def read_layout(gds_path):
     return layout
 
 
-def material(layout, cell, layers):
-    # flattened material
-    result = None
-    for layer, datatype in layers:
-        part = db.Region()
-        for index in layout.layer_indexes():
-            info = layout.get_info(index)
-            if info.layer == layer and info.datatype == datatype:
-                part += db.Region(layout.begin_shapes(cell.cell_index(), index))
-        result = part if result is None else result & part
+def flat_layer(layout, cell, layer):
+    # flattened, merged shapes of one layer
+    region = db.Region()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) == tuple(layer):
+            region += db.Region(layout.begin_shapes(cell.cell_index(), index))
 
     # Shapes that meet only at a corner are not joined.
+    return region.merged(True, 0)
+
+
+def material(layout, cell, layers):
+    result = None
+    for layer in layers:
+        part = flat_layer(layout, cell, layer)
+        result = part if result is None else result & part
     return result.merged(True, 0)
 
 
@@ -209,26 +274,57 @@ def to_grid(value, dbu, rounding):
     return rounding(scaled)
 
 
-def covers(polygon, box):
-    return (db.Region(box) - db.Region(polygon)).is_empty()
+def covers(polygon, shape):
+    return (db.Region(shape) - db.Region(polygon)).is_empty()
 
 
 def hull(polygon):
     return db.Polygon(list(polygon.each_point_hull()))
 
 
-def hole(polygon):
-    return db.Polygon(list(polygon.each_point_hole(0)))
+def hole(polygon, index=0):
+    return db.Polygon(list(polygon.each_point_hole(index)))
+
+
+def holes(polygon):
+    return [hole(polygon, index) for index in range(polygon.holes())]
+
+
+def convex_hull(polygon):
+    points = sorted({(point.x, point.y) for point in polygon.each_point_hull()})
+
+    def half(sequence):
+        chain = []
+        for point in sequence:
+            while len(chain) >= 2 and cross(chain[-2], chain[-1], point) <= 0:
+                chain.pop()
+            chain.append(point)
+        return chain[:-1]
+
+    outline = half(points) + half(reversed(points))
+    return db.Polygon([db.Point(x, y) for x, y in outline])
+
+
+def cross(origin, first, second):
+    return (first[0] - origin[0]) * (second[1] - origin[1]) - (first[1] - origin[1]) * (second[0] - origin[0])
+
+
+def where(box, dbu):
+    return f"{box.left * dbu:.3f},{box.bottom * dbu:.3f}"
 
 
 # NARROWEST WIDTH
 
 def narrowest_width(loop):
+    return narrowest_cut(loop)[0]
+
+
+def narrowest_cut(loop):
     # Every cut that opens the loop runs from the outer edge to the hole edge,
     # so the narrowest width is the shortest distance between the two outlines.
-    hull = numpy.array([(point.x, point.y) for point in loop.each_point_hull()], dtype=float)
-    hole = numpy.array([(point.x, point.y) for point in loop.each_point_hole(0)], dtype=float)
-    return min(points_to_outline(hull, hole), points_to_outline(hole, hull))
+    outer = numpy.array([(point.x, point.y) for point in loop.each_point_hull()], dtype=float)
+    inner = numpy.array([(point.x, point.y) for point in loop.each_point_hole(0)], dtype=float)
+    return min(points_to_outline(outer, inner), points_to_outline(inner, outer), key=lambda cut: cut[0])
 
 
 def points_to_outline(points, outline):
@@ -236,35 +332,140 @@ def points_to_outline(points, outline):
     along = numpy.roll(outline, -1, axis=0) - start
     length = numpy.maximum((along**2).sum(axis=1), 1e-12)
 
-    shortest = math.inf
+    shortest = (math.inf, None)
     for first in range(0, len(points), DISTANCE_BLOCK):
         block = points[first:first + DISTANCE_BLOCK]
         offset = block[:, None, :] - start[None, :, :]
         fraction = numpy.clip((offset * along[None]).sum(axis=2) / length[None], 0.0, 1.0)
         nearest = start[None] + fraction[..., None] * along[None]
         distance = numpy.sqrt(((block[:, None, :] - nearest) ** 2).sum(axis=2))
-        shortest = min(shortest, float(distance.min()))
+        point, segment = numpy.unravel_index(int(distance.argmin()), distance.shape)
+        if distance[point, segment] < shortest[0]:
+            middle = (block[point] + nearest[point, segment]) / 2
+            shortest = (float(distance[point, segment]), (float(middle[0]), float(middle[1])))
     return shortest
 
 
-# CHECK
+# TAP PIECES FOUND IN THE LAYOUT
 
-def check(gds_path, declarations):
-    if isinstance(declarations, (str, Path)):
-        declarations = load_declarations(declarations)
-    elif isinstance(declarations, Mapping):
-        declarations = parse_declarations(declarations)
-    elif not isinstance(declarations, Declarations):
-        raise ClosureError(f"declarations of type {type(declarations).__name__} not understood")
+@dataclass
+class Piece:
+    polygon: db.Polygon
+    name: str
+    kind: str | None = None  # "ptap" or "ntap" once one implant covers the whole piece
+    narrowest: float | None = None
+    failure: str | None = None
+    declared: bool = False
+    claimed: bool = False
 
-    layout = read_layout(gds_path)
-    cell = layout.cell(declarations.cell)
-    if cell is None:
-        raise ClosureError(f"{gds_path}: top cell {declarations.cell} not in the layout")
-    return [check_ring(layout, cell, ring) for ring in declarations.rings]
+    @property
+    def loop(self):
+        return self.polygon.holes() > 0
+
+    @property
+    def region(self):
+        return db.Region(self.polygon)
+
+    def surrounds(self, shape):
+        return any(covers(opening, shape) for opening in holes(self.polygon))
 
 
-def check_ring(layout, cell, ring):
+@dataclass
+class Survey:
+    dbu: float
+    gates: list
+    nwell: db.Region
+    pieces: list = field(default_factory=list)
+
+    @property
+    def loops(self):
+        return [piece for piece in self.pieces if piece.loop]
+
+
+def survey(layout, cell, layers):
+    dbu = layout.dbu
+    tap = flat_layer(layout, cell, layers.tap)
+    implants = {kind: flat_layer(layout, cell, layer) for kind, layer in layers.implants.items()}
+    nwell = flat_layer(layout, cell, layers.nwell).merged()
+    gates = (flat_layer(layout, cell, layers.poly) & flat_layer(layout, cell, layers.diff)).merged(True, 0)
+    found = Survey(dbu, sorted(gates.each(), key=lambda gate: (gate.bbox().bottom, gate.bbox().left)), nwell)
+
+    for polygon in sorted(tap.each(), key=lambda shape: (shape.bbox().bottom, shape.bbox().left)):
+        found.pieces.append(Piece(polygon, f"tap@{where(polygon.bbox(), dbu)}"))
+
+    minimum = round(layers.tap_width / dbu)
+    for piece in found.loops:
+        judge_loop(piece, implants, nwell, minimum, dbu)
+    for piece in found.pieces:
+        if not piece.loop:
+            judge_open_piece(piece, found)
+    return found
+
+
+def judge_loop(piece, implants, nwell, minimum, dbu):
+    region = piece.region
+    under = [kind for kind, implant in implants.items() if (region - implant).is_empty()]
+    if len(under) == 1:
+        piece.kind = under[0]
+        piece.name = f"{piece.kind}@{where(piece.polygon.bbox(), dbu)}"
+
+    # implant over the whole loop
+    if len(under) > 1:
+        piece.failure = "FAIL (tap loop under both psdm and nsdm)"
+        return
+    if not under:
+        covered = {kind: (region & implant).area() for kind, implant in implants.items()}
+        kind = max(covered, key=covered.get)
+        if covered[kind] == 0:
+            piece.failure = "OPEN (no psdm or nsdm over the tap loop)"
+        else:
+            implant = TAP_IMPLANTS[kind]
+            piece.failure = f"OPEN (tap AND {implant} has a gap: {implant} does not cover the whole tap loop)"
+        return
+
+    count = piece.polygon.holes()
+    if count > 1:
+        piece.failure = f"FAIL (the loop has {count} holes, one expected)"
+        return
+
+    # tap type against the well
+    if piece.kind == "ptap" and not (region & nwell).is_empty():
+        piece.failure = "WRONG TAP (p-tap ring, tap AND psdm, lies in n-well, which needs an n-tap ring)"
+        return
+    if piece.kind == "ntap" and not (region - nwell).is_empty():
+        piece.failure = "WRONG TAP (n-tap ring, tap AND nsdm, lies outside n-well, where a p-tap ring is needed)"
+        return
+
+    # width against the kit rule
+    width, (x, y) = narrowest_cut(piece.polygon)
+    piece.narrowest = width * dbu
+    if width < minimum - GRID_TOLERANCE:
+        piece.failure = (
+            f"NARROW (narrowest width {width * dbu:.3f} um at {x * dbu:.3f},{y * dbu:.3f}, "
+            f"below the kit's minimum tap width {minimum * dbu:.3f} um)"
+        )
+
+
+def judge_open_piece(piece, found):
+    # A piece without a hole is a device tap only where it sits in a ring's hole
+    # and does not reach round a gate.
+    wrap = db.Region(convex_hull(piece.polygon)) - piece.region
+    for gate in found.gates:
+        if not (wrap & db.Region(gate)).is_empty():
+            piece.failure = f"OPEN (tap reaches round gate@{centre(gate, found.dbu)} but does not close into a loop)"
+            return
+    if not any(loop.surrounds(piece.polygon) for loop in found.loops):
+        piece.failure = "OPEN (tap outside every tap loop does not close into a loop)"
+
+
+def centre(polygon, dbu):
+    box = polygon.bbox()
+    return f"{box.center().x * dbu:.3f},{box.center().y * dbu:.3f}"
+
+
+# DECLARED RINGS
+
+def check_declared(layout, cell, ring, found, tap_layer):
     box = inner_box(ring, layout.dbu)
     merged = material(layout, cell, ring.layers)
 
@@ -276,34 +477,155 @@ def check_ring(layout, cell, ring):
         if polygon.bbox().touches(box) and not polygon.bbox().inside(box)
     ]
     if not pieces:
-        return failed(ring, f"MISSING (no {ring.material_name()} at or around the inner box)")
+        return failed(ring, f"MISSING (no {ring.material_name()} at or around the inner box)"), None
+
+    # The tap pieces of a broken declared ring are reported under its name alone.
+    def broken(message):
+        if tap_layer in ring.layers:
+            claim(found, pieces)
+        return failed(ring, message), None
 
     # loops around the inner box
     around = [polygon for polygon in pieces if covers(hull(polygon), box)]
     if not around:
-        return failed(ring, "OPEN (no loop around the inner box)")
+        return broken("OPEN (no loop around the inner box)")
     if len(around) > 1:
-        return failed(ring, f"FAIL ({len(around)} loops around the inner box, one expected)")
+        return broken(f"FAIL ({len(around)} loops around the inner box, one expected)")
 
     loop = around[0]
-    holes = loop.holes()
-    if holes == 0:
-        return failed(ring, "OPEN (no hole around the inner box)")
-    if holes > 1:
-        return failed(ring, f"FAIL (the loop has {holes} holes, one expected)")
+    count = loop.holes()
+    if count == 0:
+        return broken("OPEN (no hole around the inner box)")
+    if count > 1:
+        return broken(f"FAIL (the loop has {count} holes, one expected)")
     if not covers(hole(loop), box):
-        return failed(ring, "FAIL (the hole does not contain the whole inner box)")
+        return broken("FAIL (the hole does not contain the whole inner box)")
+
+    # the loop found in the layout
+    piece = None
+    if tap_layer in ring.layers:
+        piece = next((piece for piece in found.pieces if covers(piece.polygon, loop)), None)
+        if piece is None or not piece.loop:
+            return broken("FAIL (its tap is part of a larger tap shape, not a ring of its own)")
+        piece.name = ring.name
+        piece.declared = True
+        if piece.failure:
+            return RingResult(ring.name, False, piece.narrowest, piece.failure), piece
+
+    # devices inside the declared box
+    if not any(not (db.Region(gate) & db.Region(box)).is_empty() for gate in found.gates):
+        return failed(ring, "FAIL (no device, poly over diff, in the declared inner box)"), piece
 
     width = narrowest_width(loop) * layout.dbu
-    return RingResult(ring.name, True, width, f"closed, narrowest width {width:.3f} um")
+    return RingResult(ring.name, True, width, f"closed, narrowest width {width:.3f} um"), piece
+
+
+def claim(found, pieces):
+    region = db.Region()
+    for polygon in pieces:
+        region.insert(polygon)
+    for piece in found.pieces:
+        if not (piece.region & region).is_empty():
+            piece.claimed = True
 
 
 def failed(ring, message):
     return RingResult(ring.name, False, None, message)
 
 
+# DEVICES
+
+def check_devices(found):
+    failures = {}
+    for gate in found.gates:
+        message = device_failure(gate, found)
+        if message:
+            failures.setdefault(message, []).append(f"gate@{centre(gate, found.dbu)}")
+
+    results = []
+    for message, gates in failures.items():
+        if len(gates) > 1:
+            message = f"{message[:-1]}, {len(gates)} gates)"
+        results.append(DeviceResult(gates[0], False, None, message))
+    return results
+
+
+def device_failure(gate, found):
+    shape = db.Region(gate)
+    if (shape & found.nwell).is_empty():
+        needed = "ptap"
+    elif (shape - found.nwell).is_empty():
+        needed = "ntap"
+    else:
+        return "FAIL (gate straddles the n-well edge)"
+    wanted = TAP_NAMES[needed]
+
+    holders = [loop for loop in found.loops if loop.surrounds(gate)]
+    own = [loop for loop in holders if loop.kind == needed]
+    if not own:
+        well = "n-well" if needed == "ntap" else "p-substrate"
+        others = [loop.name for loop in holders if loop.kind is not None]
+        inside = f", inside only {', '.join(others)} of the wrong type for its {well}" if others else ""
+        return f"OUTSIDE (in no closed {wanted} ring{inside})"
+    if len(own) > 1:
+        return f"FAIL (inside {len(own)} {wanted} rings {', '.join(loop.name for loop in own)}, one expected)"
+    if own[0].failure:
+        return f"UNGUARDED (its {wanted} ring {own[0].name} fails)"
+    return None
+
+
+# CHECK
+
+def check(gds_path, declarations, kit=DEFAULT_KIT):
+    if isinstance(declarations, (str, Path)):
+        declarations = load_declarations(declarations)
+    elif isinstance(declarations, Mapping):
+        declarations = parse_declarations(declarations)
+    elif not isinstance(declarations, Declarations):
+        raise ClosureError(f"declarations of type {type(declarations).__name__} not understood")
+    layers = kit_layers(kit_table(kit))
+
+    layout = read_layout(gds_path)
+    cell = layout.cell(declarations.cell)
+    if cell is None:
+        raise ClosureError(f"{gds_path}: top cell {declarations.cell} not in the layout")
+    found = survey(layout, cell, layers)
+
+    # declared rings
+    results = []
+    backing = {}
+    for ring in declarations.rings:
+        result, piece = check_declared(layout, cell, ring, found, layers.tap)
+        results.append(result)
+        if piece is not None:
+            backing.setdefault(id(piece), []).append(len(results) - 1)
+
+    # one loop behind two declared rings
+    for positions in backing.values():
+        if len(positions) < 2:
+            continue
+        names = [results[position].name for position in positions]
+        for position in positions:
+            others = ", ".join(name for name in names if name != results[position].name)
+            results[position] = RingResult(
+                results[position].name, False, None, f"FAIL (its loop is also declared as ring {others})"
+            )
+
+    # tap pieces the declarations leave out
+    for piece in found.pieces:
+        if piece.declared or piece.claimed:
+            continue
+        if piece.failure:
+            results.append(RingResult(piece.name, False, piece.narrowest, piece.failure))
+        elif piece.loop:
+            message = f"closed, narrowest width {piece.narrowest:.3f} um (not declared)"
+            results.append(RingResult(piece.name, True, piece.narrowest, message))
+
+    return results + check_devices(found)
+
+
 def narrowest(results):
-    closed = [result for result in results if result.closed]
+    closed = [result for result in results if result.closed and result.narrowest is not None]
     if not closed:
         return None
     return min(closed, key=lambda result: result.narrowest)
@@ -311,20 +633,35 @@ def narrowest(results):
 
 # COMMAND LINE
 
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise UsageError(message)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    if not argv:
-        print("usage: python3 -m keibridge.checks.closure GDS [GDS ...]", file=sys.stderr)
+    parser = Parser(prog="python3 -m keibridge.checks.closure", add_help=False)
+    parser.add_argument("--kit", default=DEFAULT_KIT)
+    parser.add_argument("layouts", nargs="*", metavar="GDS")
+    try:
+        options = parser.parse_args(argv)
+        if not options.layouts:
+            raise UsageError("no layout given")
+        tech = kit_table(options.kit)
+        kit_layers(tech)
+    except (UsageError, ClosureError) as error:
+        print(f"usage: python3 -m keibridge.checks.closure [--kit KIT] GDS [GDS ...] ({error})", file=sys.stderr)
+        print(f"ERROR {error}")
         print("CLOSURE FAIL")
         return 2
 
     passed = True
     closed = []
-    for name in argv:
+    for name in options.layouts:
         gds_path = Path(name)
         try:
             declarations = load_declarations(declarations_path(gds_path))
-            results = check(gds_path, declarations)
+            results = check(gds_path, declarations, tech)
         except ClosureError as error:
             print(f"layout {gds_path}: ERROR {error}")
             passed = False
