@@ -1,10 +1,12 @@
 PYTHON ?= python3
 KITS := sky130
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SOURCES := $(shell find keibridge -name '*.py' -o -name '*.toml')
+BUILT := build/.layouts
 
 .PHONY: all test install layouts closure signoff pytest tech clean
 
-all: install layouts closure signoff
+all: install $(BUILT) closure signoff
 
 install: build/.installed
 
@@ -12,14 +14,23 @@ build/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
 	@mkdir -p build && touch $@
 
+# Later steps read what was built once; `make layouts` always draws again.
 layouts:
 	@for kit in $(KITS); do $(PYTHON) -m keibridge.build $$kit || exit 1; done
+	@touch $(BUILT)
 
-closure: layouts
-	$(PYTHON) -m keibridge.checks.closure build/gds/*/*.gds
+$(BUILT): $(SOURCES) | install
+	@$(MAKE) --no-print-directory layouts
+
+closure: $(BUILT)
+	@status=0; \
+	for kit in $(KITS); do \
+		$(PYTHON) -m keibridge.checks.closure --kit $$kit build/gds/$$kit/*.gds || status=1; \
+	done; \
+	exit $$status
 
 # Every configuration runs whole even when an earlier one fails.
-signoff: layouts
+signoff: $(BUILT)
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
@@ -29,7 +40,7 @@ signoff: layouts
 pytest: install
 	$(PYTHON) -m pytest -q
 
-test: install layouts
+test: install $(BUILT)
 	@status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
 	$(MAKE) --no-print-directory closure || status=1; \

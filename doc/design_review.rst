@@ -1,0 +1,212 @@
+Design review
+=============
+
+Each finding of the design reviews is listed with its failing case, its severity, the fix (or the reason
+for none) and the test or run that covers it here. A finding whose part is not built yet names that part
+and its row in signoff/pending. Severity is high where the case breaks a specification row, medium where it
+hides a fault or costs a row its margin, and low where it only costs time or clarity.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - An untrimmed offset of +3.24 mV with a 0.25 mV step. A search that reads only the sign stops at
+       3.00 mV, and the step grows 1.63 times at 125 C on SKY130.
+     - high
+     - The search rounds, and the unit current comes from the trim reference, so the step is a ratio.
+     - Not built yet. The trim search and the DAC (project:calibration:sar, project:block:trimdac-*,
+       project:block:trimref-*) carry the search unit test and the offset row at ss_hot and fs_hot.
+   * - DR2
+     - Alterparam and reset in one ngspice session draw the mismatch again, so each bit is decided on
+       another sample.
+     - high
+     - One session for each corner and sample, sources changed with ``alter``, never ``reset``.
+     - Not built yet (project:calibration:sar). The same-sample test repeats the first code after the
+       search.
+   * - DR3
+     - 133 uA at tt becomes 243 uA at ss_hot, because mobility falls 1.44 times and res_xhigh_po 11%.
+     - high
+     - ss_hot and fs_hot are the supply-current corners, and the budget at tt is about 105 uA.
+     - Not built yet (project:block:bias-sky130, frontend_sky130:\*). The dc bench runs at ss_hot and
+       fs_hot.
+   * - DR4
+     - Two pfet_g5v0d10v5 rings at the KLayout deck's 1.27 um n-well spacing pass KLayout and fail Magic's
+       nwell.8 (2.0 um).
+     - high
+     - The SKY130 table takes the stricter value of sky130A_mr.drc and sky130A.tech.
+     - tests/test_tech.py, and the cell nwell_spacing_pfet in Magic's full rules in
+       ``signoff run signoff/primitives_sky130.toml``. Probed once outside CI: the cell at 1.27 um failed
+       nwell.8 in ``signoff run ... --only drc``.
+   * - DR5
+     - At ss_hot with CENTER = 2.3 V and SPAN = 0.6 V a pfet_g5v0d10v5 pair carries 0.2 nA, and the trip
+       point moves 10 mV for a 3.3% gm error.
+     - high
+     - Thresholds formed as voltages by resistor ratios.
+     - Not built yet (project:block:window-*). The window bench at every corner.
+   * - DR6
+     - A comparator offset of -7.5 mV with 6 mV of hysteresis passes a rising sweep, and the release
+       at VH - 10.5 mV is never measured.
+     - medium
+     - Sweeps up and down, threshold_error_mv for both edges of both flags.
+     - Not built yet (project:block:window-*).
+   * - DR7
+     - An input device at a tenth of its width gives about 83 mV of offset, VOUT rails, and the run is
+       void instead of a catch.
+     - medium
+     - The confirmation bisects over +-0.5 V and always prints offset_mv.
+     - Not built yet (project:fault:input-pair-tenth-width).
+   * - DR8
+     - A 10 kOhm NTC bridge gives +0.89 V at 0 C, so the fault-free part flags at most temperatures.
+     - medium
+     - A strain-gauge bridge, CENTER and SPAN from the fault-free run at each temperature.
+     - Not built yet (project:study:fault-coverage).
+   * - DR9
+     - Model loading of 7.6 s a corner run and a stuck run of 30 minutes take most of CI on 2 cores.
+     - low
+     - One session for each search, ``minutes`` on each bench, CI time in the README.
+     - The README records the CI time with the core count. ``minutes = 2`` on the pair and mirror
+       benches.
+   * - DR10
+     - Ten deliverables in one work item.
+     - low
+     - Items of three hours.
+     - Followed in the issue list, not a test.
+
+Cases from the specification's owner
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - For a common-mode signal A1 and A2 run at unity feedback through the distributed Rf. The
+       behavioural study gives -4.3 degrees at 412 kHz and an oscillating step.
+     - high
+     - A MOS capacitor across each Rf (2 pF gives 96 degrees), and the stability bench of CR5.
+     - ``ngspice -b benches/studies/stage1_cm_loop.sp`` (benches/studies/stage1_cm_loop.md). Not built
+       yet: rule in project:block:ina-\*, case in project:miss:stage1-cm-loop.
+   * - SR2
+     - A 5 mV offset trimmed at 3.3 V leaves 0.5 mV at 2.97 V when the DAC's unit scales with VDD.
+     - high
+     - The trim reference (CR1), and the trim bench keeps the code found at 3.3 V.
+     - Hand calculation in the architecture. Not built yet: rule in project:block:trimdac-\*, case in
+       project:miss:trim-code-over-supply.
+   * - SR3
+     - No window setting puts a threshold below 0.9 V or a span above 0.6 V.
+     - medium
+     - Settings (0.6, 0.2) V and (1.55, 2.1) V.
+     - Not built yet: rule in project:block:window-\*, case in project:miss:window-low-and-wide.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - A PTAT share taken from the strong-inversion master bias makes I x R span 0.86 to 1.19 over
+       temperature, so the step reaches only 7.1 mV at cold.
+     - high
+     - The trim reference has its own weak-inversion beta multiplier with its own start-up.
+     - Not built yet (project:block:trimref-sky130, project:block:trimref-sg13g2).
+   * - CR2
+     - With 20 kOhm units VOUT = 0.5 V at ff_cold draws 13.4 uA through R4, more than a class-A output
+       has at -40 C.
+     - high
+     - Four times the R3 and R4 units, or a class-AB output on A3.
+     - Not built yet (project:block:opamp-\*). The op-amp's output-range row with that load.
+   * - CR3
+     - Magic's resistance extraction can fail on cells with no MOS, which would leave the array row
+       without a run.
+     - medium
+     - ``parasitics = "rc"`` on every cell with MOS devices, and the own klayout.db RC script as
+       ``extracted`` for the arrays where Magic fails.
+     - ``parasitics = "rc"`` is set for every cell of signoff/primitives_sky130.toml. The arrays are not
+       drawn yet: primitives_sky130:spec:resarray_ratio, project:pex:sg13g2-fallback.
+   * - CR4
+     - Model loading alone for the front end's benches is about 36 core-minutes of the 120 on 2 cores.
+     - medium
+     - Linear confirmation from two points, one deck for every size of a primitive, CI time budgeted for
+       each configuration.
+     - The pair and mirror benches each hold every swept size in one deck. The front end is not built
+       yet.
+   * - CR5
+     - Breaking only A1 measures a feedback factor of 2/51, neither loop, and an ideal break loses the
+       output impedance near crossover.
+     - high
+     - A1 and A2 broken together, in phase and in antiphase, by Tian's two runs. Common-mode overshoot
+       at most 25%.
+     - Not built yet (project:block:ina-\*, project:miss:stage1-cm-loop).
+
+Review of the primitive sweep
+-----------------------------
+
+The project was run as a new user would (a clean clone with an empty HOME, the SKY130 configuration
+whole, both benches at every corner with mismatch, random primitive parameters, and defective copies
+of built rings fed to the closure check).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PR1
+     - With wire resistance, diffpair_pfet_b has 0.092 to 0.097 mV of systematic offset against the
+       0.1 mV row (0.097 mV at sf_cold), and mirror_pfet_b 0.245% of ratio error.
+     - medium
+     - The end source columns of a row feed one finger where the others feed two, and the p+ contact
+       (585 Ohm a contact in Magic's table) dominates the column. Those columns now carry every other
+       contact, and dummy-only columns one contact.
+     - The binding rows pair_offset and mirror_ratio in ``signoff run signoff/primitives_sky130.toml``
+       at every corner, tests/test_contacts.py.
+   * - PR2
+     - The pair bench with 40 samples at ss_hot, ff_cold and fs_hot printed offsets of -2.0e8 mV and
+       4.8e5 mV and a gm of 727 uS, because the unbounded servo left a wrong operating point.
+     - high
+     - PENDING
+     - PENDING
+   * - PR3
+     - A ring width or gate length at an odd multiple of 5 nm puts contacts half a grid step off, and
+       DRC fails (licon.1, mcon.1, ct.1, x.1b).
+     - high
+     - PENDING
+     - PENDING
+   * - PR4
+     - The closure check passed a 5 nm neck, a device moved out of its ring, a p-tap ring in an n-well
+       and a ring left out of the declarations.
+     - medium
+     - The check finds the gates (poly over diffusion) and the tap loops in the layout. Every gate must
+       sit in the hole of exactly one closed ring of the tap type its well needs, every tap loop is
+       checked, and no ring may be narrower than the kit's tap width (0.15 um, difftap.1).
+     - tests/test_closure.py (a case for each miss, necks at 0.005, 0.145 and 0.150 um, both tap
+       types in the wrong well), ``make closure`` on every built cell, and the guard_ring_gap fault.
+   * - PR5
+     - ``make test`` drew every layout three times in one CI run.
+     - low
+     - The layouts are drawn once into build/, and the closure check and signoff read them.
+     - The Makefile target build/.layouts.

@@ -2,13 +2,13 @@
 
 We build a front end for resistive bridges (strain gauges and thermistors) with built-in self-test, on SKY130 and on SG13G2 at 3.3 V. It amplifies the bridge by 100, trims its own offset with a 6-bit DAC, and watches itself: a test mode swaps the bridge for an on-chip reference, a window comparator flags an output outside the window that Center and Span set, and a supply-current sensor flags a current outside its band. Every layout is drawn by our own Python generators with gdstk (the package `keibridge`). No kit cell or PCell is placed.
 
-The library now holds the SKY130 kit table, HV MOS devices (nfet_g5v0d10v5 and pfet_g5v0d10v5 in rows of fingers, with contacts, gate straps, dummies and buses to met2), taps, the closed guard ring, the common-centroid differential pair and the cascode current mirror. Their SKY130 sweep (docs/primitives.md) is checked by signoff in CI. The design and its known traps are in the architecture notes and the design review. docs/review.md says which finding is covered by what.
+The library now holds the SKY130 kit table, HV MOS devices (nfet_g5v0d10v5 and pfet_g5v0d10v5 in rows of fingers, with contacts, gate straps, dummies and buses to met2), taps, the closed guard ring, the common-centroid differential pair and the cascode current mirror. Their SKY130 sweep (doc/primitives.md) is checked by signoff in CI. The design and its known traps are in the architecture notes and the design review. doc/design_review.rst lists each review finding with its severity, its fix and the test or run that covers it.
 
 ## Set-up and use
 
 On a fresh machine with the chip tools:
 
-    make          # installs the package, builds every layout and netlist, runs the closure check and signoff
+    make          # installs the package, draws every layout and netlist once, runs the closure check and signoff
     make test     # the same, with pytest first
 
 CI runs `bash .ci/run`, which installs the Debian and Python packages that the project uses and calls `make test`.
@@ -33,6 +33,7 @@ CI runs `bash .ci/run`, which installs the Debian and Python packages that the p
 | keibridge/devices | MOS fingers, contacts, vias, taps |
 | keibridge/primitives | one generator for each primitive, and its netlister |
 | keibridge/checks | closure check of guard rings and shields |
+| doc | design notes, characterisation and the design review table |
 | keibridge/build.py | the primitive sweep of each kit, written to build/ |
 | benches | ngspice decks of the characterisation benches; benches/studies holds studies of the plan |
 | signoff | configurations, locked limits, pending list |
@@ -42,7 +43,7 @@ Built files go to build/ and are never committed.
 
 ## Checks of our own
 
-The closure check (`python3 -m keibridge.checks.closure GDS ...`) reads each layout with its declarations file (CELL.rings.json, written by the build from the cell's definition) and passes a ring only where its tap diffusion and implant form one loop, with one hole that holds the declared devices. Metal over a gap does not close it. It prints each ring's narrowest width.
+The closure check (`python3 -m keibridge.checks.closure --kit KIT GDS ...`) finds the devices (poly over diffusion) and the tap loops in each layout itself. Every device must sit in the hole of exactly one closed ring of the tap type that its well needs (p-tap outside n-well, n-tap inside it), every tap loop must be closed, and no ring may be narrower than the kit's minimum tap width anywhere. Metal over a gap does not close a ring. The declarations file (CELL.rings.json, written by the build) names the rings, and each declared ring must match a loop found in the layout. The check prints each ring's narrowest width.
 
 The planted fault guard_ring_gap (tests/faults/guard_ring_gap.patch) opens a gap of one grid step in every ring. signoff applies it to a copy, rebuilds the layouts there and requires the closure check to fail.
 
