@@ -1,5 +1,6 @@
 import gzip
 import json
+import math
 import random
 import subprocess
 import sys
@@ -10,7 +11,10 @@ import pytest
 
 from keibridge.build import SWEEPS, build
 from keibridge.checks import closure
-from keibridge.primitives.guardring import RingCell, SpacingPair, build_ring_cell, build_spacing_pair
+from keibridge.devices.shapes import Box
+from keibridge.primitives.guardring import (
+    RingCell, SpacingPair, build_ring_cell, build_spacing_pair, draw_ring,
+)
 from keibridge.tech import load
 
 TAP = (65, 44)
@@ -24,6 +28,7 @@ NWELL = (64, 20)
 REPOSITORY = Path(__file__).resolve().parents[1]
 OUTER = (0.0, 0.0, 10.0, 10.0)
 INNER = [1.5, 1.5, 8.5, 8.5]
+HOLE = [0.5, 0.5, 9.5, 9.3]
 IMPLANT_ENCLOSURE = 0.125
 NWELL_ENCLOSURE = 0.33
 GATE = (5.75, 5.5, 6.25, 6.5)
@@ -88,8 +93,14 @@ def write_declarations(gds_path, cell, rings):
     return path
 
 
-def body(inner=INNER, layers=(TAP, PSDM), name="body"):
-    return {"name": name, "layers": [list(layer) for layer in layers], "inner": list(inner)}
+def opening(outer, widths):
+    x0, y0, x1, y1 = outer
+    left, bottom, right, top = widths
+    return [round(x0 + left, 4), round(y0 + bottom, 4), round(x1 - right, 4), round(y1 - top, 4)]
+
+
+def body(inner=INNER, layers=(TAP, PSDM), name="body", hole=HOLE):
+    return {"name": name, "layers": [list(layer) for layer in layers], "inner": list(inner), "hole": list(hole)}
 
 
 def run(argv, capsys):
@@ -112,7 +123,7 @@ def single(gds_path):
     [((0.5, 0.5, 0.5, 0.7), 0.5), ((0.7, 0.7, 0.7, 0.35), 0.35), ((0.42, 0.6, 0.6, 0.6), 0.42)],
 )
 def test_closed_ring_reports_narrowest_width(tmp_path, capsys, widths, expected):
-    gds_path = write_layout(tmp_path, tap_ring(widths=widths), rings=[body()])
+    gds_path = write_layout(tmp_path, tap_ring(widths=widths), rings=[body(hole=opening(OUTER, widths))])
 
     result = single(gds_path)
     assert result.closed
@@ -134,7 +145,7 @@ def test_ring_in_rotated_subcell_is_flattened(tmp_path):
     top.add(gdstk.Reference(guard, origin=(5, 5), rotation=1.5707963267948966))
     gds_path = tmp_path / "ring_nfet_a.gds"
     library.write_gds(gds_path)
-    write_declarations(gds_path, "ring_nfet_a", [body()])
+    write_declarations(gds_path, "ring_nfet_a", [body(hole=[0.7, 0.5, 9.5, 9.5])])
 
     result = single(gds_path)
     assert result.closed
@@ -261,7 +272,7 @@ def test_concentric_loops_of_one_material_fail(tmp_path):
 # MISSING RINGS
 
 def test_missing_declared_ring_fails(tmp_path, capsys):
-    shield = {"name": "shield", "layers": [list(MET1)], "inner": INNER}
+    shield = {"name": "shield", "layers": [list(MET1)], "inner": INNER, "hole": HOLE}
     gds_path = write_layout(tmp_path, tap_ring(), rings=[body(), shield])
 
     results = closure.check(gds_path, closure.declarations_path(gds_path))
@@ -300,8 +311,8 @@ def test_two_rings_report_their_own_width_and_the_narrower(
     well = (-1.0 - NWELL_ENCLOSURE, -1.0 - NWELL_ENCLOSURE, 11.0 + NWELL_ENCLOSURE, 11.0 + NWELL_ENCLOSURE)
     ntap += ring(well, (outer_width + 2 * NWELL_ENCLOSURE,) * 4, NWELL)
     declared = [
-        {"name": "ptap", "layers": [list(TAP), list(PSDM)], "inner": [2.5, 2.5, 7.5, 7.5]},
-        {"name": "ntap", "layers": [list(TAP), list(NSDM)], "inner": [0.7, 0.7, 9.3, 9.3]},
+        body([2.5, 2.5, 7.5, 7.5], (TAP, PSDM), "ptap", opening((1.0, 1.0, 9.0, 9.0), (inner_width,) * 4)),
+        body([0.7, 0.7, 9.3, 9.3], (TAP, NSDM), "ntap", opening((-1.0, -1.0, 11.0, 11.0), (outer_width,) * 4)),
     ]
     if order == "outer first":
         declared.reverse()
@@ -323,9 +334,11 @@ def test_two_rings_report_their_own_width_and_the_narrower(
 
 
 def test_narrowest_over_several_layouts(tmp_path, capsys):
-    wide = write_layout(tmp_path, tap_ring(widths=(0.6,) * 4), cell="wide", rings=[body()])
+    wide_ring = tap_ring(widths=(0.6,) * 4)
+    wide = write_layout(tmp_path, wide_ring, cell="wide", rings=[body(hole=opening(OUTER, (0.6,) * 4))])
     narrow_ring = tap_ring(widths=(0.45,) * 4)
-    narrow = write_layout(tmp_path, narrow_ring, cell="narrow", rings=[body(name="guard")])
+    narrow_hole = opening(OUTER, (0.45,) * 4)
+    narrow = write_layout(tmp_path, narrow_ring, cell="narrow", rings=[body(name="guard", hole=narrow_hole)])
 
     for order in ([wide, narrow], [narrow, wide]):
         status, lines = run(order, capsys)
@@ -396,7 +409,7 @@ def test_missing_declarations_fail(tmp_path, capsys):
     assert lines[-1] == "CLOSURE FAIL"
 
 
-PLAIN_RING = {"name": "body", "layers": [list(TAP)], "inner": [1, 1, 2, 2]}
+PLAIN_RING = {"name": "body", "layers": [list(TAP)], "inner": [1, 1, 2, 2], "hole": [0.5, 0.5, 2.5, 2.5]}
 
 
 def declared(*rings):
@@ -423,6 +436,15 @@ GARBLED_DECLARATIONS = {
     "bad layer": declared(altered(layers=[[65]])),
     "boolean layer": declared(altered(layers=[[True, 44]])),
     "misspelt key": declared(altered(inners=[1, 1, 2, 2])),
+    "no hole": declared(altered(hole=None)),
+    "hole of three numbers": declared(altered(hole=[0.5, 0.5, 2.5])),
+    "hole not a list": declared(altered(hole="0.5 0.5 2.5 2.5")),
+    "text in the hole": declared(altered(hole=[0.5, "0.5", 2.5, 2.5])),
+    "boolean in the hole": declared(altered(hole=[0.5, 0.5, True, 2.5])),
+    "hole at infinity": declared(altered(hole=[0.5, 0.5, 2.5, float("inf")])),
+    "flat hole": declared(altered(hole=[0.5, 2.5, 2.5, 2.5])),
+    "turned hole": declared(altered(hole=[2.5, 0.5, 0.5, 2.5])),
+    "misspelt hole": declared(altered(hole=None, holes=[0.5, 0.5, 2.5, 2.5])),
     "twice": declared(PLAIN_RING, PLAIN_RING),
 }
 
@@ -697,7 +719,8 @@ def test_undeclared_narrow_ring_fails(tmp_path):
 
 def test_one_loop_declared_as_two_rings_fails(tmp_path):
     shapes = tap_ring(outer=(0, 0, 20, 10))
-    rings = [body(inner=[4, 4, 8, 8], name="left"), body(inner=[12, 4, 16, 8], name="right")]
+    hole = opening((0, 0, 20, 10), (0.5, 0.5, 0.5, 0.7))
+    rings = [body(inner=[4, 4, 8, 8], name="left", hole=hole), body(inner=[12, 4, 16, 8], name="right", hole=hole)]
     gds_path = write_layout(tmp_path, shapes, rings=rings, devices=[GATE, (13.75, 5.5, 14.25, 6.5)])
 
     results = closure.check(gds_path, closure.declarations_path(gds_path))
@@ -710,7 +733,7 @@ def test_one_loop_declared_as_two_rings_fails(tmp_path):
 def test_open_ring_inside_a_closed_one_fails(tmp_path):
     inner_ring = tap_ring(outer=(2, 2, 8, 8), widths=(0.5,) * 4, tap_cut=(7.4, 4.0, 8.1, 4.005))
     shapes = tap_ring(outer=(-2, -2, 12, 12), widths=(0.5,) * 4) + inner_ring
-    gds_path = write_layout(tmp_path, shapes, rings=[body(inner=[3, 3, 7, 7])])
+    gds_path = write_layout(tmp_path, shapes, rings=[body(inner=[3, 3, 7, 7], hole=[-1.5, -1.5, 11.5, 11.5])])
 
     results = closure.check(gds_path, closure.declarations_path(gds_path))
     assert failures(results) == [
@@ -728,13 +751,198 @@ def test_stray_tap_outside_every_ring_fails(tmp_path):
 
 def test_device_inside_two_undeclared_rings_of_its_type_fails(tmp_path):
     shapes = tap_ring() + tap_ring(outer=(-3, -3, 13, 13), widths=(0.5,) * 4) + ring(OUTER, (0.5,) * 4, MET1)
-    shield = body(layers=(MET1,), name="shield")
+    shield = body(layers=(MET1,), name="shield", hole=opening(OUTER, (0.5,) * 4))
     gds_path = write_layout(tmp_path, shapes, rings=[shield])
 
     results = closure.check(gds_path, closure.declarations_path(gds_path))
     assert failures(results) == [
         "device gate@6.000,6.000: FAIL (inside 2 p-tap rings ptap@-3.000,-3.000, ptap@0.000,0.000, one expected)"
     ]
+
+
+# DECLARED RING REPLACED BY ANOTHER LOOP
+
+def ring_moved_out(tmp_path, distance):
+    spec = ring_spec("ptap")
+    cell, declared = build_ring_cell(TECH, spec)
+    x0, y0, x1, y1 = extent(on_layer(cell, TAP))
+    cell.remove(*on_layer(cell, TAP), *on_layer(cell, PSDM))
+    draw_ring(cell, TECH, "ptap", Box(x0, y0, x1, y1).grown(distance), spec.width)
+    return write_built(tmp_path, cell, declared)
+
+
+def test_declared_ring_gone_inside_a_wider_undeclared_one_fails(tmp_path, capsys):
+    gds_path = ring_moved_out(tmp_path, 6.0)
+
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    lines = failures(results)
+    assert len(lines) == 1
+    assert lines[0].startswith("ring body: MISSING (")
+    assert any(result.closed and result.line().startswith("ring ptap@") for result in results)
+
+    status, printed = run([gds_path], capsys)
+    assert status == 1
+    assert printed[-1] == "CLOSURE FAIL"
+
+
+def test_declared_ring_gone_inside_a_near_undeclared_one_fails(tmp_path, capsys):
+    gds_path = ring_moved_out(tmp_path, 2.0)
+
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    lines = failures(results)
+    assert len(lines) == 1
+    assert lines[0].startswith("ring body: MISSING (no 65/44 AND 94/20 loop with its hole at ")
+    assert any(result.closed and result.line().startswith("ring ptap@") for result in results)
+
+    status, printed = run([gds_path], capsys)
+    assert status == 1
+    assert printed[-1] == "CLOSURE FAIL"
+
+
+def ring_redrawn(tmp_path, step):
+    spec = ring_spec("ptap")
+    cell, declared = build_ring_cell(TECH, spec)
+    cell.remove(*on_layer(cell, TAP), *on_layer(cell, PSDM))
+    hole = declared["rings"][0]["hole"]
+    x0, y0 = (round(value - step, 4) for value in hole[:2])
+    x1, y1 = (round(value + step, 4) for value in hole[2:])
+    draw_ring(cell, TECH, "ptap", Box(x0, y0, x1, y1), spec.width)
+    return write_built(tmp_path, cell, declared), hole
+
+
+@pytest.mark.parametrize("step", [0.0, TECH.grid, -TECH.grid], ids=["as built", "one step out", "one step in"])
+def test_built_ring_redrawn_off_its_hole_fails(tmp_path, step):
+    gds_path, hole = ring_redrawn(tmp_path, step)
+
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    (result,) = [result for result in results if result.name == "body"]
+    assert result.closed == (step == 0.0)
+    if step:
+        x0, y0, x1, y1 = hole
+        declared = f"{x0:.3f},{y0:.3f} to {x1:.3f},{y1:.3f}"
+        found = f"{x0 - step:.3f},{y0 - step:.3f} to {x1 + step:.3f},{y1 + step:.3f}"
+        assert result.message == (
+            f"MISSING (no 65/44 AND 94/20 loop with its hole at {declared}, "
+            f"the loop around the inner box has its hole at {found})"
+        )
+        assert failures(results) == [result.line()]
+        assert any(result.closed and result.line().startswith("ring ptap@") for result in results)
+
+
+HOLE_SHIFTS = [
+    (edge, shift) for edge in range(4) for shift in (TECH.grid, -TECH.grid, 0.001, -0.001, 0.0006, -0.0006)
+]
+
+
+@pytest.mark.parametrize("edge, shift", [(0, 0.0), (0, 0.0004), (3, -0.0004)] + HOLE_SHIFTS)
+def test_hole_off_the_declared_hole_fails(tmp_path, capsys, edge, shift):
+    hole = list(HOLE)
+    hole[edge] = round(hole[edge] + shift, 4)
+    gds_path = write_layout(tmp_path, tap_ring(), rings=[body(hole=hole)])
+
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    (result,) = [result for result in results if result.name == "body"]
+    passes = abs(shift) < 0.0005
+    assert result.closed == passes
+    if not passes:
+        declared = [round(value, 3) for value in hole]
+        assert result.message == (
+            f"MISSING (no 65/44 AND 94/20 loop with its hole at "
+            f"{declared[0]:.3f},{declared[1]:.3f} to {declared[2]:.3f},{declared[3]:.3f}, "
+            "the loop around the inner box has its hole at 0.500,0.500 to 9.500,9.300)"
+        )
+        assert failures(results) == [result.line()]
+        assert [result.line() for result in results if result.name.startswith("ptap@")] == [
+            "ring ptap@0.000,0.000: closed, narrowest width 0.500 um (not declared)"
+        ]
+
+    status, lines = run([gds_path], capsys)
+    assert status == (0 if passes else 1)
+    assert lines[-1] == ("CLOSURE PASS" if passes else "CLOSURE FAIL")
+
+
+def test_inner_box_far_inside_the_declared_hole_passes(tmp_path):
+    gds_path = write_layout(tmp_path, tap_ring(), rings=[body(inner=[5.505, 5.3, 6.7, 6.7])])
+    assert single(gds_path).closed
+
+
+def test_spacing_pair_holes_move_with_their_inner_boxes():
+    spec = next(spec for spec in SWEEPS["sky130"] if isinstance(spec, SpacingPair))
+    _, declared = build_spacing_pair(TECH, spec)
+    first, second = declared["rings"]
+    shift = second["inner"][0] - first["inner"][0]
+    assert shift > 0
+    assert second["hole"] == pytest.approx([first["hole"][0] + shift, first["hole"][1],
+                                            first["hole"][2] + shift, first["hole"][3]], abs=1e-9)
+    for ring in (first, second):
+        x0, y0, x1, y1 = ring["hole"]
+        assert x0 < ring["inner"][0] and y0 < ring["inner"][1] and x1 > ring["inner"][2] and y1 > ring["inner"][3]
+
+
+def test_loop_holding_a_gate_outside_the_inner_box_fails(tmp_path):
+    shapes = tap_ring(outer=(0.0, 0.0, 12.0, 10.0))
+    devices = [GATE, (9.75, 5.5, 10.25, 6.5)]
+    rings = [body(inner=[4, 4, 8, 8], hole=opening((0.0, 0.0, 12.0, 10.0), (0.5, 0.5, 0.5, 0.7)))]
+    gds_path = write_layout(tmp_path, shapes, rings=rings, devices=devices)
+
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    assert failures(results) == [
+        "ring body: FAIL (its loop also holds gate@10.000,6.000, outside the declared inner box)"
+    ]
+
+
+# OPEN TAP SHAPES INSIDE A RING
+
+def tap_shape(*boxes):
+    shapes = []
+    for corners in boxes:
+        x0, y0, x1, y1 = corners
+        grow = IMPLANT_ENCLOSURE
+        shapes += box(corners, TAP) + box((x0 - grow, y0 - grow, x1 + grow, y1 + grow), PSDM)
+    return shapes
+
+
+@pytest.mark.parametrize(
+    "right_arm, place", [(3.5, "2.000,2.400"), (2.5, "2.150,2.400")], ids=["equal arms", "short arm"]
+)
+def test_empty_open_loop_inside_a_closed_ring_fails(tmp_path, capsys, right_arm, place):
+    u_shape = tap_shape((1.0, 1.0, 3.0, 1.3), (1.0, 1.0, 1.3, 3.5), (2.7, 1.0, 3.0, right_arm))
+    gds_path = write_layout(tmp_path, tap_ring() + u_shape, rings=[body()])
+
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    assert failures(results) == [
+        f"ring tap@1.000,1.000: OPEN (tap reaches round an empty area at {place} but does not close into a loop)"
+    ]
+
+    status, lines = run([gds_path], capsys)
+    assert status == 1
+    assert lines[-1] == "CLOSURE FAIL"
+
+
+def test_hook_turning_less_than_half_a_circle_is_a_device_tap(tmp_path):
+    arm = gdstk.rectangle((0.0, 0.0), (0.3, 2.0)).rotate(-math.pi / 4).translate(2.7, 1.0)
+    hook = gdstk.boolean(
+        [gdstk.rectangle((1.0, 1.0), (3.0, 1.3)), gdstk.rectangle((1.0, 1.0), (1.3, 3.5)), arm],
+        [], "or", layer=TAP[0], datatype=TAP[1],
+    )
+    implant = box((0.5, 0.5, 5.0, 4.0), PSDM)
+    gds_path = write_layout(tmp_path, tap_ring() + hook + implant, rings=[body()])
+
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    assert failures(results) == []
+
+
+def test_l_shaped_tap_beside_a_gate_is_a_device_tap(tmp_path, capsys):
+    l_shape = tap_shape((4.0, 4.0, 4.4, 8.0), (4.0, 4.0, 8.0, 4.4))
+    gds_path = write_layout(tmp_path, tap_ring() + l_shape, rings=[body()])
+
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    assert failures(results) == []
+    assert single(gds_path).closed
+
+    status, lines = run([gds_path], capsys)
+    assert status == 0
+    assert lines[-1] == "CLOSURE PASS"
 
 
 # KIT OPTION

@@ -14,7 +14,7 @@ from keibridge import tech as kit_tables
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 GZIP_MAGIC = b"\x1f\x8b"
-RING_KEYS = {"name", "layers", "inner"}
+RING_KEYS = {"name", "layers", "inner", "hole"}
 DECLARATION_KEYS = {"cell", "rings"}
 GRID_TOLERANCE = 1e-6
 DISTANCE_BLOCK = 256
@@ -40,6 +40,7 @@ class Ring:
     name: str
     layers: tuple[tuple[int, int], ...]
     inner: tuple[float, float, float, float]
+    hole: tuple[float, float, float, float]  # the ring's inner edge
 
     def material_name(self):
         return " AND ".join(f"{layer}/{datatype}" for layer, datatype in self.layers)
@@ -148,17 +149,23 @@ def parse_ring(entry, where):
             raise ClosureError(f"{where}: bad layer {pair!r}, expected [layer, datatype]")
         pairs.append((pair[0], pair[1]))
 
-    inner = entry.get("inner")
+    inner = parse_box(entry, "inner", where)
+    hole = parse_box(entry, "hole", where)
+    return Ring(name, tuple(pairs), inner, hole)
+
+
+def parse_box(entry, key, where):
+    corners = entry.get(key)
     if (
-        not isinstance(inner, list)
-        or len(inner) != 4
-        or not all(is_number(number) for number in inner)
+        not isinstance(corners, list)
+        or len(corners) != 4
+        or not all(is_number(number) for number in corners)
     ):
-        raise ClosureError(f"{where}: 'inner' must be [x0, y0, x1, y1] in um")
-    x0, y0, x1, y1 = (float(number) for number in inner)
+        raise ClosureError(f"{where}: '{key}' must be [x0, y0, x1, y1] in um")
+    x0, y0, x1, y1 = (float(number) for number in corners)
     if not (x0 < x1 and y0 < y1):
-        raise ClosureError(f"{where}: 'inner' box {inner} has no area")
-    return Ring(name, tuple(pairs), (x0, y0, x1, y1))
+        raise ClosureError(f"{where}: '{key}' box {corners} has no area")
+    return (x0, y0, x1, y1)
 
 
 def is_integer(value):
@@ -265,6 +272,14 @@ def inner_box(ring, dbu):
     )
 
 
+def hole_box(ring, dbu):
+    return db.Box(*(round(value / dbu) for value in ring.hole))
+
+
+def corners(box, dbu):
+    return f"{box.left * dbu:.3f},{box.bottom * dbu:.3f} to {box.right * dbu:.3f},{box.top * dbu:.3f}"
+
+
 def to_grid(value, dbu, rounding):
     # Off-grid boxes round outwards, so the ring must enclose at least the declared box.
     scaled = value / dbu
@@ -307,6 +322,49 @@ def convex_hull(polygon):
 
 def cross(origin, first, second):
     return (first[0] - origin[0]) * (second[1] - origin[1]) - (first[1] - origin[1]) * (second[0] - origin[0])
+
+
+def turn(first, second, third):
+    along = (second[0] - first[0], second[1] - first[1])
+    onward = (third[0] - second[0], third[1] - second[1])
+    return math.atan2(along[0] * onward[1] - along[1] * onward[0], along[0] * onward[0] + along[1] * onward[1])
+
+
+def on_outline(point, outline):
+    for index, start in enumerate(outline):
+        end = outline[(index + 1) % len(outline)]
+        if (
+            cross(start, end, point) == 0
+            and min(start[0], end[0]) <= point[0] <= max(start[0], end[0])
+            and min(start[1], end[1]) <= point[1] <= max(start[1], end[1])
+        ):
+            return True
+    return False
+
+
+def pockets(polygon):
+    # Each stretch of outline between two points on the convex hull bounds a pocket,
+    # closed by the hull edge across its mouth. The tap reaches round a pocket when the
+    # heading along that stretch sweeps half a circle or more, so that it walls the pocket
+    # from opposite sides (a U or a gapped ring, not an L).
+    points = [(point.x, point.y) for point in polygon.each_point_hull()]
+    area = sum(cross((0, 0), points[index - 1], points[index]) for index in range(len(points)))
+    if area < 0:
+        points.reverse()
+    outline = [(point.x, point.y) for point in convex_hull(polygon).each_point_hull()]
+    marks = [index for index, point in enumerate(points) if on_outline(point, outline)]
+
+    found = []
+    for first, last in zip(marks, marks[1:] + [marks[0] + len(points)]):
+        if last - first < 2:
+            continue
+        chain = [points[index % len(points)] for index in range(first, last + 1)]
+        headings = [0.0]
+        for index in range(1, len(chain) - 1):
+            headings.append(headings[-1] + turn(*chain[index - 1:index + 2]))
+        if max(headings) - min(headings) >= math.pi - 1e-9:
+            found.append(db.Polygon([db.Point(x, y) for x, y in chain]))
+    return found
 
 
 def where(box, dbu):
@@ -448,12 +506,16 @@ def judge_loop(piece, implants, nwell, minimum, dbu):
 
 def judge_open_piece(piece, found):
     # A piece without a hole is a device tap only where it sits in a ring's hole
-    # and does not reach round a gate.
-    wrap = db.Region(convex_hull(piece.polygon)) - piece.region
+    # and reaches round nothing.
+    wrapped = pockets(piece.polygon)
     for gate in found.gates:
-        if not (wrap & db.Region(gate)).is_empty():
+        if any(not (db.Region(pocket) & db.Region(gate)).is_empty() for pocket in wrapped):
             piece.failure = f"OPEN (tap reaches round gate@{centre(gate, found.dbu)} but does not close into a loop)"
             return
+    if wrapped:
+        place = centre(wrapped[0], found.dbu)
+        piece.failure = f"OPEN (tap reaches round an empty area at {place} but does not close into a loop)"
+        return
     if not any(loop.surrounds(piece.polygon) for loop in found.loops):
         piece.failure = "OPEN (tap outside every tap loop does not close into a loop)"
 
@@ -507,6 +569,19 @@ def check_declared(layout, cell, ring, found, tap_layer):
         piece = next((piece for piece in found.pieces if covers(piece.polygon, loop)), None)
         if piece is None or not piece.loop:
             return broken("FAIL (its tap is part of a larger tap shape, not a ring of its own)")
+
+    # A loop whose hole lies elsewhere is some other ring. It is left to be reported as
+    # undeclared, and the declared ring is missing.
+    declared = hole_box(ring, layout.dbu)
+    opening = hole(loop).bbox()
+    if opening != declared:
+        message = (
+            f"MISSING (no {ring.material_name()} loop with its hole at {corners(declared, layout.dbu)}, "
+            f"the loop around the inner box has its hole at {corners(opening, layout.dbu)})"
+        )
+        return failed(ring, message), None
+
+    if piece is not None:
         piece.name = ring.name
         piece.declared = True
         if piece.failure:
@@ -515,6 +590,11 @@ def check_declared(layout, cell, ring, found, tap_layer):
     # devices inside the declared box
     if not any(not (db.Region(gate) & db.Region(box)).is_empty() for gate in found.gates):
         return failed(ring, "FAIL (no device, poly over diff, in the declared inner box)"), piece
+    opening = hole(loop)
+    for gate in found.gates:
+        if covers(opening, gate) and not covers(db.Polygon(box), gate):
+            message = f"FAIL (its loop also holds gate@{centre(gate, layout.dbu)}, outside the declared inner box)"
+            return failed(ring, message), piece
 
     width = narrowest_width(loop) * layout.dbu
     return RingResult(ring.name, True, width, f"closed, narrowest width {width:.3f} um"), piece
@@ -598,12 +678,13 @@ def check(gds_path, declarations, kit=DEFAULT_KIT):
         result, piece = check_declared(layout, cell, ring, found, layers.tap)
         results.append(result)
         if piece is not None:
-            backing.setdefault(id(piece), []).append(len(results) - 1)
+            backing.setdefault(id(piece), (piece, []))[1].append(len(results) - 1)
 
     # one loop behind two declared rings
-    for positions in backing.values():
+    for piece, positions in backing.values():
         if len(positions) < 2:
             continue
+        piece.declared = True
         names = [results[position].name for position in positions]
         for position in positions:
             others = ", ".join(name for name in names if name != results[position].name)

@@ -126,11 +126,12 @@ def tap_implant(tech, tap):
     return implant
 
 
-def declaration(tech, name, tap, guarded):
+def declaration(tech, name, tap, guarded, hole):
     return {
         "name": name,
         "layers": [list(tech.layer("tap")), list(tech.layer(tap_implant(tech, tap)))],
         "inner": [round(value, 4) for value in guarded.as_list()],
+        "hole": [round(value, 4) for value in hole.as_list()],
     }
 
 
@@ -144,7 +145,7 @@ def enclose(cell, tech, name, device, tap, width):
     for port, (metal, box) in ports.items():
         x, y = box.center
         label(cell, tech, metal, port, x, y)
-    return {"cell": name, "rings": [declaration(tech, "body", tap, guarded)]}
+    return {"cell": name, "rings": [declaration(tech, "body", tap, guarded, inner)]}
 
 
 def subckt(name, ports, lines):
@@ -197,8 +198,9 @@ def build_spacing_pair(tech, spec):
         for text in part.labels:
             ox, oy = text.origin
             cell.add(gdstk.Label(text.text + suffix, (ox + x - x0, oy), layer=text.layer, texttype=text.texttype))
-        inner = declared["inner"]
-        declared["inner"] = [round(inner[0] + x - x0, 4), inner[1], round(inner[2] + x - x0, 4), inner[3]]
+        for key in ("inner", "hole"):
+            left, bottom, right, top = declared[key]
+            declared[key] = [round(left + x - x0, 4), bottom, round(right + x - x0, 4), top]
         declared["name"] = f"body{suffix}"
         rings.append(declared)
         x += x1 - x0 + tech.rule("hv_nwell_space")

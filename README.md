@@ -43,7 +43,7 @@ Built files go to build/ and are never committed.
 
 ## Checks of our own
 
-The closure check (`python3 -m keibridge.checks.closure --kit KIT GDS ...`) finds the devices (poly over diffusion) and the tap loops in each layout itself. Every device must sit in the hole of exactly one closed ring of the tap type that its well needs (p-tap outside n-well, n-tap inside it), every tap loop must be closed, and no ring may be narrower than the kit's minimum tap width anywhere. Metal over a gap does not close a ring. The declarations file (CELL.rings.json, written by the build) names the rings, and each declared ring must match a loop found in the layout. The check prints each ring's narrowest width.
+The closure check (`python3 -m keibridge.checks.closure --kit KIT GDS ...`) finds the devices (poly over diffusion) and the tap loops in each layout itself. Every device must sit in the hole of exactly one closed ring of the tap type that its well needs (p-tap outside n-well, n-tap inside it), every tap loop must be closed, and no ring may be narrower than the kit's minimum tap width anywhere. Metal over a gap does not close a ring. The declarations file (CELL.rings.json, written by the build) names the rings and gives each ring's hole, and each declared ring must match a loop found in the layout with exactly that hole. The check prints each ring's narrowest width.
 
 The planted fault guard_ring_gap (tests/faults/guard_ring_gap.patch) opens a gap of one grid step in every ring. signoff applies it to a copy, rebuilds the layouts there and requires the closure check to fail.
 
