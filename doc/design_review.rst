@@ -23,8 +23,8 @@ Review of the plan
        3.00 mV, and the step grows 1.63 times at 125 C on SKY130.
      - high
      - The search rounds, and the unit current comes from the trim reference, so the step is a ratio.
-     - Not built yet. The trim search and the DAC (project:calibration:sar, project:block:trimdac-*,
-       project:block:trimref-*) carry the search unit test and the offset row at ss_hot and fs_hot.
+     - Not built yet. The trim search and the DAC (project:calibration:sar, project:block:trimdac-\*,
+       project:block:trimref-\*) carry the search unit test and the offset row at ss_hot and fs_hot.
    * - DR2
      - Alterparam and reset in one ngspice session draw the mismatch again, so each bit is decided on
        another sample.
@@ -51,13 +51,13 @@ Review of the plan
        point moves 10 mV for a 3.3% gm error.
      - high
      - Thresholds formed as voltages by resistor ratios.
-     - Not built yet (project:block:window-*). The window bench at every corner.
+     - Not built yet (project:block:window-\*). The window bench at every corner.
    * - DR6
      - A comparator offset of -7.5 mV with 6 mV of hysteresis passes a rising sweep, and the release
        at VH - 10.5 mV is never measured.
      - medium
      - Sweeps up and down, threshold_error_mv for both edges of both flags.
-     - Not built yet (project:block:window-*).
+     - Not built yet (project:block:window-\*).
    * - DR7
      - An input device at a tenth of its width gives about 83 mV of offset, VOUT rails, and the run is
        void instead of a catch.
@@ -188,25 +188,54 @@ of built rings fed to the closure check).
      - The pair bench with 40 samples at ss_hot, ff_cold and fs_hot printed offsets of -2.0e8 mV and
        4.8e5 mV and a gm of 727 uS, because the unbounded servo left a wrong operating point.
      - high
-     - PENDING
-     - PENDING
+     - Every servo passes its error through a tanh that ends at the rails and starts from ``.nodeset``
+       values, and after ``op`` each deck checks every cell (drain currents balanced to 1e-4 of the
+       tail, the tail within 1%, gates between 10% and 90% of VDD, 0.2 V across the tail, DR within
+       5 mV of DO, output cascode in saturation). A cell that fails prints an error and the run quits
+       before any figure, so signoff voids it. benches/README.md holds the rule for every later bench.
+     - tests/test_benches.py: 40 samples of the pair at ss_hot and sf_cold and of the mirror at fs_hot
+       with every figure in a physical range, and a void run for each check pushed past its value.
+       ``signoff sim signoff/primitives_sky130.toml pair --corner X`` and ``mirror`` at the five corners
+       with 40 samples: no void run and no figure outside that range.
    * - PR3
      - A ring width or gate length at an odd multiple of 5 nm puts contacts half a grid step off, and
        DRC fails (licon.1, mcon.1, ct.1, x.1b).
      - high
-     - PENDING
-     - PENDING
+     - Ring contacts and a dummy's poly contact are placed on the grid step below the half-step centre,
+       cuts are placed by their edges, and a size off the grid or below the kit's minimum is refused
+       with a message naming the parameter and the step. The writer refuses any shape or label with a
+       vertex off the grid.
+     - The cells guardring_nfet_odd, diffpair_nfet_odd, diffpair_pfet_odd, mirror_nfet_odd and
+       mirror_pfet_odd in DRC of ``signoff run signoff/primitives_sky130.toml``. tests/test_grid.py (odd
+       ring width, L, cascode L and W on every vertex, the writer's guard just past half a step, refused
+       values, a fixed-seed draw of 20 sets for each generator). Outside CI, two draws of 30 and 110
+       random on-grid cells ran clean in both decks and in LVS.
    * - PR4
      - The closure check passed a 5 nm neck, a device moved out of its ring, a p-tap ring in an n-well
        and a ring left out of the declarations.
      - medium
      - The check finds the gates (poly over diffusion) and the tap loops in the layout. Every gate must
        sit in the hole of exactly one closed ring of the tap type its well needs, every tap loop is
-       checked, and no ring may be narrower than the kit's tap width (0.15 um, difftap.1).
+       checked, and no ring may be narrower than the kit's tap width (0.15 um, difftap.1). Each
+       declaration gives the ring's hole, and the loop found must have exactly that hole.
      - tests/test_closure.py (a case for each miss, necks at 0.005, 0.145 and 0.150 um, both tap
-       types in the wrong well), ``make closure`` on every built cell, and the guard_ring_gap fault.
+       types in the wrong well, a ring moved one grid step off its declared hole, an open empty tap
+       loop inside a ring), ``make closure`` on every built cell, and the guard_ring_gap fault.
    * - PR5
      - ``make test`` drew every layout three times in one CI run.
      - low
      - The layouts are drawn once into build/, and the closure check and signoff read them.
      - The Makefile target build/.layouts.
+
+Known limits of the repaired checks, each written down here and not listed as a miss because no case
+of ours fails on it:
+
+- The closure check compares only the bounding box of a ring's hole with its declaration, so a notch
+  in the inner edge that stays outside the guarded devices passes. A second closed loop of the same
+  material around a declared ring fails as two loops, which would also refuse a deliberate double ring
+  of one tap type.
+- The pair bench's servo is proportional, so it holds the drain currents to 1e-4 of the tail only up to
+  about 100 mV of offset. A pair with a larger offset (an input device at a tenth of its width) voids
+  the run rather than printing its offset. The front end's offset bench must bisect instead (DR7).
+- The mirror bench's saturation check moves DO only, so mirror devices in triode on both branches alike
+  are not flagged.

@@ -1,0 +1,59 @@
+# Benches
+
+Each bench is a plain ngspice deck with a title line. signoff runs it on the extracted netlists at every corner and over the mismatch samples, and judges every figure that it prints as `name = number`. One deck holds every swept size of a primitive, so the primitive decks are written by `write_benches.py` from the sweep in `keibridge.build.SWEEPS`, with the mirror ratio and reference current taken from each cell. tests/test_bench_decks.py requires the committed decks to equal its output, so after a change to the sweep we run
+
+    python3 benches/write_benches.py
+
+and commit the decks with the sweep.
+
+## Pair offset
+
+`pair_offset.sp` runs each differential pair at 10 uA of tail current from an ideal source. Both drains are fed through 1 kOhm from one voltage (VDD - 1 V for an nfet pair, 1 V for a pfet pair), GB sits at the common mode, and a servo drives GA until the two resistors drop the same voltage. The input offset is V(GA) - V(GB), printed as `offset_CELL_mv` and once more for each cell as `offset_mv`. The servo gain of 1e8 V/A leaves 0.02% of the offset. The servo reaches GA through a low-pass at 0.16 uHz, so the ac run that follows holds GA still and gives gm per side (`gm_CELL_us`).
+
+An nfet pair sits at VDD/2. A pfet pair sits at VDD/2 - 0.3 V, because at VDD/2 its tail keeps only 0.13 V at sf_cold.
+
+## Mirror ratio
+
+`mirror_ratio.sp` forces each reference current (5 uA for each reference finger) into DR and holds DO at 1.2 V from its source rail, with the cascode gates at 1.9 V from it. A servo drives G until DR sits within about 1 mV of DO. The ratio error I(DO) / (N x Iref) - 1 is printed as `ratio_error_CELL_pct` and once more for each cell as `ratio_error_pct`.
+
+## Rules for every bench
+
+Every servo is bounded to the rails. Ours pass their error through a tanh, so G swings from 0 V to VDD and GA from 0 V to twice its common mode. The earlier decks used an unbounded B source with a gain of 1e9, and at fs_hot, ff_cold and sf_cold some samples settled with a gate at 465 V or -264 kV, which the pair bench then printed as an offset.
+
+A run without a valid operating point fails and prints no figure. After `op` the deck checks every cell. For a cell that fails, it prints `Error: CELL has no valid operating point` and the checked values, and after the last cell it ends with `quit 1`, before any figure is printed. signoff voids a run on either the error line or the exit code, and a binding row with a void run fails.
+
+| Bench | Checked | Limit | Worst of 205 extracted runs |
+|---|---|---|---|
+| pair | difference of the drain currents | at most 1e-4 of the tail | 1.6e-5 |
+| pair | sum of the drain currents | the tail within 1% | 1.000 |
+| pair | V(GA) | 10% to 90% of VDD | 39% to 50% |
+| pair | voltage across the tail source | at least 0.2 V | 0.36 V |
+| mirror | V(DR) - V(DO) | within 5 mV | 0.87 mV |
+| mirror | V(G) | 10% to 90% of VDD | 28% to 70% |
+| mirror | I(DO) with DO 0.1 V nearer its source rail | within 1% | 0.11% |
+
+The last mirror check finds a cascode out of saturation. It needs a first operating point with every output moved, so the mirror deck solves twice.
+
+Two settings follow from the same runs:
+- At the default reltol of 1e-3 each current is known to 0.1% only, and in one sample at fs, 125 C and 3.3 V the earlier pair deck converged with its servoed gate 0.8 mV off, eight times the offset row. Both decks set reltol=1e-6.
+- A bounded servo stalls Newton's method when it starts far from its operating point. Each servo therefore starts from `.nodeset` values near it, and ngspice then needs no gmin stepping. With a mirror gain ten times higher, one sample in 205 failed gmin and source stepping and ran into signoff's time-out.
+
+## Tests
+
+tests/test_benches.py runs the committed decks with the kit's models and the cells' schematics:
+- planted imbalances (an extra finger, a 5 mV source in series with a gate, 6 output fingers in place of 4) against hand values,
+- 40 mismatch samples of the pair at ss_hot and sf_cold and of the mirror at fs_hot, with every printed figure in a physical range (offset within 50 mV, gm within a factor of 2 of tt and under I / (kT/q), ratio error within 30%),
+- a void run, with no figure, for a tail of 10 mA, a pair side with its gates on S, a leak from the tail node, a mirror reference of 10 mA, a mirror gate on S, drains at 0.4 V, and each check pushed past the value of a sound tt run.
+
+With the earlier decks, the sf_cold samples printed an offset of 1.06e6 mV here. The whole file takes about 30 s on 2 cores.
+
+## Run times
+
+Measured with `signoff sim ... --corner X -j 2` on the extracted cells, 41 runs (the corner and 40 samples):
+
+| Bench | Time on 2 cores | One run |
+|---|---|---|
+| pair | 15 to 18 s | 0.7 s |
+| mirror | 24 to 28 s | 1.1 s |
+
+Each bench has `minutes = 0.1` (6 s a run) in signoff/primitives_sky130.toml, about five times the longer run, so a stuck run fails quickly.
