@@ -771,27 +771,17 @@ def ring_moved_out(tmp_path, distance):
     return write_built(tmp_path, cell, declared)
 
 
-def test_declared_ring_gone_inside_a_wider_undeclared_one_fails(tmp_path, capsys):
-    gds_path = ring_moved_out(tmp_path, 6.0)
+@pytest.mark.parametrize("distance, message", [
+    (6.0, "ring body: MISSING ("),
+    (2.0, "ring body: MISSING (no 65/44 AND 94/20 loop with its hole at "),
+])
+def test_declared_ring_gone_inside_an_undeclared_one_fails(tmp_path, capsys, distance, message):
+    gds_path = ring_moved_out(tmp_path, distance)
 
     results = closure.check(gds_path, closure.declarations_path(gds_path))
     lines = failures(results)
     assert len(lines) == 1
-    assert lines[0].startswith("ring body: MISSING (")
-    assert any(result.closed and result.line().startswith("ring ptap@") for result in results)
-
-    status, printed = run([gds_path], capsys)
-    assert status == 1
-    assert printed[-1] == "CLOSURE FAIL"
-
-
-def test_declared_ring_gone_inside_a_near_undeclared_one_fails(tmp_path, capsys):
-    gds_path = ring_moved_out(tmp_path, 2.0)
-
-    results = closure.check(gds_path, closure.declarations_path(gds_path))
-    lines = failures(results)
-    assert len(lines) == 1
-    assert lines[0].startswith("ring body: MISSING (no 65/44 AND 94/20 loop with its hole at ")
+    assert lines[0].startswith(message)
     assert any(result.closed and result.line().startswith("ring ptap@") for result in results)
 
     status, printed = run([gds_path], capsys)

@@ -35,7 +35,7 @@ CI runs `bash .ci/run`, which installs the Debian and Python packages that the p
 | keibridge/checks | closure check of guard rings and shields |
 | doc | design notes, characterisation and the design review table |
 | keibridge/build.py | the primitive sweep of each kit, written to build/ |
-| benches | ngspice decks of the characterisation benches; benches/studies holds studies of the plan |
+| benches | ngspice decks of the characterisation benches, written by `write_benches.py` from the sweep, and their notes (benches/README.md); benches/studies holds studies of the plan |
 | signoff | configurations, locked limits, pending list |
 | tests | pytest; tests/faults holds the planted-fault patches |
 
@@ -49,4 +49,4 @@ The planted fault guard_ring_gap (tests/faults/guard_ring_gap.patch) opens a gap
 
 ## CI time
 
-The last full run of .ci/run on a clean clone took 28 s on 8 cores (2026-12-24, with the ten SKY130 primitive cells and 40-sample benches).
+The last full run of .ci/run on a clean clone took 62 s on 8 cores (2026-12-24, with the fifteen SKY130 primitive cells, wire resistance in the extraction and 40-sample benches).
