@@ -19,7 +19,9 @@ layouts:
 	@for kit in $(KITS); do $(PYTHON) -m keibridge.build $$kit || exit 1; done
 	@touch $(BUILT)
 
-$(BUILT): $(SOURCES) | install
+# No install here: signoff rebuilds in copies of the project, and a `pip install -e` there would
+# point the package at a folder that is gone after the run. `python3 -m` from the root finds it.
+$(BUILT): $(SOURCES)
 	@$(MAKE) --no-print-directory layouts
 
 closure: $(BUILT)

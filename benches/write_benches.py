@@ -5,10 +5,14 @@ from pathlib import Path
 from keibridge.build import SWEEPS
 from keibridge.primitives.diffpair import DiffPair
 from keibridge.primitives.mirror import CascodeMirror, unit_order
+from keibridge.primitives.resarray import ResArray
 
 BENCHES = Path(__file__).resolve().parent
 FINGER_CURRENT_UA = 5  # of each reference finger
 UNIT_FINGERS = 2  # of each mirror unit
+SHEET_OHMS = 2000  # res_xhigh_po at tt
+DROP_V = 0.1  # across the measured resistor, centred on VDD/2
+IDLE_V = 0.15  # above VDD/2, on both ports of every other resistor
 
 
 def tag(spec):
@@ -248,6 +252,149 @@ def mirror_deck(mirrors):
     return "\n".join(lines) + "\n"
 
 
+# RESISTOR ARRAY RATIO
+
+def array_ratios(spec):
+    counts = dict(spec.resistors)
+    if len(counts) != len(spec.resistors):
+        raise ValueError(f"{spec.name}: two resistors share a name")
+    for numerator, denominator in spec.ratios:
+        if numerator not in counts or denominator not in counts or numerator == denominator:
+            raise ValueError(f"{spec.name}: no ratio {numerator}/{denominator} among {', '.join(counts)}")
+    if not spec.ratios:
+        raise ValueError(f"{spec.name}: no ratio to measure")
+    return [(numerator, counts[numerator], denominator, counts[denominator]) for numerator, denominator in spec.ratios]
+
+
+def ratio_figure(spec, numerator, denominator):
+    return f"ratio_error_{tag(spec)}_{numerator.lower()}_{denominator.lower()}_pct"
+
+
+def array_instance(spec):
+    name = tag(spec)
+    upper = name.upper()
+    lines = [
+        f"* {upper} ARRAY",
+        f".param unit_{name}={{sheet*{spec.l:g}/{spec.w:g}}}",
+        f".csparam unit_{name}={{unit_{name}}}",
+    ]
+    ports = []
+    for resistor, _ in spec.resistors:
+        node = f"{name}_{resistor.lower()}"
+        lines += [
+            f"VLOW_{upper}_{resistor} {node}_1 0 {{idle}}",
+            f"VHIGH_{upper}_{resistor} {node}_2 0 {{idle}}",
+        ]
+        ports += [f"{node}_1", f"{node}_2"]
+    lines.append(f"X{upper} {' '.join(ports)} 0 {spec.name}")
+    return lines
+
+
+def array_measurement(spec):
+    name = tag(spec)
+    upper = name.upper()
+    lines = []
+    for resistor, _ in spec.resistors:
+        source = f"{upper}_{resistor}"
+        lines += [
+            f"alter VLOW_{source} dc=$&foot",
+            f"alter VHIGH_{source} dc=$&top",
+            "op",
+            f"let current_{name}_{resistor.lower()} = -i(VHIGH_{source})",
+            f"let return_{name}_{resistor.lower()} = i(VLOW_{source})",
+            f"alter VLOW_{source} dc=$&idle",
+            f"alter VHIGH_{source} dc=$&idle",
+        ]
+    return lines
+
+
+def array_check(spec, plots):
+    name = tag(spec)
+    lines = []
+    for resistor, count in spec.resistors:
+        vector = f"{name}_{resistor.lower()}"
+        plot = plots[vector]
+        lines += [
+            "unlet current leak",
+            f"let current = {plot}.current_{vector}",
+            f"let leak = abs(current - {plot}.return_{vector})",
+            f"let expected = {DROP_V:g}/({count}*unit_{name})",
+            "if current gt expected/3 and current lt 3*expected and leak lt 1e-4*current",
+            "else",
+            f"  echo Error: {spec.name} has no valid operating point at {resistor}",
+            "  print current expected leak",
+            "  let valid = 0",
+            "end",
+        ]
+    return lines
+
+
+def array_deck(arrays):
+    lines = [
+        "Resistor array ratio",
+        ".param vdd=3.3",
+        f".param sheet={SHEET_OHMS}",
+        f".param foot={{vdd/2-{DROP_V / 2:g}}} top={{vdd/2+{DROP_V / 2:g}}} idle={{vdd/2+{IDLE_V:g}}}",
+        ".csparam foot={foot} top={top} idle={idle}",
+        "",
+        "* The default reltol of 1e-3 leaves each current 0.1% uncertain, so the",
+        "* currents are solved to 1 ppm.",
+        ".options reltol=1e-6",
+        "",
+        f"* Each resistor is measured alone, with {DROP_V:g} V across it centred on VDD/2,",
+        "* where the front end's gain resistors sit. One drop for every resistor gives",
+        "* each about the same mean potential against the body, so the body and voltage",
+        "* terms of res_xhigh_po leave at most 0.003% in a ratio. The other resistors",
+        f"* idle {IDLE_V:g} V above VDD/2 and the body sits at 0 V, so a short from the",
+        "* measured resistor to either draws a current that only one of its two sources",
+        "* carries.",
+    ]
+    for spec in arrays:
+        array_ratios(spec)
+        lines += ["", *array_instance(spec)]
+
+    plots = {}
+    measurement = []
+    for spec in arrays:
+        for resistor, _ in spec.resistors:
+            plots[f"{tag(spec)}_{resistor.lower()}"] = f"op{len(plots) + 1}"
+        measurement += array_measurement(spec)
+    lines += [
+        "",
+        "* MEASUREMENT",
+        "* Each op leaves its own plot, op1 for the first resistor. A current fails its",
+        "* check when it is missing, not a number, more than a factor of 3 from units x",
+        "* sheet x L/W, or not returned through the resistor's other port to 1e-4.",
+        "* ngspice keeps a vector's old value when a new one cannot be read, so each",
+        "* check starts without the vectors of the one before. A run whose operating",
+        "* point fails a check quits with an error before it prints a figure.",
+        ".control",
+        *measurement,
+        "let valid = 1",
+    ]
+    for spec in arrays:
+        lines += array_check(spec, plots)
+    lines += ["if valid eq 0", "  quit 1", "end", ""]
+    for spec in arrays:
+        name = tag(spec)
+        for resistor, _ in spec.resistors:
+            vector = f"{name}_{resistor.lower()}"
+            lines.append(f"let resistance_{vector} = {DROP_V:g}/{plots[vector]}.current_{vector}")
+    for spec in arrays:
+        name = tag(spec)
+        for numerator, numerator_units, denominator, denominator_units in array_ratios(spec):
+            lines.append(f"let {ratio_figure(spec, numerator, denominator)} = "
+                         f"100*(resistance_{name}_{numerator.lower()}/resistance_{name}_{denominator.lower()}"
+                         f"*{denominator_units}/{numerator_units} - 1)")
+    figures = [ratio_figure(spec, numerator, denominator)
+               for spec in arrays for numerator, _, denominator, _ in array_ratios(spec)]
+    lines += [f"print {figure}" for figure in figures]
+    for figure in figures:
+        lines += [f"let ratio_error_pct = {figure}", "print ratio_error_pct"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 # DECKS
 
 def swept(specs, kind):
@@ -263,6 +410,7 @@ def decks(specs=None):
     return {
         "pair_offset.sp": pair_deck(swept(specs, DiffPair)),
         "mirror_ratio.sp": mirror_deck(swept(specs, CascodeMirror)),
+        "resarray_ratio.sp": array_deck(swept(specs, ResArray)),
     }
 
 

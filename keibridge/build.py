@@ -7,6 +7,7 @@ from keibridge.devices.mos import MosSize
 from keibridge.primitives.diffpair import DiffPair, write_pair
 from keibridge.primitives.guardring import RingCell, SpacingPair, write_ring_cell, write_spacing_pair
 from keibridge.primitives.mirror import CascodeMirror, write_mirror
+from keibridge.primitives.resarray import ResArray, write_resarray
 
 # PRIMITIVE SWEEP
 SWEEPS = {
@@ -29,10 +30,19 @@ SWEEPS = {
                       ring_width=0.505),
         CascodeMirror("mirror_pfet_odd", "pfet_g5v0d10v5", w=2.005, l=1.505, cascode_l=0.755, ratio=1, tap="ntap",
                       ring_width=0.555),
+        # Resistor arrays of the gain path
+        ResArray("resarray_stage2", w=5.73, l=20.0, resistors=(("R3A", 2), ("R3B", 2), ("R4A", 4), ("R4B", 4)),
+                 order="common_centroid", dummies=1,
+                 ratios=(("R4A", "R3A"), ("R4B", "R3B"), ("R3B", "R3A"), ("R4B", "R4A"))),
+        ResArray("resarray_gain", w=0.69, l=20.005, resistors=(("RF", 49), ("RG", 2)), order="interdigitated",
+                 dummies=1, ratios=(("RF", "RG"),)),
+        ResArray("resarray_divider", w=2.85, l=10.0, resistors=(("RA", 4), ("RB", 4)), order="common_centroid",
+                 dummies=1, ratios=(("RB", "RA"),)),
     ],
 }
 
-WRITERS = {RingCell: write_ring_cell, SpacingPair: write_spacing_pair, DiffPair: write_pair, CascodeMirror: write_mirror}
+WRITERS = {RingCell: write_ring_cell, SpacingPair: write_spacing_pair, DiffPair: write_pair, CascodeMirror: write_mirror,
+           ResArray: write_resarray}
 
 
 def build(kit, root):

@@ -21,6 +21,10 @@ def test_committed_decks_are_the_generator_output():
         assert (BENCHES / name).read_text() == text, f"benches/{name} differs; run python3 benches/write_benches.py"
 
 
+def test_every_committed_deck_is_written_from_the_sweep():
+    assert sorted(path.name for path in BENCHES.glob("*.sp")) == sorted(write_benches.decks())
+
+
 def test_every_swept_pair_and_mirror_prints_its_figures():
     decks = write_benches.decks()
     pairs = [spec for spec in SWEEPS["sky130"] if isinstance(spec, DiffPair)]
@@ -46,11 +50,13 @@ def test_mirror_reference_follows_the_reference_fingers():
 
 
 def test_every_servo_is_bounded():
-    for deck in write_benches.decks().values():
-        servos = [line for line in deck.splitlines() if line.startswith("BSERVO_")]
+    decks = write_benches.decks()
+    for name in ("pair_offset.sp", "mirror_ratio.sp"):
+        servos = [line for line in decks[name].splitlines() if line.startswith("BSERVO_")]
         assert servos
         for line in servos:
             assert re.search(r"V = (cm_[np]|swing)\*\(1 [-+] tanh\(", line), line
+    assert not re.search(r"(?m)^B", decks["resarray_ratio.sp"]), "the resistor array bench needs no servo"
 
 
 def test_unknown_device_is_refused():

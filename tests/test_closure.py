@@ -1,9 +1,13 @@
 import gzip
 import json
 import math
+import os
 import random
 import subprocess
 import sys
+import tomllib
+import xml.etree.ElementTree as ElementTree
+from importlib import resources
 from pathlib import Path
 
 import gdstk
@@ -15,7 +19,7 @@ from keibridge.devices.shapes import Box
 from keibridge.primitives.guardring import (
     RingCell, SpacingPair, build_ring_cell, build_spacing_pair, draw_ring,
 )
-from keibridge.tech import load
+from keibridge.tech import Tech, load
 
 TAP = (65, 44)
 PSDM = (94, 20)
@@ -589,7 +593,7 @@ def test_device_moved_out_of_its_ring_fails(tmp_path, capsys):
 
     results = closure.check(gds_path, closure.declarations_path(gds_path))
     lines = failures(results)
-    assert "ring body: FAIL (no device, poly over diff, in the declared inner box)" in lines
+    assert "ring body: FAIL (no device, poly over diff or resistor poly, in the declared inner box)" in lines
     assert any(line.startswith("device gate@") and "OUTSIDE (in no closed p-tap ring" in line for line in lines)
 
     status, printed = run([gds_path], capsys)
@@ -966,3 +970,240 @@ def test_every_built_cell_passes(tmp_path, capsys):
     assert status == 0, "\n".join(lines)
     assert lines[-1] == "CLOSURE PASS"
     assert not any(line.startswith("device ") for line in lines)
+
+
+# RESISTOR BODIES
+
+URPM = (79, 20)
+POLY_RS = (66, 13)
+UNIT_WIDTH = 0.69
+ARRAY = (2.0, 4.5, 7.0)
+
+
+def resistor(x, y0=2.0, y1=8.0, markers=(URPM, POLY_RS)):
+    shapes = box((x, y0, x + UNIT_WIDTH, y1), POLY)
+    if URPM in markers:
+        shapes += box((x - 0.2, y0 - 0.2, x + UNIT_WIDTH + 0.2, y1 + 0.2), URPM)
+    if POLY_RS in markers:
+        inset = (y1 - y0) / 4
+        shapes += box((x, y0 + inset, x + UNIT_WIDTH, y1 - inset), POLY_RS)
+    return shapes
+
+
+def resistor_array(places=ARRAY, markers=(URPM, POLY_RS)):
+    return [shape for x in places for shape in resistor(x, markers=markers)]
+
+
+def write_array(tmp_path, shapes, rings=None, devices=()):
+    return write_layout(tmp_path, shapes, cell="resarray_stage2", rings=rings or [body()], devices=devices)
+
+
+def found_devices(gds_path, tech=TECH):
+    layout = closure.read_layout(gds_path)
+    found = closure.survey(layout, layout.top_cell(), closure.kit_layers(tech))
+    return [device.name for device in found.devices]
+
+
+def stripped_table(kit="sky130", keep=()):
+    table = tomllib.loads((resources.files("keibridge.tech") / "sky130.toml").read_text(encoding="utf-8"))
+    table["kit"] = kit
+    for name in closure.RESISTOR_MARKERS:
+        table["layers"].pop(name, None)
+    for name, layer in keep:
+        table["layers"][name] = {"gds": list(layer)}
+    return table
+
+
+@pytest.mark.parametrize(
+    "markers", [(URPM, POLY_RS), (POLY_RS,), (URPM,)], ids=["urpm and poly rs", "poly rs only", "urpm only"]
+)
+def test_ring_holding_only_resistor_bodies_passes(tmp_path, capsys, markers):
+    gds_path = write_array(tmp_path, tap_ring() + resistor_array(markers=markers))
+
+    assert found_devices(gds_path) == ["resistor@2.345,5.000", "resistor@4.845,5.000", "resistor@7.345,5.000"]
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    assert failures(results) == []
+    assert single(gds_path).closed
+
+    status, lines = run([gds_path], capsys)
+    assert status == 0
+    assert not any(line.startswith("device ") for line in lines)
+    assert lines[-1] == "CLOSURE PASS"
+
+
+def test_resistors_beside_a_gate_in_one_ring_pass(tmp_path):
+    gds_path = write_array(tmp_path, tap_ring() + resistor_array((2.0, 3.5)), devices=[GATE])
+
+    assert found_devices(gds_path) == ["resistor@2.345,5.000", "resistor@3.845,5.000", "gate@6.000,6.000"]
+    assert failures(closure.check(gds_path, closure.declarations_path(gds_path))) == []
+
+
+@pytest.mark.parametrize("markers", [(), (MET1,)], ids=["bare", "under met1"])
+def test_poly_wire_in_a_ring_is_not_a_device(tmp_path, capsys, markers):
+    wire = box((1.0, 4.0, 9.0, 4.5), POLY) + [shape for layer in markers for shape in box((0.8, 3.8, 9.2, 4.7), layer)]
+    gds_path = write_array(tmp_path, tap_ring() + wire)
+
+    assert found_devices(gds_path) == []
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    assert failures(results) == [
+        "ring body: FAIL (no device, poly over diff or resistor poly, in the declared inner box)"
+    ]
+
+    status, lines = run([gds_path], capsys)
+    assert status == 1
+    assert lines[-1] == "CLOSURE FAIL"
+
+
+@pytest.mark.parametrize("marker", [URPM, POLY_RS], ids=["urpm", "poly rs"])
+@pytest.mark.parametrize("overlap", [0.0, 0.005], ids=["abutting", "one grid step"])
+def test_marker_must_overlap_the_poly(tmp_path, marker, overlap):
+    x0, y0, x1, y1 = (4.0, 2.0, 4.0 + UNIT_WIDTH, 8.0)
+    shapes = box((x0, y0, x1, y1), POLY) + box((x1 - overlap, y0, x1 + 1.0, y1), marker)
+    gds_path = write_array(tmp_path, tap_ring() + shapes)
+
+    devices = found_devices(gds_path)
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    if overlap:
+        assert devices == [f"resistor@{x1 - overlap / 2:.3f},5.000"]
+        assert failures(results) == []
+    else:
+        assert devices == []
+        assert failures(results) == [
+            "ring body: FAIL (no device, poly over diff or resistor poly, in the declared inner box)"
+        ]
+
+
+def test_marker_without_poly_is_not_a_device(tmp_path):
+    shapes = box((2.0, 2.0, 8.0, 8.0), URPM) + box((3.0, 3.0, 7.0, 7.0), POLY_RS)
+    gds_path = write_array(tmp_path, tap_ring() + shapes)
+    assert found_devices(gds_path) == []
+
+
+def test_resistor_outside_every_ring_fails(tmp_path, capsys):
+    shapes = tap_ring() + resistor_array() + resistor(15.0)
+    gds_path = write_array(tmp_path, shapes)
+
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    assert failures(results) == ["device resistor@15.345,5.000: OUTSIDE (in no closed p-tap ring)"]
+
+    status, lines = run([gds_path], capsys)
+    assert status == 1
+    assert "device resistor@15.345,5.000: OUTSIDE (in no closed p-tap ring)" in lines
+    assert lines[-1] == "CLOSURE FAIL"
+
+
+def test_resistors_and_a_gate_outside_are_counted_together(tmp_path):
+    shapes = tap_ring() + resistor_array() + resistor(15.0) + resistor(17.0)
+    gds_path = write_array(tmp_path, shapes, devices=[(19.75, 5.5, 20.25, 6.5)])
+
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    assert failures(results) == ["device resistor@15.345,5.000: OUTSIDE (in no closed p-tap ring, 3 devices)"]
+
+
+def test_several_resistors_outside_are_counted(tmp_path):
+    shapes = tap_ring() + resistor_array() + resistor(15.0) + resistor(17.0)
+    gds_path = write_array(tmp_path, shapes)
+
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    assert failures(results) == ["device resistor@15.345,5.000: OUTSIDE (in no closed p-tap ring, 2 resistors)"]
+
+
+WHOLE_WELL = box((-0.33, -0.33, 10.33, 10.33), NWELL)
+RING_WELL = ring((-0.33, -0.33, 10.33, 10.33), (1.16, 1.16, 1.16, 1.36), NWELL)
+INNER_WELL = box((1.5, 1.5, 8.5, 8.5), NWELL)
+
+
+@pytest.mark.parametrize("tap, well, message", [
+    ("ptap", [], None),
+    ("ntap", WHOLE_WELL, None),
+    ("ntap", RING_WELL, "OUTSIDE (in no closed p-tap ring, inside only body of the wrong type for its p-substrate, "
+                   "3 resistors)"),
+    ("ptap", INNER_WELL, "OUTSIDE (in no closed n-tap ring, inside only body of the wrong type for its n-well, "
+                         "3 resistors)"),
+], ids=["ptap ring on substrate", "ntap ring in nwell", "ntap ring outside nwell", "ptap ring round an nwell"])
+def test_resistor_needs_the_tap_type_of_its_well(tmp_path, capsys, tap, well, message):
+    implant = PSDM if tap == "ptap" else NSDM
+    shapes = tap_ring(implant=implant) + resistor_array() + well
+    gds_path = write_array(tmp_path, shapes, rings=[body(layers=(TAP, implant))])
+
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    assert single(gds_path).closed
+    expected = [] if message is None else [f"device resistor@2.345,5.000: {message}"]
+    assert failures(results) == expected
+
+    status, lines = run([gds_path], capsys)
+    assert status == (0 if message is None else 1)
+    assert lines[-1] == ("CLOSURE PASS" if message is None else "CLOSURE FAIL")
+
+
+def test_resistor_across_the_nwell_edge_fails(tmp_path):
+    shapes = tap_ring() + resistor_array((4.5,)) + box((4.8, 1.0, 9.0, 9.0), NWELL)
+    gds_path = write_array(tmp_path, shapes)
+
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    assert failures(results) == ["device resistor@4.845,5.000: FAIL (resistor straddles the n-well edge)"]
+
+
+def test_open_tap_round_a_resistor_fails(tmp_path):
+    u_shape = tap_shape((1.0, 1.0, 3.0, 1.3), (1.0, 1.0, 1.3, 3.5), (2.7, 1.0, 3.0, 3.5))
+    shapes = tap_ring() + u_shape + resistor(1.7, 1.6, 3.2)
+    gds_path = write_array(tmp_path, shapes)
+
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    assert failures(results) == [
+        "ring tap@1.000,1.000: OPEN (tap reaches round resistor@2.045,2.400 but does not close into a loop)"
+    ]
+
+
+def test_loop_holding_a_resistor_outside_the_inner_box_fails(tmp_path):
+    outer = (0.0, 0.0, 12.0, 10.0)
+    shapes = tap_ring(outer=outer) + resistor_array((2.0, 4.5, 10.0))
+    rings = [body(inner=[1.5, 1.5, 8.5, 8.5], hole=opening(outer, (0.5, 0.5, 0.5, 0.7)))]
+    gds_path = write_array(tmp_path, shapes, rings=rings)
+
+    results = closure.check(gds_path, closure.declarations_path(gds_path))
+    assert failures(results) == [
+        "ring body: FAIL (its loop also holds resistor@10.345,5.000, outside the declared inner box)"
+    ]
+
+
+# RESISTOR MARKERS IN THE KIT TABLE
+
+@pytest.mark.parametrize("missing", closure.RESISTOR_MARKERS)
+def test_kit_table_without_a_resistor_marker_fails(tmp_path, capsys, monkeypatch, missing):
+    kept = [(name, (1, 1)) for name in closure.RESISTOR_MARKERS if name != missing]
+    tech = Tech("nokit", stripped_table("nokit", kept))
+    gds_path = write_array(tmp_path, tap_ring() + resistor_array())
+
+    with pytest.raises(closure.ClosureError, match=f"kit nokit has no layer '{missing}'"):
+        closure.check(gds_path, closure.declarations_path(gds_path), kit=tech)
+
+    monkeypatch.setattr(closure.kit_tables, "load", lambda kit: tech)
+    status, lines = run(["--kit", "nokit", gds_path], capsys)
+    assert status == 2
+    assert f"has no layer '{missing}'" in lines[0]
+    assert lines[-1] == "CLOSURE FAIL"
+
+
+def test_sky130_table_without_the_markers_takes_the_lyp_numbers():
+    layers = closure.kit_layers(Tech("sky130", stripped_table()))
+    assert layers.resistor_markers == ((66, 13), (79, 20))
+
+
+@pytest.mark.parametrize("name", closure.RESISTOR_MARKERS)
+def test_kit_table_entry_wins_over_the_fallback(name):
+    layers = closure.kit_layers(Tech("sky130", stripped_table(keep=[(name, (200, 7))])))
+    assert layers.resistor_markers[closure.RESISTOR_MARKERS.index(name)] == (200, 7)
+
+
+def test_resistor_markers_match_the_kit_layer_file():
+    lyp = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+    sources = {}
+    for entry in ElementTree.parse(lyp).getroot().iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        if name and source:
+            sources[name.split(" - ")[0]] = tuple(int(number) for number in source.split("@")[0].split("/"))
+
+    expected = {"poly_rs": sources["poly.res"], "urpm": sources["urpm"]}
+    assert dict(zip(closure.RESISTOR_MARKERS, closure.kit_layers(TECH).resistor_markers)) == expected
+    assert closure.KIT_TABLE_FALLBACK["sky130"] == expected

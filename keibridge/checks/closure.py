@@ -26,6 +26,14 @@ TAP_NAMES = {"ptap": "p-tap", "ntap": "n-tap"}
 # diff/tap.14 (diff_width_hv, 0.29 um) covers HV diffusion only, never a tap.
 TAP_WIDTH_RULE = "tap_width"
 
+# Poly under any of these layers is a resistor body: the poly resistor id and the
+# res_xhigh_po implant (Magic extracts res_xhigh_po from poly AND urpm AND poly.res).
+RESISTOR_MARKERS = ("poly_rs", "urpm")
+
+# Used only where the kit table lacks a marker. The numbers are those of sky130A.lyp
+# (poly.res 66/13, urpm 79/20). Any other kit must list its markers.
+KIT_TABLE_FALLBACK = {"sky130": {"poly_rs": (66, 13), "urpm": (79, 20)}}
+
 
 class ClosureError(Exception):
     pass
@@ -61,6 +69,13 @@ class RingResult:
 
     def line(self):
         return f"ring {self.name}: {self.message}"
+
+
+@dataclass(frozen=True)
+class Device:
+    kind: str  # "gate" or "resistor"
+    polygon: db.Polygon
+    name: str
 
 
 @dataclass(frozen=True)
@@ -199,6 +214,7 @@ class KitLayers:
     nwell: tuple[int, int]
     implants: dict
     tap_width: float
+    resistor_markers: tuple[tuple[int, int], ...]
 
 
 def kit_layers(tech):
@@ -210,9 +226,20 @@ def kit_layers(tech):
             nwell=tech.layer("nwell"),
             implants={kind: tech.layer(implant) for kind, implant in TAP_IMPLANTS.items()},
             tap_width=tech.rule(TAP_WIDTH_RULE),
+            resistor_markers=tuple(resistor_marker(tech, name) for name in RESISTOR_MARKERS),
         )
     except KeyError as error:
         raise ClosureError(f"kit {tech.kit}: {error.args[0]}") from error
+
+
+def resistor_marker(tech, name):
+    try:
+        return tech.layer(name)
+    except KeyError:
+        fallback = KIT_TABLE_FALLBACK.get(tech.kit, {})
+        if name not in fallback:
+            raise
+        return fallback[name]
 
 
 # LAYOUT
@@ -431,7 +458,7 @@ class Piece:
 @dataclass
 class Survey:
     dbu: float
-    gates: list
+    devices: list
     nwell: db.Region
     pieces: list = field(default_factory=list)
 
@@ -445,8 +472,7 @@ def survey(layout, cell, layers):
     tap = flat_layer(layout, cell, layers.tap)
     implants = {kind: flat_layer(layout, cell, layer) for kind, layer in layers.implants.items()}
     nwell = flat_layer(layout, cell, layers.nwell).merged()
-    gates = (flat_layer(layout, cell, layers.poly) & flat_layer(layout, cell, layers.diff)).merged(True, 0)
-    found = Survey(dbu, sorted(gates.each(), key=lambda gate: (gate.bbox().bottom, gate.bbox().left)), nwell)
+    found = Survey(dbu, find_devices(layout, cell, layers), nwell)
 
     for polygon in sorted(tap.each(), key=lambda shape: (shape.bbox().bottom, shape.bbox().left)):
         found.pieces.append(Piece(polygon, f"tap@{where(polygon.bbox(), dbu)}"))
@@ -458,6 +484,22 @@ def survey(layout, cell, layers):
         if not piece.loop:
             judge_open_piece(piece, found)
     return found
+
+
+def find_devices(layout, cell, layers):
+    poly = flat_layer(layout, cell, layers.poly)
+    gates = (poly & flat_layer(layout, cell, layers.diff)).merged(True, 0)
+    markers = db.Region()
+    for layer in layers.resistor_markers:
+        markers += flat_layer(layout, cell, layer)
+    resistors = (poly & markers).merged(True, 0)
+
+    devices = [
+        Device(kind, polygon, f"{kind}@{centre(polygon, layout.dbu)}")
+        for kind, shapes in (("gate", gates), ("resistor", resistors))
+        for polygon in shapes.each()
+    ]
+    return sorted(devices, key=lambda device: (device.polygon.bbox().bottom, device.polygon.bbox().left, device.kind))
 
 
 def judge_loop(piece, implants, nwell, minimum, dbu):
@@ -508,9 +550,9 @@ def judge_open_piece(piece, found):
     # A piece without a hole is a device tap only where it sits in a ring's hole
     # and reaches round nothing.
     wrapped = pockets(piece.polygon)
-    for gate in found.gates:
-        if any(not (db.Region(pocket) & db.Region(gate)).is_empty() for pocket in wrapped):
-            piece.failure = f"OPEN (tap reaches round gate@{centre(gate, found.dbu)} but does not close into a loop)"
+    for device in found.devices:
+        if any(not (db.Region(pocket) & db.Region(device.polygon)).is_empty() for pocket in wrapped):
+            piece.failure = f"OPEN (tap reaches round {device.name} but does not close into a loop)"
             return
     if wrapped:
         place = centre(wrapped[0], found.dbu)
@@ -588,12 +630,13 @@ def check_declared(layout, cell, ring, found, tap_layer):
             return RingResult(ring.name, False, piece.narrowest, piece.failure), piece
 
     # devices inside the declared box
-    if not any(not (db.Region(gate) & db.Region(box)).is_empty() for gate in found.gates):
-        return failed(ring, "FAIL (no device, poly over diff, in the declared inner box)"), piece
+    if not any(not (db.Region(device.polygon) & db.Region(box)).is_empty() for device in found.devices):
+        message = "FAIL (no device, poly over diff or resistor poly, in the declared inner box)"
+        return failed(ring, message), piece
     opening = hole(loop)
-    for gate in found.gates:
-        if covers(opening, gate) and not covers(db.Polygon(box), gate):
-            message = f"FAIL (its loop also holds gate@{centre(gate, layout.dbu)}, outside the declared inner box)"
+    for device in found.devices:
+        if covers(opening, device.polygon) and not covers(db.Polygon(box), device.polygon):
+            message = f"FAIL (its loop also holds {device.name}, outside the declared inner box)"
             return failed(ring, message), piece
 
     width = narrowest_width(loop) * layout.dbu
@@ -617,30 +660,32 @@ def failed(ring, message):
 
 def check_devices(found):
     failures = {}
-    for gate in found.gates:
-        message = device_failure(gate, found)
+    for device in found.devices:
+        message = device_failure(device, found)
         if message:
-            failures.setdefault(message, []).append(f"gate@{centre(gate, found.dbu)}")
+            failures.setdefault(message, []).append(device)
 
     results = []
-    for message, gates in failures.items():
-        if len(gates) > 1:
-            message = f"{message[:-1]}, {len(gates)} gates)"
-        results.append(DeviceResult(gates[0], False, None, message))
+    for message, devices in failures.items():
+        if len(devices) > 1:
+            kinds = {device.kind for device in devices}
+            noun = f"{kinds.pop()}s" if len(kinds) == 1 else "devices"
+            message = f"{message[:-1]}, {len(devices)} {noun})"
+        results.append(DeviceResult(devices[0].name, False, None, message))
     return results
 
 
-def device_failure(gate, found):
-    shape = db.Region(gate)
+def device_failure(device, found):
+    shape = db.Region(device.polygon)
     if (shape & found.nwell).is_empty():
         needed = "ptap"
     elif (shape - found.nwell).is_empty():
         needed = "ntap"
     else:
-        return "FAIL (gate straddles the n-well edge)"
+        return f"FAIL ({device.kind} straddles the n-well edge)"
     wanted = TAP_NAMES[needed]
 
-    holders = [loop for loop in found.loops if loop.surrounds(gate)]
+    holders = [loop for loop in found.loops if loop.surrounds(device.polygon)]
     own = [loop for loop in holders if loop.kind == needed]
     if not own:
         well = "n-well" if needed == "ntap" else "p-substrate"

@@ -80,6 +80,28 @@ SKY130_RULES = (
     ("nsdm_space", "nsdm.1", None, None),
     ("psdm_width", "psdm.2", None, None),
     ("psdm_space", "psdm.1", None, None),
+    ("res_width", None, "P+ poly.1a", "uhrpoly"),
+    ("res_space", "poly.2", "poly.2", "uhrpoly,xpc uhrpoly,xpc"),
+    ("res_poly_space", None, "poly.9", "uhrpoly,xpc *poly"),
+    ("res_diff_space", None, "poly.9", "uhrpoly,xpc alldiff"),
+    ("res_head_length", None, "licon.1c + li.5", "xpc/a uhrpoly"),
+    ("res_head_li_width", None, "licon.1b + 2 * li.5", "xpc/li"),
+    ("urpm_space", "urpm.2", None, None),
+)
+
+# Sizes that Magic's GDS output gives the resistor layers.  key, KLayout rule
+# id, output layer, the line that picks the step (keyword and one type or
+# name it lists), the operation after that line, and which of its fields.
+SKY130_OUTPUT_RULES = (
+    ("urpm_width", "urpm.1a", "URPM", ("bloat-all", "uhrpoly"), "grow-min", 0),
+    ("urpm_enclose_res", None, "URPM", ("bloat-all", "uhrpoly"), "grow", 0),
+    ("npc_enclose_res", None, "NPC", ("layer", "uhrpoly"), "grow", 0),
+    ("psdm_enclose_res", None, "basePSDM", ("or", "uhrpoly"), "grow", 0),
+    ("poly_rs_head_overlap", None, "POLYRES", ("layer", "uhrpoly"), "grow", 0),
+    ("res_contact_border", None, "CONT", ("and-not", "xpc_horiz"), "slots", 0),
+    ("res_contact_width", None, "CONT", ("and-not", "xpc_horiz"), "slots", 1),
+    ("res_contact_space", None, "CONT", ("and-not", "xpc_horiz"), "slots", 2),
+    ("res_contact_length", None, "CONT", ("and-not", "xpc_horiz"), "slots", 4),
 )
 
 SKY130_LAYERS = (
@@ -104,6 +126,8 @@ SKY130_LAYERS = (
     ("hvi", "hvi.drawing"),
     ("hvntm", "hvntm.drawing"),
     ("npc", "npc.drawing"),
+    ("poly_rs", "poly.res"),
+    ("urpm", "urpm"),
     ("boundary", "prBoundary.boundary"),
 )
 
@@ -113,6 +137,11 @@ SKY130_RECIPES = (
     ("pfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", ("diff", "poly", "psdm", "hvi", "nwell")),
     ("ntap", None, ("tap", "nsdm", "nwell", "hvi")),
     ("ptap", None, ("tap", "psdm", "hvi")),
+)
+
+# recipe, SPICE subcircuit of any width, layers
+SKY130_RESISTORS = (
+    ("res_xhigh_po", "sky130_fd_pr__res_xhigh_po", ("poly", "poly_rs", "urpm", "psdm", "npc", "licon", "li")),
 )
 
 
@@ -128,6 +157,9 @@ class Kit:
     layers: tuple
     recipes: tuple
     fallback_length_rule: str
+    device_generator: str = ""
+    output_rules: tuple = ()
+    resistors: tuple = ()
 
 
 KITS = {
@@ -142,6 +174,9 @@ KITS = {
         layers=SKY130_LAYERS,
         recipes=SKY130_RECIPES,
         fallback_length_rule="gate_length_hv",
+        device_generator="libs.tech/magic/sky130A.tcl",
+        output_rules=SKY130_OUTPUT_RULES,
+        resistors=SKY130_RESISTORS,
     ),
 }
 
@@ -347,6 +382,7 @@ class MagicTech:
         self.unit_nm = self._drc_unit(lines, lines[start:stop], start)
         self.rules = self._drc_rules(lines, start, stop)
         self.grid_nm = self._gridlimit(lines)
+        self.output = self._output_blocks(lines)
 
     def _drc_style(self, lines):
         first, last = _section(lines, "drc", self.path)
@@ -419,10 +455,17 @@ class MagicTech:
             and len(rule.layers) >= len(wanted)
             and all(names <= set(field.split(",")) for names, field in zip(wanted, rule.layers))
         ]
-        if len(selected) != 1:
-            lines = ", ".join(str(rule.line) for rule in selected) or "none"
+        lines = ", ".join(str(rule.line) for rule in selected) or "none"
+        if not selected:
             raise KitFileError(f"{self.path}: expected one drc line with tag ({tag}) and layers '{layers}', found lines: {lines}")
-        rule = selected[0]
+
+        # The kit states poly.9 twice for the precision resistors; lines that agree count as one.
+        values = {self._value(rule, tag) for rule in selected}
+        if len(values) != 1:
+            raise KitFileError(f"{self.path}: expected one drc line with tag ({tag}) and layers '{layers}', found lines: {lines}")
+        return values.pop()
+
+    def _value(self, rule, tag):
         where = f"{self.path}:{rule.line}"
         if rule.keyword not in MAGIC_VALUE_FIELD:
             raise KitFileError(f"{where}: rule ({tag}) uses '{rule.keyword}', which this script does not read")
@@ -441,6 +484,53 @@ class MagicTech:
         if stated and _decimal(stated.group(1), where) != result:
             raise KitFileError(f"{where}: rule ({tag}) checks {result} um but its message says {stated.group(1)} um")
         return result
+
+    # GDS output steps
+
+    def _output_blocks(self, lines):
+        first, last = _section(lines, "cifoutput", self.path)
+        styles = {lines[start].split()[1]: (start, stop) for start, stop in _styles(lines, first, last)}
+        if "gdsii" not in styles:
+            raise KitFileError(f"{self.path}: no cifoutput style 'gdsii'")
+        start, stop = styles["gdsii"]
+        _, nanometers = self._cif_scale(lines, "gdsii")
+        self.output_nm = Decimal(1) if nanometers else Decimal(10)
+        blocks, current = [], None
+        for number in range(start + 1, stop):
+            fields = lines[number].split("#", 1)[0].split()
+            if not fields:
+                continue
+            if fields[0] in ("layer", "templayer"):
+                if len(fields) < 2:
+                    raise KitFileError(f"{self.path}:{number + 1}: output layer without a name")
+                current = (fields[1], [])
+                blocks.append(current)
+            if current is not None:
+                current[1].append((number + 1, fields))
+        return blocks
+
+    def output_rule(self, name, after, operation, index):
+        keyword, wanted = after
+        picked = []
+        for block, steps in self.output:
+            if block != name:
+                continue
+            for position, (_, fields) in enumerate(steps):
+                listed = {item for field in fields[1:] for item in field.split(",")}
+                if fields[0] == keyword and wanted in listed:
+                    picked.append((steps, position))
+        described = f"output layer {name} after '{keyword} ... {wanted}'"
+        if len(picked) != 1:
+            raise KitFileError(f"{self.path}: expected one cifoutput step for {described}, found {len(picked)}")
+        steps, position = picked[0]
+        following = [(line, fields) for line, fields in steps[position + 1:] if fields[0] == operation]
+        if not following:
+            raise KitFileError(f"{self.path}: no '{operation}' follows {described}")
+        line, fields = following[0]
+        where = f"{self.path}:{line}"
+        if len(fields) <= index + 1 or not fields[index + 1].isdigit():
+            raise KitFileError(f"{where}: cannot read field {index + 1} of '{operation}' for {described}")
+        return _decimal(fields[index + 1], where) * self.output_nm / 1000
 
 
 # LAYERS
@@ -474,10 +564,18 @@ def read_layers(path, wanted):
 
 # RECIPES
 
+def _spice_files(models):
+    # Folders of the kit may be links, which rglob does not enter.
+    found = []
+    for folder, _, names in os.walk(models, followlinks=True):
+        found += [Path(folder) / name for name in names if name.endswith(".spice")]
+    return sorted(found)
+
+
 def _subcircuit(models, model):
     definition = re.compile(rf"^\.subckt\s+{re.escape(model)}\s.*?^\.ends\b", re.M | re.S | re.I)
     found = []
-    for path in sorted(models.rglob("*.spice")):
+    for path in _spice_files(models):
         found += [(path, match.group(0)) for match in definition.finditer(_read(path))]
     if len(found) != 1:
         raise KitFileError(f"{models}: expected one .subckt {model} in the kit's spice files, found {len(found)}")
@@ -530,10 +628,116 @@ def read_recipes(kit, root, rules, layers):
                 entry["size_source"] = f"no bin data in the model; min_length is rule {kit.fallback_length_rule} ({rule['magic'][0]})"
         entry["layers"] = list(recipe_layers)
         recipes[recipe] = entry
+    for recipe, model, recipe_layers in kit.resistors:
+        recipes[recipe] = read_resistor(kit, root, model, recipe_layers, layers)
     return recipes
 
 
+# The kit draws a precision poly resistor only in the widths of its fixed-width
+# subcircuits, each a wrapper of the one scalable model.
+def _fixed_widths(models, model):
+    wrapper = re.compile(rf"^\.subckt\s+(?P<name>{re.escape(model)}_\w+)\s.*?^\.ends\b", re.M | re.S | re.I)
+    found = {}
+    for path in _spice_files(models):
+        for match in wrapper.finditer(_read(path)):
+            where = f"{path}: .subckt {match.group('name')}"
+            calls = re.findall(rf"^\s*x\S*\s+\S+\s+\S+\s+\S+\s+{re.escape(model)}\s+(.*)$", match.group(0), re.M | re.I)
+            if len(calls) != 1:
+                raise KitFileError(f"{where}: expected one instance of {model}, found {len(calls)}")
+            width = re.search(rf"(?<![\w.])w\s*=\s*({NUMBER})(?![\w.])", calls[0], re.I)
+            if not width:
+                raise KitFileError(f"{where}: the instance of {model} has no fixed w")
+            name = match.group("name")
+            if name in found:
+                raise KitFileError(f"{where}: defined more than once")
+            found[name] = (_decimal(width.group(1), where), path)
+    if not found:
+        raise KitFileError(f"{models}: no fixed-width subcircuit of {model} in the kit's spice files")
+    return found
+
+
+DEFAULTS = re.compile(r"^proc\s+\S*::(?P<name>\w+)_defaults\s*\{\s*\}\s*\{\s*return\s*\{", re.M)
+
+
+def _braced(text, start, where):
+    depth = 1
+    for end in range(start, len(text)):
+        if text[end] == "{":
+            depth += 1
+        elif text[end] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[start:end]
+    raise KitFileError(f"{where}: unbalanced braces")
+
+
+def _generator_defaults(path, names):
+    text = _read(path)
+    found = {}
+    for match in DEFAULTS.finditer(text):
+        name = match.group("name")
+        if name not in names:
+            continue
+        where = f"{path}: {name}_defaults"
+        if name in found:
+            raise KitFileError(f"{where}: defined more than once")
+        body = _braced(text, match.end(), where).replace("\\\n", " ")
+        # lists such as the compatible devices count as one value
+        body = re.sub(r"\{[^{}]*\}", "{}", body)
+        fields = body.split()
+        if len(fields) % 2:
+            raise KitFileError(f"{where}: the defaults are not pairs of name and value")
+        found[name] = dict(zip(fields[0::2], fields[1::2]))
+    missing = sorted(set(names) - set(found))
+    if missing:
+        raise KitFileError(f"{path}: no device defaults for {', '.join(missing)}")
+    return found
+
+
+def read_resistor(kit, root, model, recipe_layers, layers):
+    missing = [layer for layer in recipe_layers if layer not in layers]
+    if missing:
+        raise KitFileError(f"recipe of {model} uses layers missing from the table: {', '.join(missing)}")
+    models = root / kit.pdk / kit.models
+    path, _ = _subcircuit(models, model)
+    fixed = _fixed_widths(models, model)
+    generator = root / kit.pdk / kit.device_generator
+    defaults = _generator_defaults(generator, fixed)
+
+    # widest last; each generator default must name the model's own width
+    ordered = sorted(fixed.items(), key=lambda item: item[1][0])
+    lengths = []
+    for name, (width, _) in ordered:
+        where = f"{generator}: {name}_defaults"
+        for key in ("w", "wmin", "lmin"):
+            if key not in defaults[name]:
+                raise KitFileError(f"{where}: no {key}")
+        for key in ("w", "wmin"):
+            if _decimal(defaults[name][key], where) != width:
+                raise KitFileError(f"{where}: {key} {defaults[name][key]} differs from the model's w = {width}")
+        lengths.append(_decimal(defaults[name]["lmin"], where))
+    wrapper_files = sorted({wrapper for _, (_, wrapper) in ordered})
+    return {
+        "model": model,
+        "model_file": "$PDK_ROOT/" + path.relative_to(root).as_posix(),
+        "widths": [_float(width) for _, (width, _) in ordered],
+        "models": [name for name, _ in ordered],
+        "models_file": ["$PDK_ROOT/" + wrapper.relative_to(root).as_posix() for wrapper in wrapper_files],
+        "min_length": _float(max(lengths)),
+        "size_source": f"widths from the fixed-width subcircuits of {model}; min_length is lmin of the kit's device generator",
+        "layers": list(recipe_layers),
+    }
+
+
 # TABLE
+
+def _entry(sources):
+    # Every rule here is a minimum, so the stricter source is the larger.
+    entry = {"value": _float(max(value for _, value in sources.values()))}
+    for source, (tag, value) in sources.items():
+        entry[source] = [tag, _float(value)]
+    return entry
+
 
 def read_rules(kit, deck, magic):
     rules = {}
@@ -543,11 +747,13 @@ def read_rules(kit, deck, magic):
             sources["klayout"] = (klayout_id, deck.rule(klayout_id))
         if magic_tag:
             sources["magic"] = (magic_tag, magic.rule(magic_tag, magic_layers))
-        # Every rule here is a minimum, so the stricter source is the larger.
-        entry = {"value": _float(max(value for _, value in sources.values()))}
-        for source, (tag, value) in sources.items():
-            entry[source] = [tag, _float(value)]
-        rules[key] = entry
+        rules[key] = _entry(sources)
+    for key, klayout_id, name, after, operation, index in kit.output_rules:
+        sources = {}
+        if klayout_id:
+            sources["klayout"] = (klayout_id, deck.rule(klayout_id))
+        sources["magic"] = (f"cifoutput {name} {operation}", magic.output_rule(name, after, operation, index))
+        rules[key] = _entry(sources)
     return rules
 
 
@@ -572,6 +778,7 @@ def build_table(kit, root):
             "magic": f"$PDK_ROOT/{kit.pdk}/{kit.magic}",
             "layers": f"$PDK_ROOT/{kit.pdk}/{kit.layer_properties}",
             "models": f"$PDK_ROOT/{kit.pdk}/{kit.models}",
+            **({"device_generator": f"$PDK_ROOT/{kit.pdk}/{kit.device_generator}"} if kit.device_generator else {}),
         },
         "layers": layers,
         "rules": rules,

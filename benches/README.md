@@ -16,6 +16,14 @@ An nfet pair sits at VDD/2. A pfet pair sits at VDD/2 - 0.3 V, because at VDD/2 
 
 `mirror_ratio.sp` forces each reference current (5 uA for each reference finger) into DR and holds DO at 1.2 V from its source rail, with the cascode gates at 1.9 V from it. A servo drives G until DR sits within about 1 mV of DO. The ratio error I(DO) / (N x Iref) - 1 is printed as `ratio_error_CELL_pct` and once more for each cell as `ratio_error_pct`.
 
+## Resistor array ratio
+
+`resarray_ratio.sp` measures each resistor of each swept array alone, in an operating point of its own. The measured resistor has 0.1 V across it centred on VDD/2, where the front end's gain resistors sit (VDD/2 - 0.05 V on its first port, VDD/2 + 0.05 V on its second). The other resistors of every array idle at VDD/2 + 0.15 V on both ports, and the body sits at 0 V. Its resistance is 0.1 V over the current, and the error of each ratio that the array's spec lists, (R_num / R_den) / (n_num / n_den) - 1 for unit counts n, is printed as `ratio_error_CELL_NUM_DEN_pct` (for example `ratio_error_stage2_r4a_r3a_pct`) and once more for each ratio as `ratio_error_pct`. The bench has no servo.
+
+Every resistor sees the same 0.1 V, so each sits at about the same mean potential against the body, and the body and voltage terms of the res_xhigh_po model nearly cancel in a ratio. What is left is at most 0.003%, and with the kit's units in series it is 0.0007% for R4/R3 and 0.0013% for RF/RG. The idle potentials make a short from the measured resistor to another resistor or to the body draw a current that only one of its two sources carries.
+
+On the extracted arrays the worst ratio error is -0.036% (R4A/R3A at ff_cold and sf_cold, -0.031% at tt, in `signoff run signoff/primitives_sky130.toml`). The figures hardly depend on the supply, so ss_hot equals fs_hot to 0.0001%, and they are smallest where the sheet resistance is highest, because the wire resistance then counts for less. On the schematics the bias alone leaves 0.0007% in R4/R3 and 0.0013% in RF/RG at every corner.
+
 ## Rules for every bench
 
 Every servo is bounded to the rails. Ours pass their error through a tanh, so G swings from 0 V to VDD and GA from 0 V to twice its common mode. The earlier decks used an unbounded B source with a gain of 1e9, and at fs_hot, ff_cold and sf_cold some samples settled with a gate at 465 V or -264 kV, which the pair bench then printed as an offset.
@@ -31,6 +39,8 @@ A run without a valid operating point fails and prints no figure. After `op` the
 | mirror | V(DR) - V(DO) | within 5 mV | 0.87 mV |
 | mirror | V(G) | 10% to 90% of VDD | 28% to 70% |
 | mirror | I(DO) with DO 0.1 V nearer its source rail | within 1% | 0.11% |
+| resarray | current of each resistor against 0.1 V / (units x 2 kOhm/sq x L/W) | within a factor of 3 | 0.79 to 1.17 |
+| resarray | difference of the currents in the two ports | at most 1e-4 of the current | 5.4e-9 |
 
 The last mirror check finds a cascode out of saturation. It needs a first operating point with every output moved, so the mirror deck solves twice.
 
@@ -47,6 +57,17 @@ tests/test_benches.py runs the committed decks with the kit's models and the cel
 
 With the earlier decks, the sf_cold samples printed an offset of 1.06e6 mV here. The whole file takes about 30 s on 2 cores.
 
+tests/test_resarray_bench.py runs the resistor array deck on the arrays' schematics and on cells of its own, each resistor being its kit units in series:
+- the drawn counts, with every ratio within 0.01%,
+- planted counts (3 units in R3A, 50 in RF, 3 in RB) against hand values,
+- 40 mismatch samples at ss_hot, with every ratio within 10%,
+- a void run for an open unit, a shorted RG, R3A joined to R3B through 1 Ohm, a 100 MOhm leak from RF to the body, RB with one unit of four, each check pushed past a sound run and a vector that no plot holds,
+- RG as an ideal resistor at 2.99 and 3.01 times its nominal value and at the inverse, and with a leak to the body of 0.99e-4 and 1.01e-4 of its current.
+
+ngspice keeps the old value of a vector whose new value cannot be read, and reads a missing vector in a condition as false. Each check of this deck therefore starts with `unlet` and passes only through its `if` branch, so a missing or unreadable current fails.
+
+The same file measures 40 samples at tt of a divider of two equal 5.73 x 20 um units and of two 0.69 x 20 um units, for the architecture's table. With seeds 1 to 40 the ratio about 0.5 spans -0.65% to +0.86% (sigma 0.36%) and -1.91% to +2.51% (sigma 1.05%). The table gives -0.4% to +0.9% and -1.3% to +2.7%. The sigmas are 18% above the kit's 4.64% / sqrt(W x L) for each unit, and the extremes of 40 samples move by 0.1% to 0.6% when the netlist draws its random numbers in another order (the arrays' own schematic, with two dummies, gives -0.57% to +0.66% and -1.67% to +1.95%).
+
 ## Run times
 
 Measured with `signoff sim ... --corner X -j 2` on the extracted cells, 41 runs (the corner and 40 samples):
@@ -55,5 +76,6 @@ Measured with `signoff sim ... --corner X -j 2` on the extracted cells, 41 runs 
 |---|---|---|
 | pair | 15 to 18 s | 0.7 s |
 | mirror | 24 to 28 s | 1.1 s |
+| resarray | 15 to 19 s | 0.4 to 0.7 s |
 
 Each bench has `minutes = 0.1` (6 s a run) in signoff/primitives_sky130.toml, about five times the longer run, so a stuck run fails quickly.
