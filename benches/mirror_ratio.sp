@@ -70,8 +70,10 @@ XPFET_ODD pfet_odd_dr pfet_odd_do pfet_odd_g cascode_p vdd vdd mirror_pfet_odd
 * MEASUREMENT
 * The first operating point has every output 0.1 V nearer its source rail. An
 * output that moves by more than 1% there has its cascode out of saturation.
-* A run whose operating point fails a check quits with an error before it
-* prints a figure.
+* A value fails its check when it is missing or not a number. ngspice keeps a
+* vector's old value when a new one cannot be read, so each check starts
+* without the vectors of the one before. A run whose operating point fails a
+* check quits with an error before it prints a figure.
 .control
 alter VDO_NFET_A dc=0.1
 alter VDO_PFET_B dc=0.1
@@ -91,42 +93,52 @@ alter VDO_NFET_ODD dc=0
 alter VDO_PFET_ODD dc=0
 op
 let valid = 1
+unlet held gate moved
 let held = abs(v(nfet_a_dr) - v(drain_n))
 let gate = v(nfet_a_g)/v(vdd)
 let moved = abs(op1.moved_nfet_a/i(VDO_NFET_A) - 1)
-if held gt 5e-3 or gate lt 0.1 or gate gt 0.9 or moved gt 0.01
+if held le 5e-3 and gate ge 0.1 and gate le 0.9 and moved le 0.01
+else
   echo Error: mirror_nfet_a has no valid operating point
   print held gate moved
   let valid = 0
 end
+unlet held gate moved
 let held = abs(v(pfet_b_dr) - v(drain_p))
 let gate = v(pfet_b_g)/v(vdd)
 let moved = abs(op1.moved_pfet_b/i(VDO_PFET_B) - 1)
-if held gt 5e-3 or gate lt 0.1 or gate gt 0.9 or moved gt 0.01
+if held le 5e-3 and gate ge 0.1 and gate le 0.9 and moved le 0.01
+else
   echo Error: mirror_pfet_b has no valid operating point
   print held gate moved
   let valid = 0
 end
+unlet held gate moved
 let held = abs(v(nfet_c_dr) - v(drain_n))
 let gate = v(nfet_c_g)/v(vdd)
 let moved = abs(op1.moved_nfet_c/i(VDO_NFET_C) - 1)
-if held gt 5e-3 or gate lt 0.1 or gate gt 0.9 or moved gt 0.01
+if held le 5e-3 and gate ge 0.1 and gate le 0.9 and moved le 0.01
+else
   echo Error: mirror_nfet_c has no valid operating point
   print held gate moved
   let valid = 0
 end
+unlet held gate moved
 let held = abs(v(nfet_odd_dr) - v(drain_n))
 let gate = v(nfet_odd_g)/v(vdd)
 let moved = abs(op1.moved_nfet_odd/i(VDO_NFET_ODD) - 1)
-if held gt 5e-3 or gate lt 0.1 or gate gt 0.9 or moved gt 0.01
+if held le 5e-3 and gate ge 0.1 and gate le 0.9 and moved le 0.01
+else
   echo Error: mirror_nfet_odd has no valid operating point
   print held gate moved
   let valid = 0
 end
+unlet held gate moved
 let held = abs(v(pfet_odd_dr) - v(drain_p))
 let gate = v(pfet_odd_g)/v(vdd)
 let moved = abs(op1.moved_pfet_odd/i(VDO_PFET_ODD) - 1)
-if held gt 5e-3 or gate lt 0.1 or gate gt 0.9 or moved gt 0.01
+if held le 5e-3 and gate ge 0.1 and gate le 0.9 and moved le 0.01
+else
   echo Error: mirror_pfet_odd has no valid operating point
   print held gate moved
   let valid = 0

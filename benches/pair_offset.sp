@@ -92,52 +92,64 @@ XPFET_ODD pfet_odd_da pfet_odd_db pfet_odd_ga pfet_odd_gb pfet_odd_s vdd diffpai
 .nodeset v(pfet_odd_da)=1 v(pfet_odd_db)=1 v(pfet_odd_ga)={cm_p} v(pfet_odd_s)={cm_p+1.3}
 
 * MEASUREMENT
-* A run whose operating point fails a check quits with an error before it
-* prints a figure.
+* A value fails its check when it is missing or not a number. ngspice keeps a
+* vector's old value when a new one cannot be read, so each check starts
+* without the vectors of the one before. A run whose operating point fails a
+* check quits with an error before it prints a figure.
 .control
 op
 let valid = 1
+unlet balance carried gate headroom
 let balance = abs(i(VDA_NFET_A) - i(VDB_NFET_A))/tail
 let carried = abs(i(VDA_NFET_A) + i(VDB_NFET_A))/tail
 let gate = v(nfet_a_ga)/v(vdd)
 let headroom = v(nfet_a_s)
-if balance gt 1e-4 or abs(carried - 1) gt 0.01 or gate lt 0.1 or gate gt 0.9 or headroom lt 0.2
+if balance le 1e-4 and abs(carried - 1) le 0.01 and gate ge 0.1 and gate le 0.9 and headroom ge 0.2
+else
   echo Error: diffpair_nfet_a has no valid operating point
   print balance carried gate headroom
   let valid = 0
 end
+unlet balance carried gate headroom
 let balance = abs(i(VDA_PFET_B) - i(VDB_PFET_B))/tail
 let carried = abs(i(VDA_PFET_B) + i(VDB_PFET_B))/tail
 let gate = v(pfet_b_ga)/v(vdd)
 let headroom = v(vdd) - v(pfet_b_s)
-if balance gt 1e-4 or abs(carried - 1) gt 0.01 or gate lt 0.1 or gate gt 0.9 or headroom lt 0.2
+if balance le 1e-4 and abs(carried - 1) le 0.01 and gate ge 0.1 and gate le 0.9 and headroom ge 0.2
+else
   echo Error: diffpair_pfet_b has no valid operating point
   print balance carried gate headroom
   let valid = 0
 end
+unlet balance carried gate headroom
 let balance = abs(i(VDA_NFET_C) - i(VDB_NFET_C))/tail
 let carried = abs(i(VDA_NFET_C) + i(VDB_NFET_C))/tail
 let gate = v(nfet_c_ga)/v(vdd)
 let headroom = v(nfet_c_s)
-if balance gt 1e-4 or abs(carried - 1) gt 0.01 or gate lt 0.1 or gate gt 0.9 or headroom lt 0.2
+if balance le 1e-4 and abs(carried - 1) le 0.01 and gate ge 0.1 and gate le 0.9 and headroom ge 0.2
+else
   echo Error: diffpair_nfet_c has no valid operating point
   print balance carried gate headroom
   let valid = 0
 end
+unlet balance carried gate headroom
 let balance = abs(i(VDA_NFET_ODD) - i(VDB_NFET_ODD))/tail
 let carried = abs(i(VDA_NFET_ODD) + i(VDB_NFET_ODD))/tail
 let gate = v(nfet_odd_ga)/v(vdd)
 let headroom = v(nfet_odd_s)
-if balance gt 1e-4 or abs(carried - 1) gt 0.01 or gate lt 0.1 or gate gt 0.9 or headroom lt 0.2
+if balance le 1e-4 and abs(carried - 1) le 0.01 and gate ge 0.1 and gate le 0.9 and headroom ge 0.2
+else
   echo Error: diffpair_nfet_odd has no valid operating point
   print balance carried gate headroom
   let valid = 0
 end
+unlet balance carried gate headroom
 let balance = abs(i(VDA_PFET_ODD) - i(VDB_PFET_ODD))/tail
 let carried = abs(i(VDA_PFET_ODD) + i(VDB_PFET_ODD))/tail
 let gate = v(pfet_odd_ga)/v(vdd)
 let headroom = v(vdd) - v(pfet_odd_s)
-if balance gt 1e-4 or abs(carried - 1) gt 0.01 or gate lt 0.1 or gate gt 0.9 or headroom lt 0.2
+if balance le 1e-4 and abs(carried - 1) le 0.01 and gate ge 0.1 and gate le 0.9 and headroom ge 0.2
+else
   echo Error: diffpair_pfet_odd has no valid operating point
   print balance carried gate headroom
   let valid = 0

@@ -77,11 +77,13 @@ def pair_check(spec):
     upper = name.upper()
     headroom = f"v(vdd) - v({name}_s)" if is_pfet(spec) else f"v({name}_s)"
     return [
+        "unlet balance carried gate headroom",
         f"let balance = abs(i(VDA_{upper}) - i(VDB_{upper}))/tail",
         f"let carried = abs(i(VDA_{upper}) + i(VDB_{upper}))/tail",
         f"let gate = v({name}_ga)/v(vdd)",
         f"let headroom = {headroom}",
-        "if balance gt 1e-4 or abs(carried - 1) gt 0.01 or gate lt 0.1 or gate gt 0.9 or headroom lt 0.2",
+        "if balance le 1e-4 and abs(carried - 1) le 0.01 and gate ge 0.1 and gate le 0.9 and headroom ge 0.2",
+        "else",
         f"  echo Error: {spec.name} has no valid operating point",
         "  print balance carried gate headroom",
         "  let valid = 0",
@@ -124,8 +126,10 @@ def pair_deck(pairs):
     lines += [
         "",
         "* MEASUREMENT",
-        "* A run whose operating point fails a check quits with an error before it",
-        "* prints a figure.",
+        "* A value fails its check when it is missing or not a number. ngspice keeps a",
+        "* vector's old value when a new one cannot be read, so each check starts",
+        "* without the vectors of the one before. A run whose operating point fails a",
+        "* check quits with an error before it prints a figure.",
         ".control",
         "op",
         "let valid = 1",
@@ -179,10 +183,12 @@ def mirror_check(spec):
     upper = name.upper()
     drain = "drain_p" if is_pfet(spec) else "drain_n"
     return [
+        "unlet held gate moved",
         f"let held = abs(v({name}_dr) - v({drain}))",
         f"let gate = v({name}_g)/v(vdd)",
         f"let moved = abs(op1.moved_{name}/i(VDO_{upper}) - 1)",
-        "if held gt 5e-3 or gate lt 0.1 or gate gt 0.9 or moved gt 0.01",
+        "if held le 5e-3 and gate ge 0.1 and gate le 0.9 and moved le 0.01",
+        "else",
         f"  echo Error: {spec.name} has no valid operating point",
         "  print held gate moved",
         "  let valid = 0",
@@ -225,8 +231,10 @@ def mirror_deck(mirrors):
         "* MEASUREMENT",
         "* The first operating point has every output 0.1 V nearer its source rail. An",
         "* output that moves by more than 1% there has its cascode out of saturation.",
-        "* A run whose operating point fails a check quits with an error before it",
-        "* prints a figure.",
+        "* A value fails its check when it is missing or not a number. ngspice keeps a",
+        "* vector's old value when a new one cannot be read, so each check starts",
+        "* without the vectors of the one before. A run whose operating point fails a",
+        "* check quits with an error before it prints a figure.",
         ".control",
     ]
     for spec in mirrors:

@@ -142,8 +142,11 @@ Review of the changed plan
      - medium
      - ``parasitics = "rc"`` on every cell with MOS devices, and the own klayout.db RC script as
        ``extracted`` for the arrays where Magic fails.
-     - ``parasitics = "rc"`` is set for every cell of signoff/primitives_sky130.toml. The arrays are not
-       drawn yet: primitives_sky130:spec:resarray_ratio, project:pex:sg13g2-fallback.
+     - ``parasitics = "rc"`` is set for every cell of signoff/primitives_sky130.toml, and Magic's
+       resistance extraction runs on the three SKY130 arrays (pex in ``signoff run
+       signoff/primitives_sky130.toml``), so no own script stands in on SKY130. The resarray_ratio row
+       holds at every corner (worst -0.036%). On SG13G2 the fallback is still to write
+       (project:pex:sg13g2-fallback).
    * - CR4
      - Model loading alone for the front end's benches is about 36 core-minutes of the 120 on 2 cores.
      - medium
@@ -221,6 +224,19 @@ of built rings fed to the closure check).
      - tests/test_closure.py (a case for each miss, necks at 0.005, 0.145 and 0.150 um, both tap
        types in the wrong well, a ring moved one grid step off its declared hole, an open empty tap
        loop inside a ring), ``make closure`` on every built cell, and the guard_ring_gap fault.
+   * - PR6
+     - The first drawing of the resistor array ran each port along its resistor's track and gave
+       -0.144% on R4A/R3A of resarray_stage2 with wire resistance, past the 0.1% row.
+     - medium
+     - Ports leave on met2 stubs over the ring, and the tracks are as tall as the heads.
+     - The binding row resarray_ratio in ``signoff run signoff/primitives_sky130.toml`` at every
+       corner, tests/test_resarray.py (links of equal length measured on the drawn met2).
+   * - PR7
+     - A planted spacing cut between two array units must fail DRC.
+     - medium
+     - The fault resarray_spacing_cut moves two units below the kit's poly spacing.
+     - The faults check of ``signoff run signoff/primitives_sky130.toml`` (caught as poly.2 on
+       resarray_divider). SG13G2 does not have it yet (project:fault:resarray-spacing-cut).
    * - PR5
      - ``make test`` drew every layout three times in one CI run.
      - low

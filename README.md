@@ -2,7 +2,7 @@
 
 We build a front end for resistive bridges (strain gauges and thermistors) with built-in self-test, on SKY130 and on SG13G2 at 3.3 V. It amplifies the bridge by 100, trims its own offset with a 6-bit DAC, and watches itself: a test mode swaps the bridge for an on-chip reference, a window comparator flags an output outside the window that Center and Span set, and a supply-current sensor flags a current outside its band. Every layout is drawn by our own Python generators with gdstk (the package `keibridge`). No kit cell or PCell is placed.
 
-The library now holds the SKY130 kit table, HV MOS devices (nfet_g5v0d10v5 and pfet_g5v0d10v5 in rows of fingers, with contacts, gate straps, dummies and buses to met2), taps, the closed guard ring, the common-centroid differential pair and the cascode current mirror. Their SKY130 sweep (doc/primitives.md) is checked by signoff in CI. The design and its known traps are in the architecture notes and the design review. doc/design_review.rst lists each review finding with its severity, its fix and the test or run that covers it.
+The library now holds the SKY130 kit table, HV MOS devices (nfet_g5v0d10v5 and pfet_g5v0d10v5 in rows of fingers, with contacts, gate straps, dummies and buses to met2), taps, res_xhigh_po resistor units, the closed guard ring, the common-centroid differential pair, the cascode current mirror and the interdigitated resistor array. Their SKY130 sweep (doc/primitives.md) is checked by signoff in CI. The design and its known traps are in the architecture notes and the design review. doc/design_review.rst lists each review finding with its severity, its fix and the test or run that covers it.
 
 ## Set-up and use
 
@@ -30,7 +30,7 @@ CI runs `bash .ci/run`, which installs the Debian and Python packages that the p
 | Folder | Contents |
 |---|---|
 | keibridge/tech | kit tables and `generate.py`, which makes them from the kit's files (`make tech`) |
-| keibridge/devices | MOS fingers, contacts, vias, taps |
+| keibridge/devices | MOS fingers, resistor units, contacts, vias, taps |
 | keibridge/primitives | one generator for each primitive, and its netlister |
 | keibridge/checks | closure check of guard rings and shields |
 | doc | design notes, characterisation and the design review table |
@@ -43,9 +43,9 @@ Built files go to build/ and are never committed.
 
 ## Checks of our own
 
-The closure check (`python3 -m keibridge.checks.closure --kit KIT GDS ...`) finds the devices (poly over diffusion) and the tap loops in each layout itself. Every device must sit in the hole of exactly one closed ring of the tap type that its well needs (p-tap outside n-well, n-tap inside it), every tap loop must be closed, and no ring may be narrower than the kit's minimum tap width anywhere. Metal over a gap does not close a ring. The declarations file (CELL.rings.json, written by the build) names the rings and gives each ring's hole, and each declared ring must match a loop found in the layout with exactly that hole. The check prints each ring's narrowest width.
+The closure check (`python3 -m keibridge.checks.closure --kit KIT GDS ...`) finds the devices (gates, poly over diffusion, and resistor bodies, poly under the resistor markers) and the tap loops in each layout itself. Every device must sit in the hole of exactly one closed ring of the tap type that its well needs (p-tap outside n-well, n-tap inside it), every tap loop must be closed, and no ring may be narrower than the kit's minimum tap width anywhere. Metal over a gap does not close a ring. The declarations file (CELL.rings.json, written by the build) names the rings and gives each ring's hole, and each declared ring must match a loop found in the layout with exactly that hole. The check prints each ring's narrowest width.
 
-The planted fault guard_ring_gap (tests/faults/guard_ring_gap.patch) opens a gap of one grid step in every ring. signoff applies it to a copy, rebuilds the layouts there and requires the closure check to fail.
+The planted fault guard_ring_gap (tests/faults/guard_ring_gap.patch) opens a gap of one grid step in every ring. signoff applies it to a copy, rebuilds the layouts there and requires the closure check to fail. The planted fault resarray_spacing_cut (tests/faults/resarray_spacing_cut.patch) moves two units of every array below the kit's poly spacing, and signoff requires DRC to fail on it.
 
 ## CI time
 
