@@ -343,15 +343,15 @@ def test_mirror_with_its_cascodes_in_triode_fails(tmp_path):
 
 # Each condition of the checks, pushed past the value that a sound tt run gives, must void the run.
 CHECKS = [
-    ("pair_offset.sp", "balance gt 1e-4", "balance ge 0"),
-    ("pair_offset.sp", "abs(carried - 1) gt 0.01", "abs(carried - 1) ge 0"),
-    ("pair_offset.sp", "gate lt 0.1", "gate lt 0.6"),
-    ("pair_offset.sp", "gate gt 0.9", "gate gt 0.3"),
-    ("pair_offset.sp", "headroom lt 0.2", "headroom lt 2"),
-    ("mirror_ratio.sp", "held gt 5e-3", "held ge 0"),
-    ("mirror_ratio.sp", "gate lt 0.1", "gate lt 0.8"),
-    ("mirror_ratio.sp", "gate gt 0.9", "gate gt 0.2"),
-    ("mirror_ratio.sp", "moved gt 0.01", "moved gt 1e-5"),
+    ("pair_offset.sp", "balance le 1e-4", "balance lt 0"),
+    ("pair_offset.sp", "abs(carried - 1) le 0.01", "abs(carried - 1) lt 0"),
+    ("pair_offset.sp", "gate ge 0.1", "gate ge 0.6"),
+    ("pair_offset.sp", "gate le 0.9", "gate le 0.3"),
+    ("pair_offset.sp", "headroom ge 0.2", "headroom ge 2"),
+    ("mirror_ratio.sp", "held le 5e-3", "held lt 0"),
+    ("mirror_ratio.sp", "gate ge 0.1", "gate ge 0.8"),
+    ("mirror_ratio.sp", "gate le 0.9", "gate le 0.2"),
+    ("mirror_ratio.sp", "moved le 0.01", "moved le 1e-5"),
 ]
 
 
@@ -362,6 +362,57 @@ def test_each_check_voids_the_run(tmp_path, bench, condition, pushed):
     assert text.count(condition) == len(specs)
     code, log = run_void(tmp_path, bench, with_cells(specs), text.replace(condition, pushed))
     assert_void(code, log, specs[0].name, figure)
+
+
+# MISSING OR NOT A NUMBER
+
+# ngspice reads a missing vector in a condition as false, keeps the old value of a vector that it
+# cannot assign, and compares a NaN as false. It refuses 0/0 but takes inf - inf.
+CHECKED = [("pair_offset.sp", quantity) for quantity in ("balance", "carried", "gate", "headroom")] + \
+          [("mirror_ratio.sp", quantity) for quantity in ("held", "gate", "moved")]
+NOT_A_NUMBER = " + 1e308*1e308 - 1e308*1e308"
+
+
+def edit_check(bench, quantity, index, edit):
+    """The committed deck with the line that sets one checked value of the cell at index changed by
+    edit, which is given the line and the cell's bench name."""
+    specs = PAIRS if bench == "pair_offset.sp" else MIRRORS
+    lines = (BENCHES / bench).read_text().splitlines()
+    setting = [number for number, line in enumerate(lines) if line.startswith(f"let {quantity} = ")]
+    assert len(setting) == len(specs)
+    name = specs[index].name.split("_", 1)[1]
+    line = lines[setting[index]]
+    lines[setting[index]] = edit(line, name)
+    assert lines[setting[index]] != line and name in line.lower()
+    return specs, "\n".join(lines) + "\n"
+
+
+def absent(line, name):
+    return line.replace(name, "absent").replace(name.upper(), "ABSENT")
+
+
+@pytest.mark.parametrize("bench, quantity", CHECKED)
+def test_missing_value_voids_the_run(tmp_path, bench, quantity):
+    specs, text = edit_check(bench, quantity, 0, absent)
+    code, log = run_void(tmp_path, bench, with_cells(specs), text)
+    assert_void(code, log, specs[0].name, "offset_" if bench == "pair_offset.sp" else "ratio_error_")
+
+
+@pytest.mark.parametrize("bench, quantity", CHECKED)
+def test_value_that_is_not_a_number_voids_the_run(tmp_path, bench, quantity):
+    specs, text = edit_check(bench, quantity, 0, lambda line, name: line + NOT_A_NUMBER)
+    code, log = run_void(tmp_path, bench, with_cells(specs), text)
+    assert_void(code, log, specs[0].name, "offset_" if bench == "pair_offset.sp" else "ratio_error_")
+    assert re.search(rf"(?m)^{quantity} = -?nan$", log), "the value was not a NaN"
+
+
+# The first cell is sound, so a check that read its values for the second cell would pass.
+@pytest.mark.parametrize("bench, quantity", CHECKED)
+def test_second_cell_is_not_judged_on_the_first_cells_value(tmp_path, bench, quantity):
+    specs, text = edit_check(bench, quantity, 1, absent)
+    code, log = run_void(tmp_path, bench, with_cells(specs), text)
+    assert_void(code, log, specs[1].name, "offset_" if bench == "pair_offset.sp" else "ratio_error_")
+    assert not re.search(rf"(?m)^Error: {specs[0].name} has", log), "the first cell failed"
 
 
 # PARSER

@@ -30,6 +30,8 @@ Every servo is bounded to the rails. Ours pass their error through a tanh, so G 
 
 A run without a valid operating point fails and prints no figure. After `op` the deck checks every cell. For a cell that fails, it prints `Error: CELL has no valid operating point` and the checked values, and after the last cell it ends with `quit 1`, before any figure is printed. signoff voids a run on either the error line or the exit code, and a binding row with a void run fails.
 
+Each check of the pair and mirror decks passes only through its `if` branch, whose condition holds when every checked value is a number inside its limit. ngspice reads a missing vector in a condition as false and compares a NaN as false, so either one fails the cell. ngspice also keeps a vector's old value when a new one cannot be read, so each check starts with `unlet` and a cell is not judged on the values of the cell before.
+
 | Bench | Checked | Limit | Worst of 205 extracted runs |
 |---|---|---|---|
 | pair | difference of the drain currents | at most 1e-4 of the tail | 1.6e-5 |
@@ -53,9 +55,10 @@ Two settings follow from the same runs:
 tests/test_benches.py runs the committed decks with the kit's models and the cells' schematics:
 - planted imbalances (an extra finger, a 5 mV source in series with a gate, 6 output fingers in place of 4) against hand values,
 - 40 mismatch samples of the pair at ss_hot and sf_cold and of the mirror at fs_hot, with every printed figure in a physical range (offset within 50 mV, gm within a factor of 2 of tt and under I / (kT/q), ratio error within 30%),
-- a void run, with no figure, for a tail of 10 mA, a pair side with its gates on S, a leak from the tail node, a mirror reference of 10 mA, a mirror gate on S, drains at 0.4 V, and each check pushed past the value of a sound tt run.
+- a void run, with no figure, for a tail of 10 mA, a pair side with its gates on S, a leak from the tail node, a mirror reference of 10 mA, a mirror gate on S, drains at 0.4 V, and each check pushed past the value of a sound tt run,
+- a void run, with no figure, for each checked value of the first cell when it is missing (the line names a node or source that the deck lacks) or NaN (inf - inf added to it), and for each checked value of the second cell when it is missing and the first cell is sound.
 
-With the earlier decks, the sf_cold samples printed an offset of 1.06e6 mV here. The whole file takes about 30 s on 2 cores.
+With the earlier decks, the sf_cold samples printed an offset of 1.06e6 mV here. The whole file takes about 40 s on 2 cores.
 
 tests/test_resarray_bench.py runs the resistor array deck on the arrays' schematics and on cells of its own, each resistor being its kit units in series:
 - the drawn counts, with every ratio within 0.01%,
