@@ -49,4 +49,4 @@ The planted fault guard_ring_gap (tests/faults/guard_ring_gap.patch) opens a gap
 
 ## CI time
 
-The last full run of .ci/run on a clean clone took 62 s on 8 cores (2026-12-24, with the fifteen SKY130 primitive cells, wire resistance in the extraction and 40-sample benches).
+The last full run of .ci/run on a clean clone took 112 s on 8 cores (2026-12-24, with the eighteen SKY130 primitive cells, three of them resistor arrays, wire resistance in the extraction and 40-sample benches).
