@@ -1,12 +1,12 @@
 PYTHON ?= python3
-KITS := sky130
+KITS := sky130 sg13g2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(shell find keibridge -name '*.py' -o -name '*.toml')
 BUILT := build/.layouts
 
-.PHONY: all test install layouts closure signoff pytest tech clean
+.PHONY: all test install layouts closure rules lvs-klayout signoff pytest tech clean
 
-all: install $(BUILT) closure signoff
+all: install $(BUILT) closure rules lvs-klayout signoff
 
 install: build/.installed
 
@@ -31,6 +31,14 @@ closure: $(BUILT)
 	done; \
 	exit $$status
 
+# SG13G2 only: LU.b and the wide-metal spacing, measured by our own script
+rules: $(BUILT)
+	$(PYTHON) -m keibridge.checks.sg13g2_rules build/gds/sg13g2/*.gds
+
+# SG13G2 only: the kit's KLayout LVS deck in deep mode, beside signoff's Magic and netgen
+lvs-klayout: $(BUILT)
+	$(PYTHON) -m keibridge.checks.klayout_lvs --kit sg13g2 --out build/lvs_klayout build/gds/sg13g2 build/spice/sg13g2
+
 # Every configuration runs whole even when an earlier one fails.
 signoff: $(BUILT)
 	@status=0; \
@@ -46,6 +54,8 @@ test: install $(BUILT)
 	@status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
 	$(MAKE) --no-print-directory closure || status=1; \
+	$(MAKE) --no-print-directory rules || status=1; \
+	$(MAKE) --no-print-directory lvs-klayout || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
 

@@ -243,6 +243,47 @@ of built rings fed to the closure check).
      - The layouts are drawn once into build/, and the closure check and signoff read them.
      - The Makefile target build/.layouts.
 
+SG13G2 findings
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SG1
+     - The kit's run_drc.py, flat and deep, misses two wide lines that stand too close together (two
+       0.4 um Metal1 lines 0.19 um apart, two 0.5 um Metal2 lines 0.22 um apart, two 6 um TopMetal2
+       lines 4 um apart). It flags only a wide line beside a narrow one.
+     - medium
+     - Our own wide-metal measurement holds every pair of lines, wide or not.
+     - tests/test_sg13g2_rules.py (two wide lines for every rule) and ``make rules`` on every SG13G2
+       layout.
+   * - SG2
+     - The kit's LU.b flags an N+ shape only when no part of it comes near a tie, so a long N+ area
+       with one end near a tie passes.
+     - medium
+     - Our LU.b measures the farthest point of every N+ area.
+     - tests/test_sg13g2_rules.py (19.995 and 20.005 um, a hand calculation by Pythagoras) and
+       ``make rules``.
+   * - SG3
+     - run_lvs.py exits 0 on a mismatch, and its strict port mode fails a cell with an unlabelled port
+       while its lvsdb shows the circuit as matched.
+     - medium
+     - keibridge/checks/klayout_lvs.py reads both the log and the lvsdb and passes a cell only when
+       both agree and a device was extracted.
+     - tests/test_klayout_lvs.py (a W changed, a device removed, two nets swapped, a port label
+       removed, garbled inputs, a time-out) and ``make lvs-klayout``.
+   * - SG4
+     - The kit's KLayout LVS merges parallel devices, so two fingers of 2 um match one device of 4 um.
+     - low
+     - None in our script. signoff's Magic and netgen LVS compares the same cells with sizes.
+     - ``signoff run signoff/primitives_sg13g2.toml`` (lvs).
+
 Known limits of the repaired checks, each written down here and not listed as a miss because no case
 of ours fails on it:
 

@@ -39,6 +39,12 @@ SWEEPS = {
         ResArray("resarray_divider", w=2.85, l=10.0, resistors=(("RA", 4), ("RB", 4)), order="common_centroid",
                  dummies=1, ratios=(("RB", "RA"),)),
     ],
+    "sg13g2": [
+        RingCell("guardring_nmos_a", MosSize("sg13_hv_nmos", w=2.0, l=0.45, fingers=2), "ptap", 0.5),
+        RingCell("guardring_pmos_b", MosSize("sg13_hv_pmos", w=2.0, l=0.4, fingers=2), "ntap", 0.5),
+        # Odd multiples of the grid in every size
+        RingCell("guardring_nmos_odd", MosSize("sg13_hv_nmos", w=1.505, l=0.455, fingers=2), "ptap", 0.505),
+    ],
 }
 
 WRITERS = {RingCell: write_ring_cell, SpacingPair: write_spacing_pair, DiffPair: write_pair, CascodeMirror: write_mirror,

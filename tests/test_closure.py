@@ -28,6 +28,7 @@ MET1 = (68, 20)
 DIFF = (65, 20)
 POLY = (66, 20)
 NWELL = (64, 20)
+SKY130_MARKERS = ("poly_rs", "urpm")
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 OUTER = (0.0, 0.0, 10.0, 10.0)
@@ -659,6 +660,17 @@ def test_tap_loop_under_both_implants_fails(tmp_path):
     assert single(gds_path).message == "FAIL (tap loop under both psdm and nsdm)"
 
 
+@pytest.mark.parametrize("layers", [(TAP,), (TAP, PSDM, MET1)], ids=["tap only", "with met1"])
+def test_declared_layers_other_than_the_kit_material_fail(tmp_path, layers):
+    shapes = tap_ring() + ring(OUTER, (0.5, 0.5, 0.5, 0.7), MET1)
+    gds_path = write_layout(tmp_path, shapes, rings=[body(layers=layers)])
+
+    declared = " AND ".join(f"{layer}/{datatype}" for layer, datatype in layers)
+    assert single(gds_path).message == (
+        f"FAIL (declared as {declared}, but the kit's p-tap material is 65/44 AND 94/20 (tap AND psdm))"
+    )
+
+
 # RINGS THE DECLARATIONS LEAVE OUT
 
 def spacing_pair(tmp_path, second=None, declare_second=False):
@@ -1007,7 +1019,7 @@ def found_devices(gds_path, tech=TECH):
 def stripped_table(kit="sky130", keep=()):
     table = tomllib.loads((resources.files("keibridge.tech") / "sky130.toml").read_text(encoding="utf-8"))
     table["kit"] = kit
-    for name in closure.RESISTOR_MARKERS:
+    for name in SKY130_MARKERS:
         table["layers"].pop(name, None)
     for name, layer in keep:
         table["layers"][name] = {"gds": list(layer)}
@@ -1169,9 +1181,9 @@ def test_loop_holding_a_resistor_outside_the_inner_box_fails(tmp_path):
 
 # RESISTOR MARKERS IN THE KIT TABLE
 
-@pytest.mark.parametrize("missing", closure.RESISTOR_MARKERS)
+@pytest.mark.parametrize("missing", SKY130_MARKERS)
 def test_kit_table_without_a_resistor_marker_fails(tmp_path, capsys, monkeypatch, missing):
-    kept = [(name, (1, 1)) for name in closure.RESISTOR_MARKERS if name != missing]
+    kept = [(name, (1, 1)) for name in SKY130_MARKERS if name != missing]
     tech = Tech("nokit", stripped_table("nokit", kept))
     gds_path = write_array(tmp_path, tap_ring() + resistor_array())
 
@@ -1190,10 +1202,10 @@ def test_sky130_table_without_the_markers_takes_the_lyp_numbers():
     assert layers.resistor_markers == ((66, 13), (79, 20))
 
 
-@pytest.mark.parametrize("name", closure.RESISTOR_MARKERS)
+@pytest.mark.parametrize("name", SKY130_MARKERS)
 def test_kit_table_entry_wins_over_the_fallback(name):
     layers = closure.kit_layers(Tech("sky130", stripped_table(keep=[(name, (200, 7))])))
-    assert layers.resistor_markers[closure.RESISTOR_MARKERS.index(name)] == (200, 7)
+    assert layers.resistor_markers[SKY130_MARKERS.index(name)] == (200, 7)
 
 
 def test_resistor_markers_match_the_kit_layer_file():
@@ -1205,5 +1217,6 @@ def test_resistor_markers_match_the_kit_layer_file():
             sources[name.split(" - ")[0]] = tuple(int(number) for number in source.split("@")[0].split("/"))
 
     expected = {"poly_rs": sources["poly.res"], "urpm": sources["urpm"]}
-    assert dict(zip(closure.RESISTOR_MARKERS, closure.kit_layers(TECH).resistor_markers)) == expected
+    assert dict(zip(SKY130_MARKERS, closure.kit_layers(TECH).resistor_markers)) == expected
     assert closure.KIT_TABLE_FALLBACK["sky130"] == expected
+    assert TECH.recipe("closure")["resistor_markers"] == list(SKY130_MARKERS)

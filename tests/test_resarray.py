@@ -138,7 +138,7 @@ def test_sweep_arrays_are_signed_off():
     assert set(SWEEP) <= set(config["library"]["cells"])
     (fault,) = [fault for fault in config["fault"] if fault["name"] == "resarray_spacing_cut"]
     assert fault == {"name": "resarray_spacing_cut", "patch": "tests/faults/resarray_spacing_cut.patch",
-                     "build": "make layouts", "fails": "drc"}
+                     "build": "make layouts KITS=sky130", "fails": "drc"}
     patch = (REPO / fault["patch"]).read_text(encoding="utf-8").splitlines()
     assert "deliberate test bug" in patch[0].lower()
 

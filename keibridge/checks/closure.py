@@ -19,19 +19,15 @@ DECLARATION_KEYS = {"cell", "rings"}
 GRID_TOLERANCE = 1e-6
 DISTANCE_BLOCK = 256
 DEFAULT_KIT = "sky130"
-TAP_IMPLANTS = {"ptap": "psdm", "ntap": "nsdm"}
 TAP_NAMES = {"ptap": "p-tap", "ntap": "n-tap"}
+CLOSURE_RECIPE = "closure"
 
 # The kit's tap width rule is diff/tap.1 (difftap.1_c, 0.15 um) for HV taps as well.
 # diff/tap.14 (diff_width_hv, 0.29 um) covers HV diffusion only, never a tap.
 TAP_WIDTH_RULE = "tap_width"
 
-# Poly under any of these layers is a resistor body: the poly resistor id and the
-# res_xhigh_po implant (Magic extracts res_xhigh_po from poly AND urpm AND poly.res).
-RESISTOR_MARKERS = ("poly_rs", "urpm")
-
-# Used only where the kit table lacks a marker. The numbers are those of sky130A.lyp
-# (poly.res 66/13, urpm 79/20). Any other kit must list its markers.
+# Used only where the sky130 table names a marker but lacks its layer. The numbers are
+# those of sky130A.lyp (poly.res 66/13, urpm 79/20).
 KIT_TABLE_FALLBACK = {"sky130": {"poly_rs": (66, 13), "urpm": (79, 20)}}
 
 
@@ -207,29 +203,77 @@ def kit_table(kit):
 
 
 @dataclass(frozen=True)
+class TapMaterial:
+    kind: str
+    keys: tuple[str, ...]  # table keys ANDed
+    layers: tuple[tuple[int, int], ...]
+    removed_keys: tuple[str, ...]  # table keys taken away
+    removed: tuple[tuple[int, int], ...]
+    in_nwell: bool
+    qualifiers: str  # the ANDed keys other than the tap layer, for messages
+
+    def name(self):
+        return " AND ".join(self.keys)
+
+
+@dataclass(frozen=True)
 class KitLayers:
     tap: tuple[int, int]
     diff: tuple[int, int]
     poly: tuple[int, int]
     nwell: tuple[int, int]
-    implants: dict
+    taps: dict
     tap_width: float
     resistor_markers: tuple[tuple[int, int], ...]
+
+    def needed(self, in_nwell):
+        return next(kind for kind, tap in self.taps.items() if tap.in_nwell == in_nwell)
 
 
 def kit_layers(tech):
     try:
+        recipe = tech.recipe(CLOSURE_RECIPE)
+        tap = tech.layer("tap")
+        taps = {kind: tap_material(tech, recipe, kind, tap) for kind in TAP_NAMES}
+        if taps["ptap"].in_nwell == taps["ntap"].in_nwell:
+            raise ClosureError(f"kit {tech.kit}: closure recipe puts p-tap and n-tap on the same side of n-well")
+        markers = recipe.get("resistor_markers")
+        if not isinstance(markers, list) or not all(isinstance(name, str) and name for name in markers):
+            raise ClosureError(f"kit {tech.kit}: closure recipe must list its resistor_markers (an empty list for none)")
         return KitLayers(
-            tap=tech.layer("tap"),
+            tap=tap,
             diff=tech.layer("diff"),
             poly=tech.layer("poly"),
             nwell=tech.layer("nwell"),
-            implants={kind: tech.layer(implant) for kind, implant in TAP_IMPLANTS.items()},
+            taps=taps,
             tap_width=tech.rule(TAP_WIDTH_RULE),
-            resistor_markers=tuple(resistor_marker(tech, name) for name in RESISTOR_MARKERS),
+            resistor_markers=tuple(resistor_marker(tech, name) for name in markers),
         )
     except KeyError as error:
         raise ClosureError(f"kit {tech.kit}: {error.args[0]}") from error
+
+
+def tap_material(tech, recipe, kind, tap):
+    entry = recipe.get(kind)
+    if (
+        not isinstance(entry, Mapping)
+        or set(entry) != {"and", "not", "in_nwell"}
+        or not isinstance(entry["and"], list)
+        or not entry["and"]
+        or not isinstance(entry["not"], list)
+        or not isinstance(entry["in_nwell"], bool)
+    ):
+        raise ClosureError(f"kit {tech.kit}: closure recipe of {kind} must give 'and', 'not' and 'in_nwell'")
+    keys = tuple(entry["and"])
+    removed_keys = tuple(entry["not"])
+    layers = tuple(tech.layer(key) for key in keys)
+    if tap not in layers:
+        raise ClosureError(f"kit {tech.kit}: closure recipe of {kind} does not AND the tap layer")
+    qualifiers = " AND ".join(key for key, layer in zip(keys, layers) if layer != tap)
+    if not qualifiers:
+        raise ClosureError(f"kit {tech.kit}: closure recipe of {kind} is the bare tap layer")
+    removed = tuple(tech.layer(key) for key in removed_keys)
+    return TapMaterial(kind, keys, layers, removed_keys, removed, entry["in_nwell"], qualifiers)
 
 
 def resistor_marker(tech, name):
@@ -460,6 +504,7 @@ class Survey:
     dbu: float
     devices: list
     nwell: db.Region
+    layers: KitLayers
     pieces: list = field(default_factory=list)
 
     @property
@@ -470,16 +515,25 @@ class Survey:
 def survey(layout, cell, layers):
     dbu = layout.dbu
     tap = flat_layer(layout, cell, layers.tap)
-    implants = {kind: flat_layer(layout, cell, layer) for kind, layer in layers.implants.items()}
     nwell = flat_layer(layout, cell, layers.nwell).merged()
-    found = Survey(dbu, find_devices(layout, cell, layers), nwell)
+    found = Survey(dbu, find_devices(layout, cell, layers), nwell, layers)
+
+    # Where taps and device diffusion share one layer, a shape under a gate is the
+    # device's own diffusion and never a tap.
+    if layers.tap == layers.diff:
+        gates = db.Region()
+        for device in found.devices:
+            if device.kind == "gate":
+                gates.insert(device.polygon)
+        tap = tap.not_interacting(gates)
 
     for polygon in sorted(tap.each(), key=lambda shape: (shape.bbox().bottom, shape.bbox().left)):
         found.pieces.append(Piece(polygon, f"tap@{where(polygon.bbox(), dbu)}"))
 
+    materials = {kind: tap_region(layout, cell, material) for kind, material in layers.taps.items()}
     minimum = round(layers.tap_width / dbu)
     for piece in found.loops:
-        judge_loop(piece, implants, nwell, minimum, dbu)
+        judge_loop(piece, layers.taps, materials, nwell, minimum, dbu)
     for piece in found.pieces:
         if not piece.loop:
             judge_open_piece(piece, found)
@@ -502,25 +556,41 @@ def find_devices(layout, cell, layers):
     return sorted(devices, key=lambda device: (device.polygon.bbox().bottom, device.polygon.bbox().left, device.kind))
 
 
-def judge_loop(piece, implants, nwell, minimum, dbu):
+def tap_region(layout, cell, tap):
+    # (ANDed layers, the ANDed layers less the removed ones)
+    whole = material(layout, cell, tap.layers)
+    kept = whole
+    for layer in tap.removed:
+        kept = kept - flat_layer(layout, cell, layer)
+    return whole, kept.merged(True, 0)
+
+
+def judge_loop(piece, taps, materials, nwell, minimum, dbu):
     region = piece.region
-    under = [kind for kind, implant in implants.items() if (region - implant).is_empty()]
+    under = [kind for kind, (_, kept) in materials.items() if (region - kept).is_empty()]
     if len(under) == 1:
         piece.kind = under[0]
         piece.name = f"{piece.kind}@{where(piece.polygon.bbox(), dbu)}"
 
-    # implant over the whole loop
+    # tap material over the whole loop
     if len(under) > 1:
-        piece.failure = "FAIL (tap loop under both psdm and nsdm)"
+        piece.failure = f"FAIL (tap loop under both {taps['ptap'].qualifiers} and {taps['ntap'].qualifiers})"
         return
     if not under:
-        covered = {kind: (region & implant).area() for kind, implant in implants.items()}
+        spoiled = []
+        for kind, (whole, _) in materials.items():
+            if (region - whole).is_empty() and taps[kind].removed:
+                spoiled.append(f"{taps[kind].name()} with {' or '.join(taps[kind].removed_keys)} is no {TAP_NAMES[kind]}")
+        if spoiled:
+            piece.failure = f"WRONG TAP ({', '.join(spoiled)})"
+            return
+        covered = {kind: (region & kept).area() for kind, (_, kept) in materials.items()}
         kind = max(covered, key=covered.get)
         if covered[kind] == 0:
-            piece.failure = "OPEN (no psdm or nsdm over the tap loop)"
+            piece.failure = f"OPEN (no {taps['ptap'].qualifiers} or {taps['ntap'].qualifiers} over the tap loop)"
         else:
-            implant = TAP_IMPLANTS[kind]
-            piece.failure = f"OPEN (tap AND {implant} has a gap: {implant} does not cover the whole tap loop)"
+            qualifiers = taps[kind].qualifiers
+            piece.failure = f"OPEN (tap AND {qualifiers} has a gap: {qualifiers} does not cover the whole tap loop)"
         return
 
     count = piece.polygon.holes()
@@ -529,11 +599,16 @@ def judge_loop(piece, implants, nwell, minimum, dbu):
         return
 
     # tap type against the well
-    if piece.kind == "ptap" and not (region & nwell).is_empty():
-        piece.failure = "WRONG TAP (p-tap ring, tap AND psdm, lies in n-well, which needs an n-tap ring)"
+    tap = taps[piece.kind]
+    other = TAP_NAMES[next(kind for kind in taps if kind != piece.kind)]
+    wanted = TAP_NAMES[piece.kind]
+    if not tap.in_nwell and not (region & nwell).is_empty():
+        piece.failure = f"WRONG TAP ({wanted} ring, tap AND {tap.qualifiers}, lies in n-well, which needs an {other} ring)"
         return
-    if piece.kind == "ntap" and not (region - nwell).is_empty():
-        piece.failure = "WRONG TAP (n-tap ring, tap AND nsdm, lies outside n-well, where a p-tap ring is needed)"
+    if tap.in_nwell and not (region - nwell).is_empty():
+        piece.failure = (
+            f"WRONG TAP ({wanted} ring, tap AND {tap.qualifiers}, lies outside n-well, where a {other} ring is needed)"
+        )
         return
 
     # width against the kit rule
@@ -569,7 +644,8 @@ def centre(polygon, dbu):
 
 # DECLARED RINGS
 
-def check_declared(layout, cell, ring, found, tap_layer):
+def check_declared(layout, cell, ring, found):
+    tap_layer = found.layers.tap
     box = inner_box(ring, layout.dbu)
     merged = material(layout, cell, ring.layers)
 
@@ -629,6 +705,16 @@ def check_declared(layout, cell, ring, found, tap_layer):
         if piece.failure:
             return RingResult(ring.name, False, piece.narrowest, piece.failure), piece
 
+        # declared layers against the kit's material for the tap found
+        tap = found.layers.taps[piece.kind]
+        if set(ring.layers) != set(tap.layers):
+            expected = " AND ".join(f"{layer}/{datatype}" for layer, datatype in tap.layers)
+            message = (
+                f"FAIL (declared as {ring.material_name()}, but the kit's {TAP_NAMES[piece.kind]} "
+                f"material is {expected} ({tap.name()}))"
+            )
+            return failed(ring, message), piece
+
     # devices inside the declared box
     if not any(not (db.Region(device.polygon) & db.Region(box)).is_empty() for device in found.devices):
         message = "FAIL (no device, poly over diff or resistor poly, in the declared inner box)"
@@ -678,9 +764,9 @@ def check_devices(found):
 def device_failure(device, found):
     shape = db.Region(device.polygon)
     if (shape & found.nwell).is_empty():
-        needed = "ptap"
+        needed = found.layers.needed(False)
     elif (shape - found.nwell).is_empty():
-        needed = "ntap"
+        needed = found.layers.needed(True)
     else:
         return f"FAIL ({device.kind} straddles the n-well edge)"
     wanted = TAP_NAMES[needed]
@@ -688,7 +774,7 @@ def device_failure(device, found):
     holders = [loop for loop in found.loops if loop.surrounds(device.polygon)]
     own = [loop for loop in holders if loop.kind == needed]
     if not own:
-        well = "n-well" if needed == "ntap" else "p-substrate"
+        well = "n-well" if found.layers.taps[needed].in_nwell else "p-substrate"
         others = [loop.name for loop in holders if loop.kind is not None]
         inside = f", inside only {', '.join(others)} of the wrong type for its {well}" if others else ""
         return f"OUTSIDE (in no closed {wanted} ring{inside})"
@@ -720,7 +806,7 @@ def check(gds_path, declarations, kit=DEFAULT_KIT):
     results = []
     backing = {}
     for ring in declarations.rings:
-        result, piece = check_declared(layout, cell, ring, found, layers.tap)
+        result, piece = check_declared(layout, cell, ring, found)
         results.append(result)
         if piece is not None:
             backing.setdefault(id(piece), (piece, []))[1].append(len(results) - 1)

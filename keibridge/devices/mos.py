@@ -1,14 +1,6 @@
 from dataclasses import dataclass, field
 
 
-# Magic's GDS output grows the select implant 0.125 um and the HV marker and
-# HV N tip implant 0.185 um past the diffusion; we draw the same margins.
-IMPLANT_ENCLOSURE = 0.125
-HV_MARKER_ENCLOSURE = 0.185
-SELECT_IMPLANTS = {"nsdm", "psdm"}
-TIP_IMPLANTS = {"hvntm"}
-
-
 @dataclass
 class Drawn:
     """Shapes one generator placed, by layer, for spacing and enclosure by the level above."""
@@ -43,4 +35,4 @@ class MosSize:
 
 
 def column_pitch(tech, l):
-    return l + tech.rule("licon_width") + 2 * tech.rule("licon_gate_space")
+    return l + tech.rule("contact_width") + 2 * tech.rule("contact_gate_space")

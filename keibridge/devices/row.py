@@ -1,7 +1,6 @@
 from dataclasses import dataclass
 
-from keibridge.devices.mos import (HV_MARKER_ENCLOSURE, IMPLANT_ENCLOSURE, SELECT_IMPLANTS, TIP_IMPLANTS, Drawn,
-                                   column_pitch)
+from keibridge.devices.mos import Drawn, column_pitch
 from keibridge.devices.shapes import Box, cut_array, rect, require_on_grid, snap_down, snap_up
 
 DUMMY = "dummy"
@@ -62,7 +61,9 @@ def _check(tech, row):
     for net in set(row.columns):
         if row.column_sides.get(net) not in ("top", "bottom"):
             raise ValueError(f"column net {net} has no side")
-    if row.l < tech.rule("licon_width") + 2 * tech.rule("poly_enclose_licon_end") and DUMMY in row.gates:
+    if DUMMY in row.gates and not tech.has("local"):
+        raise ValueError(f"kit {tech.kit} has no local interconnect, which dummy fingers are tied in")
+    if row.l < tech.rule("contact_width") + 2 * tech.rule("poly_enclose_contact_end") and DUMMY in row.gates:
         raise ValueError("a dummy finger this short cannot hold its own poly contact")
     return recipe
 
@@ -91,7 +92,7 @@ def _mirror(box, y_axis, flip):
 def draw_row(cell, tech, row, x=0.0, y=0.0):
     """Draw the fingers, contacts, gate straps, gate pads and dummy ties of a row.
 
-    Buses are left to the caller (see `draw_bus`); each column's met1 covers its
+    Buses are left to the caller (see `draw_bus`); each column's first metal covers its
     contacts only.
     """
     recipe = _check(tech, row)
@@ -99,13 +100,15 @@ def draw_row(cell, tech, row, x=0.0, y=0.0):
     drawn = Drawn()
     w = row.w
     l = row.l
-    licon = tech.rule("licon_width")
-    half_licon = licon / 2
-    gate_space = tech.rule("licon_gate_space")
-    end_enclosure = tech.rule("diff_enclose_licon_end")
+    diff, poly, contact, metal1 = (tech.key(role) for role in ("diff", "poly", "contact", "metal1"))
+    local, metal1_cut, contact_implant = (tech.key(role) for role in ("local", "metal1_cut", "poly_contact_implant"))
+    contact_size = tech.rule("contact_width")
+    half_contact = contact_size / 2
+    gate_space = tech.rule("contact_gate_space")
+    end_enclosure = tech.rule("diff_enclose_contact_end")
     pitch = column_pitch(tech, l)
-    diff_end = max(end_enclosure, tech.rule("diff_extension") - licon - gate_space)
-    island_gap = snap_up(2 * (half_licon + diff_end) + tech.rule("diff_space_hv"), grid)
+    diff_end = max(end_enclosure, tech.rule("diff_extension") - contact_size - gate_space)
+    island_gap = snap_up(2 * (half_contact + diff_end) + tech.rule("diff_space"), grid)
 
     # PLACEMENT
     xs = []
@@ -118,7 +121,7 @@ def draw_row(cell, tech, row, x=0.0, y=0.0):
         for index in range(len(columns)):
             xs.append(cursor + index * pitch)
         for index in range(len(gates)):
-            finger_left.append(xs[first + index] + half_licon + gate_space)
+            finger_left.append(xs[first + index] + half_contact + gate_space)
             finger_columns.append((first + index, first + index + 1))
         island_spans.append((first, len(xs) - 1))
         cursor = xs[-1] + island_gap
@@ -127,59 +130,61 @@ def draw_row(cell, tech, row, x=0.0, y=0.0):
 
     # DIFFUSION AND IMPLANTS
     # One implant over all islands, because the gaps between islands are narrower than implant spacing.
-    layers = recipe["layers"]
     for first, last in island_spans:
-        _place(cell, tech, drawn, "diff", Box(xs[first] - half_licon - diff_end, y, xs[last] + half_licon + diff_end, y + w))
-    whole = drawn.extent("diff")
-    for implant in SELECT_IMPLANTS.intersection(layers):
-        _place(cell, tech, drawn, implant, whole.grown(IMPLANT_ENCLOSURE))
-    for marker in TIP_IMPLANTS.intersection(layers):
-        _place(cell, tech, drawn, marker, whole.grown(HV_MARKER_ENCLOSURE))
+        _place(cell, tech, drawn, diff, Box(xs[first] - half_contact - diff_end, y, xs[last] + half_contact + diff_end, y + w))
+    whole = drawn.extent(diff)
+    for mark, enclosure in recipe["marks"]:
+        _place(cell, tech, drawn, mark, whole.grown(tech.rule(enclosure)))
 
     # SOURCE AND DRAIN CONTACTS
-    metal_width = max(tech.rule("mcon_width") + 2 * tech.rule("met1_enclose_mcon"),
-                      tech.rule("via_width") + 2 * tech.rule("met1_enclose_via"))
+    metal_width = max(tech.rule("metal1_cut_width") + 2 * tech.rule("metal1_enclose_cut"),
+                      tech.rule("via1_width") + 2 * tech.rule("metal1_enclose_via1"), tech.rule("metal1_width"))
     metal_width = snap_up(metal_width, 2 * grid)
-    reach = tech.rule("li_enclose_licon_end")
+    reach = tech.rule("local_enclose_contact_end") if local else 0.0
     # Contacts follow the current: a column that feeds one finger, where other columns of its net
     # feed two, gets every other contact, so each finger sees the same source drop. A column that
     # feeds only a dummy gets one, because Magic's extraction merges it with the neighbouring column.
-    column_li = []
+    column_local = []
     columns = []
     loads = _column_loads(row, finger_columns, len(xs))
     for column_x, net, load in zip(xs, nets, loads):
-        zone = Box(column_x - half_licon, y + end_enclosure, column_x + half_licon, y + w - end_enclosure)
-        licon_space = tech.rule("licon_space")
-        licon_zone = zone
+        zone = Box(column_x - half_contact, y + end_enclosure, column_x + half_contact, y + w - end_enclosure)
+        contact_space = tech.rule("contact_space")
+        contact_zone = zone
         if load == 1 and max(other for other, name in zip(loads, nets) if name == net) == 2:
-            licon_space = 2 * licon_space + licon
+            contact_space = 2 * contact_space + contact_size
         elif load == 0:
-            middle = snap_up((zone.y0 + zone.y1) / 2 - half_licon, grid)
-            licon_zone = Box(zone.x0, middle, zone.x1, middle + licon)
-        licons = drawn.add("licon", cut_array(cell, tech, "licon", licon_zone, licon, licon_space))
-        mcons = drawn.add("mcon", cut_array(cell, tech, "mcon", zone, tech.rule("mcon_width"), tech.rule("mcon_space")))
-        column_li.append(Box(column_x - half_licon, min(licons.y0, mcons.y0) - reach,
-                             column_x + half_licon, max(licons.y1, mcons.y1) + reach))
-        end = tech.rule("met1_enclose_mcon_end")
-        metal = _place(cell, tech, drawn, "met1",
-                       Box(column_x - metal_width / 2, mcons.y0 - end, column_x + metal_width / 2, mcons.y1 + end))
+            middle = snap_up((zone.y0 + zone.y1) / 2 - half_contact, grid)
+            contact_zone = Box(zone.x0, middle, zone.x1, middle + contact_size)
+        contacts = drawn.add(contact, cut_array(cell, tech, contact, contact_zone, contact_size, contact_space))
+        landing = contacts
+        if local:
+            landing = drawn.add(metal1_cut, cut_array(cell, tech, metal1_cut, zone, tech.rule("metal1_cut_width"),
+                                                      tech.rule("metal1_cut_space")))
+            column_local.append(Box(column_x - half_contact, min(contacts.y0, landing.y0) - reach,
+                                    column_x + half_contact, max(contacts.y1, landing.y1) + reach))
+        end = tech.rule("metal1_enclose_cut_end")
+        metal = _place(cell, tech, drawn, metal1,
+                       Box(column_x - metal_width / 2, landing.y0 - end, column_x + metal_width / 2, landing.y1 + end))
         columns.append((column_x, net, metal))
 
     # GATE STRAPS, above or below the diffusion
     # The strap clears the end caps of the other side's fingers by the poly spacing.
-    strap_offset = max(tech.rule("poly_licon_diff_space"), tech.rule("poly_licon_pdiff_space"),
-                       tech.rule("poly_endcap") + tech.rule("poly_space") + tech.rule("poly_enclose_licon"))
+    strap_offset = max(tech.rule("poly_contact_diff_space"), tech.rule("poly_contact_pdiff_space"),
+                       tech.rule("poly_endcap") + tech.rule("poly_space") + tech.rule("poly_enclose_contact"))
     strap_offset = snap_up(strap_offset, grid)
-    poly_enclosure = tech.rule("poly_enclose_licon")
-    poly_end = tech.rule("poly_enclose_licon_end")
-    npc_margin = max(0.1, tech.rule("npc_width") / 2 - half_licon)  # Magic grows NPC 0.1 um around poly contacts
-    mcon = tech.rule("mcon_width")
-    pad_margin = tech.rule("met1_enclose_mcon_end")
+    poly_enclosure = tech.rule("poly_enclose_contact")
+    poly_end = tech.rule("poly_enclose_contact_end")
+    if contact_implant:
+        # Magic grows NPC 0.1 um around poly contacts.
+        contact_implant_margin = max(0.1, tech.rule("poly_contact_implant_width") / 2 - half_contact)
+    cut = tech.rule("metal1_cut_width")
+    pad_margin = tech.rule("metal1_enclose_cut_end")
     axis = y + w / 2
     reach_out = {"top": y + w, "bottom": y + w}  # farthest point on each side, as seen from the top
     finger_ends = [{"top": y + w + tech.rule("poly_endcap"), "bottom": y - tech.rule("poly_endcap")}
                    for _ in gates]
-    licon_low = y + w + strap_offset
+    contact_low = y + w + strap_offset
     strap_spans = {"top": [], "bottom": []}
 
     for gate in sorted(set(gates) - {DUMMY}):
@@ -191,25 +196,34 @@ def draw_row(cell, tech, row, x=0.0, y=0.0):
             raise ValueError(f"gate {gate} has no column free of buses on its side for its pad")
         middle = (finger_left[fingers[0]] + finger_left[fingers[-1]] + l) / 2
         pad_column = min(candidates, key=lambda index: (abs(xs[index] - middle), index))
-        strap = Box(min(finger_left[fingers[0]], xs[pad_column] - half_licon - poly_end), licon_low - poly_enclosure,
-                    max(finger_left[fingers[-1]] + l, xs[pad_column] + half_licon + poly_end),
-                    licon_low + licon + poly_enclosure)
-        _place(cell, tech, drawn, "poly", _mirror(strap, axis, flip))
+        strap = Box(min(finger_left[fingers[0]], xs[pad_column] - half_contact - poly_end), contact_low - poly_enclosure,
+                    max(finger_left[fingers[-1]] + l, xs[pad_column] + half_contact + poly_end),
+                    contact_low + contact_size + poly_enclosure)
+        _place(cell, tech, drawn, poly, _mirror(strap, axis, flip))
         strap_spans[side].append((strap.x0, strap.x1))
         for index in fingers:
             finger_ends[index][side] = strap.y1 if not flip else 2 * axis - strap.y1
-        licon_row = Box(strap.x0 + poly_end, licon_low, strap.x1 - poly_end, licon_low + licon)
-        licons = drawn.add("licon", cut_array(cell, tech, "licon", _mirror(licon_row, axis, flip), licon,
-                                              tech.rule("licon_space")))
-        _place(cell, tech, drawn, "npc", licons.grown(npc_margin))
-        gate_mcon = _place(cell, tech, drawn, "mcon", _mirror(
-            Box(xs[pad_column] - mcon / 2, licon_low, xs[pad_column] + mcon / 2, licon_low + mcon), axis, flip))
-        _place(cell, tech, drawn, "li", licons.grown(reach, 0).union(gate_mcon))
-        pad = gate_mcon.grown(pad_margin)
-        while pad.width * pad.height < tech.rule("met1_area"):
+        if local:
+            contact_row = Box(strap.x0 + poly_end, contact_low, strap.x1 - poly_end, contact_low + contact_size)
+        else:
+            # First metal along the strap would cross the columns that run to their buses on this
+            # side, so without a local interconnect the strap is contacted under its pad only.
+            contact_row = Box(xs[pad_column] - half_contact, contact_low, xs[pad_column] + half_contact,
+                              contact_low + contact_size)
+        contacts = drawn.add(contact, cut_array(cell, tech, contact, _mirror(contact_row, axis, flip), contact_size,
+                                                tech.rule("contact_space")))
+        if contact_implant:
+            _place(cell, tech, drawn, contact_implant, contacts.grown(contact_implant_margin))
+        landing = contacts
+        if local:
+            landing = _place(cell, tech, drawn, metal1_cut, _mirror(
+                Box(xs[pad_column] - cut / 2, contact_low, xs[pad_column] + cut / 2, contact_low + cut), axis, flip))
+            _place(cell, tech, drawn, local, contacts.grown(reach, 0).union(landing))
+        pad = landing.grown(pad_margin)
+        while pad.width * pad.height < tech.rule("metal1_area"):
             pad = pad.grown(grid)
-        _place(cell, tech, drawn, "met1", pad)
-        drawn.ports[gate] = ("met1", pad)
+        _place(cell, tech, drawn, metal1, pad)
+        drawn.ports[gate] = (metal1, pad)
         reach_out[side] = max(reach_out[side], pad.y1 if not flip else 2 * axis - pad.y0)
 
     # DUMMY TIES, away from the end column's bus unless a gate strap passes there
@@ -228,63 +242,66 @@ def draw_row(cell, tech, row, x=0.0, y=0.0):
         side = free[0]
         flip = side == "bottom"
         # An odd L puts the finger's centre half a grid step off, so the contact sits on the step left of it.
-        contact_x = snap_down(centre - half_licon, grid)
-        contact = Box(contact_x, licon_low, contact_x + licon, licon_low + licon)
-        _place(cell, tech, drawn, "poly", _mirror(
-            Box(finger_left[index], y + w, finger_left[index] + l, contact.y1 + poly_enclosure), axis, flip))
+        contact_x = snap_down(centre - half_contact, grid)
+        tie_contact = Box(contact_x, contact_low, contact_x + contact_size, contact_low + contact_size)
+        _place(cell, tech, drawn, poly, _mirror(
+            Box(finger_left[index], y + w, finger_left[index] + l, tie_contact.y1 + poly_enclosure), axis, flip))
         finger_ends[index][side] = y + w if not flip else y
-        _place(cell, tech, drawn, "licon", _mirror(contact, axis, flip))
-        _place(cell, tech, drawn, "npc", _mirror(contact.grown(npc_margin), axis, flip))
-        tie = Box(min(xs[outer] - half_licon, contact.x0) - reach, contact.y0,
-                  max(xs[outer] + half_licon, contact.x1) + reach, contact.y1)
-        _place(cell, tech, drawn, "li", _mirror(tie, axis, flip))
-        column = column_li[outer]
-        reach_in = Box(column.x0, snap_down(axis, grid), column.x1, contact.y1)
-        column_li[outer] = column.union(_mirror(reach_in, axis, flip))
+        _place(cell, tech, drawn, contact, _mirror(tie_contact, axis, flip))
+        if contact_implant:
+            _place(cell, tech, drawn, contact_implant, _mirror(tie_contact.grown(contact_implant_margin), axis, flip))
+        tie = Box(min(xs[outer] - half_contact, tie_contact.x0) - reach, tie_contact.y0,
+                  max(xs[outer] + half_contact, tie_contact.x1) + reach, tie_contact.y1)
+        _place(cell, tech, drawn, local, _mirror(tie, axis, flip))
+        column = column_local[outer]
+        reach_in = Box(column.x0, snap_down(axis, grid), column.x1, tie_contact.y1)
+        column_local[outer] = column.union(_mirror(reach_in, axis, flip))
 
     # FINGERS
     for index, ends in enumerate(finger_ends):
-        _place(cell, tech, drawn, "poly", Box(finger_left[index], ends["bottom"], finger_left[index] + l, ends["top"]))
-    for box in column_li:
-        _place(cell, tech, drawn, "li", box)
+        _place(cell, tech, drawn, poly, Box(finger_left[index], ends["bottom"], finger_left[index] + l, ends["top"]))
+    for box in column_local:
+        _place(cell, tech, drawn, local, box)
 
-    margin = tech.rule("met1_space")
+    margin = tech.rule("metal1_space")
     top = snap_up(reach_out["top"] + margin, grid)
     bottom = -snap_up(-(2 * axis - reach_out["bottom"] - margin), grid)
     return DrawnRow(drawn, columns, top, bottom)
 
 
 def bus_height(tech):
-    return snap_up(tech.rule("via_width") + 2 * tech.rule("met2_enclose_via"), tech.grid)
+    return snap_up(max(tech.rule("via1_width") + 2 * tech.rule("metal2_enclose_via1"), tech.rule("metal2_width")),
+                   tech.grid)
 
 
 def bus_pitch(tech):
-    return bus_height(tech) + tech.rule("met2_space")
+    return bus_height(tech) + tech.rule("metal2_space")
 
 
 def draw_bus(cell, tech, drawn, columns, net, y0):
-    """A met2 bar from y0 up, joined by a via to every column of `net`, whose met1 is stretched to it."""
+    """A second-metal bar from y0 up, joined by a via to every column of `net`, whose first metal is stretched to it."""
     grid = tech.grid
-    via = tech.rule("via_width")
+    via1, metal1, metal2 = (tech.key(role) for role in ("via1", "metal1", "metal2"))
+    via = tech.rule("via1_width")
     height = bus_height(tech)
     via_y = y0 + snap_down((height - via) / 2, grid)
-    reach = tech.rule("met1_enclose_via_end")
+    reach = tech.rule("metal1_enclose_via1_end")
     xs = []
     for index, (column_x, column_net, metal) in enumerate(columns):
         if column_net != net:
             continue
         xs.append(column_x)
-        _place(cell, tech, drawn, "via", Box(column_x - via / 2, via_y, column_x + via / 2, via_y + via))
+        _place(cell, tech, drawn, via1, Box(column_x - via / 2, via_y, column_x + via / 2, via_y + via))
         stretched = metal.union(Box(metal.x0, via_y - reach, metal.x1, via_y + via + reach))
-        _place(cell, tech, drawn, "met1", stretched)
+        _place(cell, tech, drawn, metal1, stretched)
     if not xs:
         raise ValueError(f"no column of {net}")
-    end = tech.rule("met2_enclose_via_end")
+    end = tech.rule("metal2_enclose_via1_end")
     bus = Box(min(xs) - via / 2 - end, y0, max(xs) + via / 2 + end, y0 + height)
-    while bus.width * bus.height < tech.rule("met2_area"):
+    while bus.width * bus.height < tech.rule("metal2_area"):
         bus = Box(bus.x0 - grid, bus.y0, bus.x1 + grid, bus.y1)
-    _place(cell, tech, drawn, "met2", bus)
-    drawn.ports[net] = ("met2", bus)
+    _place(cell, tech, drawn, metal2, bus)
+    drawn.ports[net] = (metal2, bus)
     return bus
 
 
@@ -313,7 +330,8 @@ def mos_netlist(tech, size, drain, gate, source, body, prefix="M"):
 
 def row_netlist(tech, row, body, prefix):
     """One instance for each finger, dummies with every terminal on their end column's net."""
-    model = tech.recipe(row.device)["model"]
+    recipe = tech.recipe(row.device)
+    model, unit = recipe["model"], recipe["size_suffix"]
     lines = []
     count = 0
     for gates, columns in row.islands:
@@ -322,5 +340,5 @@ def row_netlist(tech, row, body, prefix):
             count += 1
             if gate == DUMMY:
                 gate = left
-            lines.append(f"X{prefix}{count} {left} {gate} {right} {body} {model} W={row.w:g} L={row.l:g}")
+            lines.append(f"X{prefix}{count} {left} {gate} {right} {body} {model} W={row.w:g}{unit} L={row.l:g}{unit}")
     return lines

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import gdstk
 
-from keibridge.devices.mos import HV_MARKER_ENCLOSURE, IMPLANT_ENCLOSURE, SELECT_IMPLANTS, Drawn, MosSize
+from keibridge.devices.mos import Drawn, MosSize
 from keibridge.devices.row import draw_mos, mos_netlist
 from keibridge.devices.shapes import Box, check_cell, cut_positions, label, rect, require_on_grid, snap_down, snap_up
 
@@ -20,19 +20,7 @@ class RingCell:
 
 def ring_clearance(tech, tap):
     """Distance from the ring's tap to each layer of the devices it guards."""
-    diff = "ndiff_ptap_space_hv" if tap == "ptap" else "diff_tap_space_hv"
-    return {
-        "diff": tech.rule(diff),
-        "poly": tech.rule("poly_tap_space"),
-        "licon": tech.rule("licon_space"),
-        "npc": tech.rule("licon_npc_space"),
-        "li": tech.rule("li_space"),
-        "mcon": tech.rule("mcon_space"),
-        "met1": tech.rule("met1_space"),
-        "nsdm": IMPLANT_ENCLOSURE,
-        "psdm": IMPLANT_ENCLOSURE,
-        "hvntm": HV_MARKER_ENCLOSURE,
-    }
+    return {layer: tech.rule(rule) for layer, rule in tech.recipe(tap)["clearances"].items()}
 
 
 def inner_box(tech, drawn, tap):
@@ -81,13 +69,16 @@ def _side_cuts(cell, tech, layer, inner, width, size, space, end):
 
 
 def draw_ring(cell, tech, tap, inner, width):
-    """Closed tap ring of the given width around `inner`, strapped in li and met1."""
+    """Closed tap ring of the given width around `inner`, strapped in the first metal (and the local
+    interconnect where the kit has one)."""
     if tap not in TAPS:
         raise ValueError(f"unknown tap {tap!r}")
-    layers = tech.recipe(tap)["layers"]
-    licon = tech.rule("licon_width")
-    minimum = licon + 2 * tech.rule("diff_enclose_licon_end")
-    minimum = max(minimum, tech.rule("mcon_width") + 2 * tech.rule("met1_enclose_mcon"))
+    recipe = tech.recipe(tap)
+    tap_layer, contact, local, metal1_cut, metal1 = (
+        tech.key(role) for role in ("tap", "contact", "local", "metal1_cut", "metal1"))
+    contact_size = tech.rule("contact_width")
+    minimum = contact_size + 2 * tech.rule("diff_enclose_contact_end")
+    minimum = max(minimum, tech.rule("metal1_cut_width") + 2 * tech.rule("metal1_enclose_cut"))
     require_on_grid("ring width", width, tech.grid)
     if width < minimum - 1e-9:
         raise ValueError(f"ring width = {width} um is below the {minimum:.3f} um that its contacts need")
@@ -96,40 +87,47 @@ def draw_ring(cell, tech, tap, inner, width):
 
     # TAP, IMPLANT AND WELL
     for box in frame(inner, width):
-        rect(cell, tech, "tap", box)
-        drawn.add("tap", box)
-    for box in frame(inner.grown(-IMPLANT_ENCLOSURE), width + 2 * IMPLANT_ENCLOSURE):
-        rect(cell, tech, tap_implant(tech, tap), box)
-    if "nwell" in layers:
-        well = outer.grown(tech.rule("nwell_enclose_ntap_hv"))
-        rect(cell, tech, "nwell", well)
-        marker = well
-    else:
-        marker = outer.grown(HV_MARKER_ENCLOSURE)
-    rect(cell, tech, "hvi", marker)
-    drawn.add("hvi", marker)
+        rect(cell, tech, tap_layer, box)
+        drawn.add(tap_layer, box)
+    if "implant" in recipe:
+        implant, rule = recipe["implant"]
+        enclosure = tech.rule(rule)
+        for box in frame(inner.grown(-enclosure), width + 2 * enclosure):
+            rect(cell, tech, implant, box)
+    marker_layer, rule = recipe["marker"]
+    marker = outer.grown(tech.rule(rule))
+    if "well" in recipe:
+        well_layer, rule = recipe["well"]
+        well = outer.grown(tech.rule(rule))
+        rect(cell, tech, well_layer, well)
+        marker = marker.union(well)
+    rect(cell, tech, marker_layer, marker)
+    drawn.add(marker_layer, marker)
 
     # CONTACTS AND STRAPS
-    end = tech.rule("tap_enclose_licon_end")
-    _side_cuts(cell, tech, "licon", inner, width, licon, tech.rule("licon_space"), end)
-    _side_cuts(cell, tech, "mcon", inner, width, tech.rule("mcon_width"), tech.rule("mcon_space"), end)
+    end = tech.rule("tap_enclose_contact_end")
+    _side_cuts(cell, tech, contact, inner, width, contact_size, tech.rule("contact_space"), end)
+    if local:
+        _side_cuts(cell, tech, metal1_cut, inner, width, tech.rule("metal1_cut_width"), tech.rule("metal1_cut_space"),
+                   end)
     for box in frame(inner, width):
-        rect(cell, tech, "li", box)
-        rect(cell, tech, "met1", box)
-        drawn.add("met1", box)
-    drawn.ports["B"] = ("met1", frame(inner, width)[0])
+        if local:
+            rect(cell, tech, local, box)
+        rect(cell, tech, metal1, box)
+        drawn.add(metal1, box)
+    drawn.ports["B"] = (metal1, frame(inner, width)[0])
     return drawn
 
 
-def tap_implant(tech, tap):
-    (implant,) = SELECT_IMPLANTS.intersection(tech.recipe(tap)["layers"])
-    return implant
+def tap_material(tech, tap):
+    """Layers whose overlap is the tap of a ring."""
+    return tech.recipe(tap)["material"]
 
 
 def declaration(tech, name, tap, guarded, hole):
     return {
         "name": name,
-        "layers": [list(tech.layer("tap")), list(tech.layer(tap_implant(tech, tap)))],
+        "layers": [list(tech.layer(layer)) for layer in tap_material(tech, tap)],
         "inner": [round(value, 4) for value in guarded.as_list()],
         "hole": [round(value, 4) for value in hole.as_list()],
     }
@@ -139,7 +137,7 @@ def enclose(cell, tech, name, device, tap, width):
     """Ring the devices already drawn in `cell`, label every port and return the ring declarations."""
     inner = inner_box(tech, device, tap)
     ring = draw_ring(cell, tech, tap, inner, width)
-    guarded = device.extent("diff").union(device.extent("poly"))
+    guarded = device.extent(tech.key("diff")).union(device.extent(tech.key("poly")))
     ports = dict(device.ports)
     ports.update(ring.ports)
     for port, (metal, box) in ports.items():
@@ -203,7 +201,7 @@ def build_spacing_pair(tech, spec):
             declared[key] = [round(left + x - x0, 4), bottom, round(right + x - x0, 4), top]
         declared["name"] = f"body{suffix}"
         rings.append(declared)
-        x += x1 - x0 + tech.rule("hv_nwell_space")
+        x += x1 - x0 + tech.rule("nwell_space_hv")
     return cell, {"cell": spec.name, "rings": rings}
 
 

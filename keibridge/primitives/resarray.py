@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import gdstk
 
-from keibridge.devices.mos import IMPLANT_ENCLOSURE, Drawn
+from keibridge.devices.mos import Drawn
 from keibridge.devices.resistor import ResistorSize, check_size, draw_markers, draw_unit
 from keibridge.devices.row import bus_height
 from keibridge.devices.shapes import Box, cut_array, label, rect, snap_down, snap_up
@@ -294,7 +294,7 @@ def build_resarray(tech, spec):
 
     # The resistor implant fills the ring's hole, because a gap to the ring's own implant would be narrower
     # than the implant spacing.
-    rect(cell, tech, "psdm", inner.grown(-IMPLANT_ENCLOSURE))
+    rect(cell, tech, "psdm", inner.grown(-tech.rule("psdm_enclose_tap")))
 
     # DUMMY TIES
     # Dummies at each end join the ring in met1 at both heads.

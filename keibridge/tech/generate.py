@@ -1,11 +1,13 @@
 import argparse
+import copy
+import json
 import os
 import re
 import sys
 import tempfile
 import tomllib
 import xml.etree.ElementTree as ElementTree
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
@@ -89,9 +91,10 @@ SKY130_RULES = (
     ("urpm_space", "urpm.2", None, None),
 )
 
-# Sizes that Magic's GDS output gives the resistor layers.  key, KLayout rule
-# id, output layer, the line that picks the step (keyword and one type or
-# name it lists), the operation after that line, and which of its fields.
+# Sizes that Magic's GDS output gives the resistor layers, implants and HV
+# markers.  key, KLayout rule id, output layer, the line that picks the step
+# (keyword and one type or name it lists), the operation on or after that
+# line, and which of its fields.
 SKY130_OUTPUT_RULES = (
     ("urpm_width", "urpm.1a", "URPM", ("bloat-all", "uhrpoly"), "grow-min", 0),
     ("urpm_enclose_res", None, "URPM", ("bloat-all", "uhrpoly"), "grow", 0),
@@ -102,6 +105,12 @@ SKY130_OUTPUT_RULES = (
     ("res_contact_width", None, "CONT", ("and-not", "xpc_horiz"), "slots", 1),
     ("res_contact_space", None, "CONT", ("and-not", "xpc_horiz"), "slots", 2),
     ("res_contact_length", None, "CONT", ("and-not", "xpc_horiz"), "slots", 4),
+    ("nsdm_enclose_diff", None, "baseNSDM", ("bloat-or", "allnactivenontap"), "bloat-or", 2),
+    ("nsdm_enclose_tap", None, "baseNSDM", ("bloat-or", "allnactivetap"), "bloat-or", 2),
+    ("psdm_enclose_diff", None, "basePSDM", ("bloat-or", "allpactivenontap"), "bloat-or", 2),
+    ("psdm_enclose_tap", None, "basePSDM", ("bloat-or", "allpactivetap"), "bloat-or", 2),
+    ("hvntm_enclose_diff", None, "HVNTM", ("bloat-all", "mvnfet"), "grow", 0),
+    ("hvi_enclose_diff", None, "thkox_area", ("or", "alldiffmv"), "grow", 0),
 )
 
 SKY130_LAYERS = (
@@ -145,6 +154,236 @@ SKY130_RESISTORS = (
 )
 
 
+# LIBRARY ROLES
+# The drawing code names layers and rules by role. Each kit maps every role to
+# a key of its table, or to "" where it has no such layer or rule.
+ROLE_LAYERS = (
+    "diff", "tap", "poly", "nwell", "contact", "local", "metal1_cut", "poly_contact_implant", "metal1", "via1",
+    "metal2",
+)
+ROLE_RULES = (
+    "diff_space", "diff_extension", "tap_width", "poly_space", "poly_endcap",
+    "contact_width", "contact_space", "contact_gate_space", "diff_enclose_contact_end", "tap_enclose_contact_end",
+    "poly_enclose_contact", "poly_enclose_contact_end", "poly_contact_diff_space", "poly_contact_pdiff_space",
+    "poly_contact_implant_width", "local_enclose_contact_end",
+    "metal1_cut_width", "metal1_cut_space", "metal1_enclose_cut", "metal1_enclose_cut_end",
+    "metal1_width", "metal1_space", "metal1_area",
+    "via1_width", "via1_space", "metal1_enclose_via1", "metal1_enclose_via1_end",
+    "metal2_width", "metal2_space", "metal2_area", "metal2_enclose_via1", "metal2_enclose_via1_end",
+    "nwell_space_hv",
+)
+
+SKY130_ROLES = {
+    "layers": {
+        "diff": "diff", "tap": "tap", "poly": "poly", "nwell": "nwell", "contact": "licon", "local": "li",
+        "metal1_cut": "mcon", "poly_contact_implant": "npc", "metal1": "met1", "via1": "via", "metal2": "met2",
+    },
+    "rules": {
+        "diff_space": "diff_space_hv", "diff_extension": "diff_extension", "tap_width": "tap_width",
+        "poly_space": "poly_space", "poly_endcap": "poly_endcap",
+        "contact_width": "licon_width", "contact_space": "licon_space", "contact_gate_space": "licon_gate_space",
+        "diff_enclose_contact_end": "diff_enclose_licon_end", "tap_enclose_contact_end": "tap_enclose_licon_end",
+        "poly_enclose_contact": "poly_enclose_licon", "poly_enclose_contact_end": "poly_enclose_licon_end",
+        "poly_contact_diff_space": "poly_licon_diff_space", "poly_contact_pdiff_space": "poly_licon_pdiff_space",
+        "poly_contact_implant_width": "npc_width", "local_enclose_contact_end": "li_enclose_licon_end",
+        "metal1_cut_width": "mcon_width", "metal1_cut_space": "mcon_space",
+        "metal1_enclose_cut": "met1_enclose_mcon", "metal1_enclose_cut_end": "met1_enclose_mcon_end",
+        "metal1_width": "met1_width", "metal1_space": "met1_space", "metal1_area": "met1_area",
+        "via1_width": "via_width", "via1_space": "via_space",
+        "metal1_enclose_via1": "met1_enclose_via", "metal1_enclose_via1_end": "met1_enclose_via_end",
+        "metal2_width": "met2_width", "metal2_space": "met2_space", "metal2_area": "met2_area",
+        "metal2_enclose_via1": "met2_enclose_via", "metal2_enclose_via1_end": "met2_enclose_via_end",
+        "nwell_space_hv": "hv_nwell_space",
+    },
+}
+
+# How the library draws each recipe, in table keys.  A MOS lists the layers it
+# draws around its diffusion ("marks", each with its enclosure rule).  A tap
+# names its implant, well and HV marker with their enclosures of the tap, the
+# layers whose overlap is the tap ("material"), and how far each layer of the
+# devices inside must stay from the tap ("clearances").
+SKY130_CLEARANCES = {
+    "poly": "poly_tap_space", "licon": "licon_space", "npc": "licon_npc_space", "li": "li_space",
+    "mcon": "mcon_space", "met1": "met1_space",
+}
+SKY130_DRAWING = {
+    "nfet_g5v0d10v5": {"marks": [["nsdm", "nsdm_enclose_diff"], ["hvntm", "hvntm_enclose_diff"]]},
+    "pfet_g5v0d10v5": {"marks": [["psdm", "psdm_enclose_diff"]]},
+    "ntap": {
+        "material": ["tap", "nsdm"],
+        "implant": ["nsdm", "nsdm_enclose_tap"],
+        "well": ["nwell", "nwell_enclose_ntap_hv"],
+        "marker": ["hvi", "hvi_enclose_diff"],
+        "clearances": {"diff": "diff_tap_space_hv", **SKY130_CLEARANCES, "nsdm": "nsdm_enclose_tap",
+                       "psdm": "nsdm_enclose_tap", "hvntm": "hvntm_enclose_diff"},
+    },
+    "ptap": {
+        "material": ["tap", "psdm"],
+        "implant": ["psdm", "psdm_enclose_tap"],
+        "marker": ["hvi", "hvi_enclose_diff"],
+        "clearances": {"diff": "ndiff_ptap_space_hv", **SKY130_CLEARANCES, "nsdm": "psdm_enclose_tap",
+                       "psdm": "psdm_enclose_tap", "hvntm": "hvntm_enclose_diff"},
+    },
+}
+
+# How the closure check finds each tap: the layers ANDed and the layers taken
+# away, and whether the tap belongs in n-well.  Poly under a resistor marker
+# is a device that needs a ring as well.
+SKY130_CLOSURE = {
+    "resistor_markers": ["poly_rs", "urpm"],
+    "ptap": {"and": ["tap", "psdm"], "not": [], "in_nwell": False},
+    "ntap": {"and": ["tap", "nsdm"], "not": [], "in_nwell": True},
+}
+
+
+# SG13G2 TABLE
+
+# key, rule name in the rule values file (terms joined by " + " are summed),
+# rule name in the extra-rules deck where it states the value.
+SG13G2_RULES = (
+    ("nwell_width", "NW_a", "NW.a"),
+    ("nwell_space", "NW_b", None),
+    ("nwell_space_other_net", "NW_b1", None),
+    ("nwell_enclose_pactiv_hv", "NW_c1", "NW.c1"),
+    ("nwell_nactiv_space_hv", "NW_d1", "NW.d1"),
+    ("nwell_enclose_ntap_hv", "NW_e1", "NW.e1"),
+    ("nwell_ptap_space_hv", "NW_f1", None),
+    ("activ_width", "Act_a", None),
+    ("activ_space", "Act_b", None),
+    ("activ_extension", "Act_c", "Act.c"),
+    ("activ_area", "Act_d", "Act.d"),
+    ("tgo_enclose_activ", "TGO_a", "TGO.a"),
+    ("tgo_activ_space", "TGO_b", "TGO.b"),
+    ("tgo_enclose_gate", "TGO_c", "TGO.c"),
+    ("tgo_space", "TGO_e", "TGO.e"),
+    ("tgo_width", "TGO_f", None),
+    ("gatpoly_width", "Gat_a", None),
+    ("gate_length_nmos_hv", "Gat_a3", "Gat.a3"),
+    ("gate_length_pmos_hv", "Gat_a4", "Gat.a4"),
+    ("gatpoly_space", "Gat_b", None),
+    ("gatpoly_space_hv", "Gat_b1", "Gat.b1"),
+    ("gatpoly_endcap", "Gat_c", "Gat.c"),
+    ("gatpoly_activ_space", "Gat_d", None),
+    ("gatpoly_area", "Gat_e", "Gat.e"),
+    ("psd_width", "pSD_a", "pSD.a"),
+    ("psd_space", "pSD_b", "pSD.b"),
+    ("psd_enclose_pactiv_nwell", "pSD_c", "pSD.c"),
+    ("psd_enclose_pactiv_pwell", "pSD_c1", None),
+    ("psd_nactiv_space_pwell", "pSD_d", "pSD.d"),
+    ("psd_nactiv_space_nwell", "pSD_d1", "pSD.d1"),
+    ("psd_enclose_pgate_hv", "pSD_i1", "pSD.i1"),
+    ("psd_ngate_space_hv", "pSD_j1", "pSD.j1"),
+    ("ptap_ngate_space_hv", "pSD_j1 + pSD_c1", None),
+    ("psd_area", "pSD_k", "pSD.k"),
+    ("cont_width", "Cnt_a", None),
+    ("cont_space", "Cnt_b", None),
+    ("cont_array_space", "Cnt_b1", "Cnt.b1"),
+    ("activ_enclose_cont", "Cnt_c", None),
+    ("gatpoly_enclose_cont", "Cnt_d", None),
+    ("cont_gatpoly_activ_space", "Cnt_e", None),
+    ("cont_gatpoly_space", "Cnt_f", "Cnt.f"),
+    ("psd_ncont_space", "Cnt_g1", None),
+    ("psd_enclose_pcont", "Cnt_g2", None),
+    ("metal1_width", "M1_a", None),
+    ("metal1_space", "M1_b", None),
+    ("metal1_enclose_cont", "M1_c", "M1.c"),
+    ("metal1_enclose_cont_end", "M1_c1", "M1.c1"),
+    ("metal1_area", "M1_d", "M1.d"),
+    ("metal1_wide_space", "M1_e", None),
+    ("via1_width", "V1_a", None),
+    ("via1_space", "V1_b", None),
+    ("via1_array_space", "V1_b1", "V1.b1"),
+    ("metal1_enclose_via1", "V1_c", None),
+    ("metal1_enclose_via1_end", "V1_c1", "V1.c1"),
+    ("metal2_width", "Mn_a", None),
+    ("metal2_space", "Mn_b", None),
+    ("metal2_enclose_via1", "Mn_c", "M2.c"),
+    ("metal2_enclose_via1_end", None, "M2.c1"),
+    ("metal2_area", "Mn_d", "M2.d"),
+    ("metal2_wide_space", "Mn_e", None),
+)
+
+# The layer map holds metals and vias only (name and one type of its line);
+# front-end layers come from the layer properties.
+SG13G2_MAP_LAYERS = (
+    ("metal1", ("Metal1", "NET"), "Metal1.drawing"),
+    ("metal1_label", ("NAME", "Metal1/PIN"), "Metal1.text"),
+    ("via1", ("Via1", "VIA"), "Via1.drawing"),
+    ("metal2", ("Metal2", "NET"), "Metal2.drawing"),
+    ("metal2_label", ("NAME", "Metal2/PIN"), "Metal2.text"),
+)
+SG13G2_PROPERTY_LAYERS = (
+    ("activ", "Activ.drawing"),
+    ("gatpoly", "GatPoly.drawing"),
+    ("psd", "pSD.drawing"),
+    ("nwell", "NWell.drawing"),
+    ("thickgateox", "ThickGateOx.drawing"),
+    ("cont", "Cont.drawing"),
+)
+
+# recipe, SPICE subcircuit (None for a tap), PCell parameter prefix, gate length rule, layers
+SG13G2_RECIPES = (
+    ("sg13_hv_nmos", "sg13_hv_nmos", "nmosHV", "gate_length_nmos_hv", ("activ", "gatpoly", "thickgateox")),
+    ("sg13_hv_pmos", "sg13_hv_pmos", "pmosHV", "gate_length_pmos_hv", ("activ", "gatpoly", "psd", "nwell", "thickgateox")),
+    ("ntap", None, None, None, ("activ", "nwell", "thickgateox")),
+    ("ptap", None, None, None, ("activ", "psd", "thickgateox")),
+)
+
+SG13G2_ROLES = {
+    "layers": {
+        "diff": "activ", "tap": "activ", "poly": "gatpoly", "nwell": "nwell", "contact": "cont", "local": "",
+        "metal1_cut": "cont", "poly_contact_implant": "", "metal1": "metal1", "via1": "via1", "metal2": "metal2",
+    },
+    "rules": {
+        "diff_space": "activ_space", "diff_extension": "activ_extension", "tap_width": "activ_width",
+        "poly_space": "gatpoly_space", "poly_endcap": "gatpoly_endcap",
+        "contact_width": "cont_width", "contact_space": "cont_space", "contact_gate_space": "cont_gatpoly_space",
+        "diff_enclose_contact_end": "activ_enclose_cont", "tap_enclose_contact_end": "activ_enclose_cont",
+        "poly_enclose_contact": "gatpoly_enclose_cont", "poly_enclose_contact_end": "gatpoly_enclose_cont",
+        "poly_contact_diff_space": "cont_gatpoly_activ_space", "poly_contact_pdiff_space": "cont_gatpoly_activ_space",
+        "poly_contact_implant_width": "", "local_enclose_contact_end": "",
+        "metal1_cut_width": "cont_width", "metal1_cut_space": "cont_space",
+        "metal1_enclose_cut": "metal1_enclose_cont", "metal1_enclose_cut_end": "metal1_enclose_cont_end",
+        "metal1_width": "metal1_width", "metal1_space": "metal1_space", "metal1_area": "metal1_area",
+        "via1_width": "via1_width", "via1_space": "via1_space",
+        "metal1_enclose_via1": "metal1_enclose_via1", "metal1_enclose_via1_end": "metal1_enclose_via1_end",
+        "metal2_width": "metal2_width", "metal2_space": "metal2_space", "metal2_area": "metal2_area",
+        "metal2_enclose_via1": "metal2_enclose_via1", "metal2_enclose_via1_end": "metal2_enclose_via1_end",
+        "nwell_space_hv": "nwell_space_other_net",
+    },
+}
+
+# N+ is Activ outside pSD, so an n-tap has no implant and its material is Activ
+# in NWell.  The ring's Metal1 is wider than 0.3 um over runs above 1 um, so
+# the devices keep the wide-line spacing (M1.e) from it.
+SG13G2_DRAWING = {
+    "sg13_hv_nmos": {"marks": []},
+    "sg13_hv_pmos": {"marks": [["psd", "psd_enclose_pgate_hv"]]},
+    "ntap": {
+        "material": ["activ", "nwell"],
+        "well": ["nwell", "nwell_enclose_ntap_hv"],
+        "marker": ["thickgateox", "tgo_enclose_activ"],
+        "clearances": {"activ": "activ_space", "gatpoly": "gatpoly_activ_space", "cont": "cont_gatpoly_activ_space",
+                       "metal1": "metal1_wide_space", "psd": "psd_nactiv_space_nwell"},
+    },
+    "ptap": {
+        "material": ["activ", "psd"],
+        "implant": ["psd", "psd_enclose_pactiv_pwell"],
+        "marker": ["thickgateox", "tgo_enclose_activ"],
+        "clearances": {"activ": "ptap_ngate_space_hv", "gatpoly": "gatpoly_activ_space",
+                       "cont": "cont_gatpoly_activ_space", "metal1": "metal1_wide_space"},
+    },
+}
+
+# Device diffusion is Activ as well, so each tap is told apart by its well and
+# pSD.  The kit has no resistor in the library yet.
+SG13G2_CLOSURE = {
+    "resistor_markers": [],
+    "ptap": {"and": ["activ", "psd"], "not": ["nwell"], "in_nwell": False},
+    "ntap": {"and": ["activ", "nwell"], "not": ["psd"], "in_nwell": True},
+}
+
+
 @dataclass(frozen=True)
 class Kit:
     name: str
@@ -160,6 +399,31 @@ class Kit:
     device_generator: str = ""
     output_rules: tuple = ()
     resistors: tuple = ()
+    roles: dict = field(default_factory=dict)
+    drawing: dict = field(default_factory=dict)
+    closure: dict = field(default_factory=dict)
+
+
+# A kit whose DRC deck reads its rule values from a JSON file.
+@dataclass(frozen=True)
+class RuleFileKit:
+    name: str
+    pdk: str
+    rule_values: str
+    tech_rule_values: str
+    extra_deck: str
+    layer_map: str
+    layer_properties: str
+    models: str
+    lvs_deck: str
+    device_parameters: str
+    rules: tuple
+    map_layers: tuple
+    property_layers: tuple
+    recipes: tuple
+    roles: dict
+    drawing: dict
+    closure: dict
 
 
 KITS = {
@@ -177,6 +441,28 @@ KITS = {
         device_generator="libs.tech/magic/sky130A.tcl",
         output_rules=SKY130_OUTPUT_RULES,
         resistors=SKY130_RESISTORS,
+        roles=SKY130_ROLES,
+        drawing=SKY130_DRAWING,
+        closure=SKY130_CLOSURE,
+    ),
+    "sg13g2": RuleFileKit(
+        name="sg13g2",
+        pdk="ihp-sg13g2",
+        rule_values="libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
+        tech_rule_values="libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json",
+        extra_deck="libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc",
+        layer_map="libs.tech/klayout/tech/sg13g2.map",
+        layer_properties="libs.tech/klayout/tech/sg13g2.lyp",
+        models="libs.tech/ngspice/models/sg13g2_moshv_mod.lib",
+        lvs_deck="libs.tech/klayout/tech/lvs/rule_decks/mos_extraction.lvs",
+        device_parameters="libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json",
+        rules=SG13G2_RULES,
+        map_layers=SG13G2_MAP_LAYERS,
+        property_layers=SG13G2_PROPERTY_LAYERS,
+        recipes=SG13G2_RECIPES,
+        roles=SG13G2_ROLES,
+        drawing=SG13G2_DRAWING,
+        closure=SG13G2_CLOSURE,
     ),
 }
 
@@ -523,7 +809,7 @@ class MagicTech:
         if len(picked) != 1:
             raise KitFileError(f"{self.path}: expected one cifoutput step for {described}, found {len(picked)}")
         steps, position = picked[0]
-        following = [(line, fields) for line, fields in steps[position + 1:] if fields[0] == operation]
+        following = [(line, fields) for line, fields in steps[position:] if fields[0] == operation]
         if not following:
             raise KitFileError(f"{self.path}: no '{operation}' follows {described}")
         line, fields = following[0]
@@ -538,27 +824,55 @@ class MagicTech:
 LYP_NAME = re.compile(r"(?P<name>\S+)\s+-\s+(?P<layer>\d+)/(?P<datatype>\d+)")
 
 
-def read_layers(path, wanted):
+def read_layers(path, wanted, named=True):
+    """Layers of a KLayout layer properties file, named 'NAME - L/D' or, with named false, by their source."""
     try:
         root = ElementTree.fromstring(_read(path))
     except ElementTree.ParseError as error:
         raise KitFileError(f"{path}: not a readable layer properties file ({error})") from None
     entries = {}
     for properties in root.iter("properties"):
-        match = LYP_NAME.fullmatch((properties.findtext("name") or "").strip())
-        if not match:
-            continue
-        number = (int(match.group("layer")), int(match.group("datatype")))
+        name = (properties.findtext("name") or "").strip()
         source = re.match(r"\s*(\d+)/(\d+)", properties.findtext("source") or "")
-        if source and (int(source.group(1)), int(source.group(2))) != number:
-            raise KitFileError(f"{path}: {match.group('name')} names {number} but its source is {source.group(0).strip()}")
-        entries.setdefault(match.group("name"), set()).add(number)
+        if named:
+            match = LYP_NAME.fullmatch(name)
+            if not match:
+                continue
+            name = match.group("name")
+            number = (int(match.group("layer")), int(match.group("datatype")))
+            if source and (int(source.group(1)), int(source.group(2))) != number:
+                raise KitFileError(f"{path}: {name} names {number} but its source is {source.group(0).strip()}")
+        else:
+            if not re.fullmatch(r"\S+", name) or not source:
+                continue
+            number = (int(source.group(1)), int(source.group(2)))
+        entries.setdefault(name, set()).add(number)
     layers = {}
+    pattern = "'{name} - L/D'" if named else "'{name}' with a source L/D"
     for key, name in wanted:
         numbers = entries.get(name, set())
         if len(numbers) != 1:
-            raise KitFileError(f"{path}: expected one layer entry '{name} - L/D', found {sorted(numbers) or 'none'}")
+            raise KitFileError(f"{path}: expected one layer entry {pattern.format(name=name)}, found {sorted(numbers) or 'none'}")
         layers[key] = {"gds": list(numbers.pop()), "klayout": name}
+    return layers
+
+
+def read_layer_map(path, wanted):
+    """Layers of a stream layer map: lines of name, types, GDS layer and datatype."""
+    entries = []
+    for number, line in enumerate(_read(path).splitlines(), 1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        if len(fields) != 4 or not fields[2].isdigit() or not fields[3].isdigit():
+            raise KitFileError(f"{path}:{number}: cannot read the layer map line {line.strip()!r}")
+        entries.append((fields[0], set(fields[1].split(",")), (int(fields[2]), int(fields[3]))))
+    layers = {}
+    for key, (name, kind) in wanted:
+        numbers = {gds for entry, kinds, gds in entries if entry == name and kind in kinds}
+        if len(numbers) != 1:
+            raise KitFileError(f"{path}: expected one layer '{name}' of type {kind}, found {sorted(numbers) or 'none'}")
+        layers[key] = {"gds": list(numbers.pop()), "map": f"{name} {kind}"}
     return layers
 
 
@@ -604,6 +918,19 @@ def _bins(body, model, where):
     return name, bins
 
 
+def size_suffix(body, where):
+    """The suffix that the kit's subcircuit gives W and L: "" for micrometres, "u" for metres."""
+    default = re.search(rf"(?<![\w.])l\s*=\s*({NUMBER})([a-z]*)(?![\w.])", body, re.I)
+    if not default:
+        raise KitFileError(f"{where}: no default l to tell the unit of W and L")
+    value, suffix = _decimal(default.group(1), where), default.group(2).lower()
+    if suffix == "u":
+        return "u"
+    if not suffix and value >= Decimal("0.01"):
+        return ""
+    raise KitFileError(f"{where}: cannot tell the unit of W and L from l = {default.group(0)}")
+
+
 def read_recipes(kit, root, rules, layers):
     models = root / kit.pdk / kit.models
     recipes = {}
@@ -618,6 +945,7 @@ def read_recipes(kit, root, rules, layers):
             bin_model, bins = _bins(body, model, where)
             entry["model"] = model
             entry["model_file"] = "$PDK_ROOT/" + path.relative_to(root).as_posix()
+            entry["size_suffix"] = size_suffix(body, where)
             if bins:
                 entry["min_length"] = _float(min(limits["lmin"] for limits in bins))
                 entry["min_width"] = _float(min(limits["wmin"] for limits in bins))
@@ -752,12 +1080,88 @@ def read_rules(kit, deck, magic):
         sources = {}
         if klayout_id:
             sources["klayout"] = (klayout_id, deck.rule(klayout_id))
-        sources["magic"] = (f"cifoutput {name} {operation}", magic.output_rule(name, after, operation, index))
+        # A step read from the picking line itself is named with the type that picked it.
+        step = f"{operation} {after[1]}" if operation == after[0] else operation
+        sources["magic"] = (f"cifoutput {name} {step}", magic.output_rule(name, after, operation, index))
         rules[key] = _entry(sources)
     return rules
 
 
 def build_table(kit, root):
+    if isinstance(kit, RuleFileKit):
+        table = build_rule_file_table(kit, root)
+    else:
+        table = build_magic_table(kit, root)
+    add_drawing(table, kit.drawing)
+    add_closure(table, kit.closure)
+    table["roles"] = read_roles(kit.roles, table)
+    table["recipes"] = table.pop("recipes")
+    return table
+
+
+def read_roles(roles, table):
+    found = {}
+    for kind, names, keys in (("layers", ROLE_LAYERS, table["layers"]), ("rules", ROLE_RULES, table["rules"])):
+        mapped = roles.get(kind, {})
+        if set(mapped) != set(names):
+            missing = ", ".join(sorted(set(names) - set(mapped))) or "none"
+            extra = ", ".join(sorted(set(mapped) - set(names))) or "none"
+            raise KitFileError(f"kit {table['kit']}: role {kind} missing: {missing}; unknown: {extra}")
+        for role in names:
+            key = mapped[role]
+            if key and key not in keys:
+                raise KitFileError(f"kit {table['kit']}: role {role} names {kind[:-1]} {key!r}, which the table lacks")
+            if role in keys and key != role:
+                raise KitFileError(f"kit {table['kit']}: role {role} is also a {kind[:-1]} key but names {key!r}")
+        found[kind] = {role: mapped[role] for role in names}
+    return found
+
+
+def add_drawing(table, drawing):
+    layers, rules, recipes = table["layers"], table["rules"], table["recipes"]
+
+    def check(recipe, what, layer=None, rule=None):
+        if layer is not None and layer not in layers:
+            raise KitFileError(f"recipe {recipe}: {what} names layer {layer!r}, which the table lacks")
+        if rule is not None and rule not in rules:
+            raise KitFileError(f"recipe {recipe}: {what} names rule {rule!r}, which the table lacks")
+
+    if set(drawing) != set(recipes) - {name for name, entry in recipes.items() if "widths" in entry}:
+        raise KitFileError(f"kit {table['kit']}: drawing data for {sorted(drawing)}, MOS and tap recipes {sorted(recipes)}")
+    for recipe, fields in drawing.items():
+        for layer, rule in fields.get("marks", []):
+            check(recipe, "a mark", layer, rule)
+        for name in ("implant", "well", "marker"):
+            if name in fields:
+                check(recipe, name, *fields[name])
+        for layer in fields.get("material", []):
+            check(recipe, "its material", layer)
+        for layer, rule in fields.get("clearances", {}).items():
+            check(recipe, "a clearance", layer, rule)
+        recipes[recipe].update({name: value for name, value in fields.items()})
+
+
+def add_closure(table, closure):
+    layers, recipes = table["layers"], table["recipes"]
+    if "closure" in recipes:
+        raise KitFileError(f"kit {table['kit']}: a recipe is already named closure")
+    if set(closure) != {"resistor_markers", "ptap", "ntap"}:
+        raise KitFileError(f"kit {table['kit']}: closure data for {sorted(closure)}, expected resistor_markers, ptap, ntap")
+    named = list(closure["resistor_markers"])
+    for tap in ("ptap", "ntap"):
+        fields = closure[tap]
+        if set(fields) != {"and", "not", "in_nwell"} or not fields["and"] or not isinstance(fields["in_nwell"], bool):
+            raise KitFileError(f"kit {table['kit']}: closure data of {tap} must give and, not and in_nwell")
+        named += fields["and"] + fields["not"]
+    for layer in named:
+        if layer not in layers:
+            raise KitFileError(f"kit {table['kit']}: closure data names layer {layer!r}, which the table lacks")
+    if closure["ptap"]["in_nwell"] == closure["ntap"]["in_nwell"]:
+        raise KitFileError(f"kit {table['kit']}: closure data puts both taps on the same side of n-well")
+    recipes["closure"] = copy.deepcopy(closure)
+
+
+def build_magic_table(kit, root):
     base = root / kit.pdk
     deck = Deck(base / kit.deck)
     magic = MagicTech(base / kit.magic)
@@ -783,6 +1187,179 @@ def build_table(kit, root):
         "layers": layers,
         "rules": rules,
         "recipes": read_recipes(kit, root, rules, layers),
+    }
+
+
+# RULE FILE KITS
+
+def _json(path):
+    try:
+        return json.loads(_read(path))
+    except json.JSONDecodeError as error:
+        raise KitFileError(f"{path}: not readable as JSON ({error})") from None
+
+
+def _rule_values(path):
+    values = _json(path)
+    values = values.get("drc_rules") if isinstance(values, dict) else None
+    if not isinstance(values, dict):
+        raise KitFileError(f"{path}: no 'drc_rules' table")
+    return values
+
+
+def _rule_value(values, name, path):
+    if name not in values:
+        raise KitFileError(f"{path}: no rule value {name}")
+    value = values[name]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise KitFileError(f"{path}: rule value {name} is {value!r}, not a number")
+    return _decimal(repr(value), f"{path}: {name}")
+
+
+EXTRA_OUTPUT = re.compile(r"""\boutput\(\s*"(?P<id>[^"]+)"\s*,\s*"(?P<text>[^"]*)"\s*\)""")
+EXTRA_VALUE = re.compile(rf"=\s*(?P<value>{NUMBER})\s*$")
+
+
+def _extra_rules(path):
+    stated = {}
+    for number, line in enumerate(_read(path).splitlines(), 1):
+        if line.lstrip().startswith("#"):
+            continue
+        for match in EXTRA_OUTPUT.finditer(line):
+            value = EXTRA_VALUE.search(match.group("text"))
+            if value:
+                stated.setdefault(match.group("id"), set()).add(_decimal(value.group("value"), f"{path}:{number}"))
+    return stated
+
+
+def read_rule_file_rules(kit, base):
+    path = base / kit.rule_values
+    values = _rule_values(path)
+    tech_path = base / kit.tech_rule_values
+    tech_values = _rule_values(tech_path)
+    extra_path = base / kit.extra_deck
+    extra = _extra_rules(extra_path)
+    rules = {}
+    for key, names, extra_id in kit.rules:
+        sources = {}
+        if names:
+            total = Decimal(0)
+            for name in names.split(" + "):
+                value = _rule_value(values, name, path)
+                # The DRC runner reads the kit's technology values before the defaults.
+                if name in tech_values and _rule_value(tech_values, name, tech_path) != value:
+                    raise KitFileError(f"{tech_path}: rule value {name} is {tech_values[name]}, but {path} gives {value}")
+                total += value
+            sources["klayout"] = (names, total)
+        if extra_id:
+            found = extra.get(extra_id, set())
+            if len(found) != 1:
+                listed = ", ".join(str(value) for value in sorted(found)) or "none"
+                raise KitFileError(f"{extra_path}: expected one stated value of rule {extra_id}, found {listed}")
+            sources["extra"] = (extra_id, found.pop())
+        rules[key] = _entry(sources)
+    grid = _rule_value(values, "grid", path)
+    if "grid" in tech_values and _rule_value(tech_values, "grid", tech_path) != grid:
+        raise KitFileError(f"{tech_path}: grid is {tech_values['grid']}, but {path} gives {grid}")
+    return rules, grid
+
+
+def read_rule_file_layers(kit, base):
+    properties = read_layers(base / kit.layer_properties, kit.property_layers, named=False)
+    mapped = read_layer_map(base / kit.layer_map, [(key, source) for key, source, _ in kit.map_layers])
+    checked = read_layers(base / kit.layer_properties, [(key, name) for key, _, name in kit.map_layers], named=False)
+    for key, _, name in kit.map_layers:
+        if checked[key]["gds"] != mapped[key]["gds"]:
+            raise KitFileError(f"{base / kit.layer_map}: {mapped[key]['map']} is {mapped[key]['gds']}, "
+                               f"but {base / kit.layer_properties} gives {name} {checked[key]['gds']}")
+        mapped[key]["klayout"] = name
+    return {**properties, **mapped}
+
+
+def _parameter(parameters, name, path):
+    if name not in parameters:
+        raise KitFileError(f"{path}: no device parameter {name}")
+    return parameters[name]
+
+
+def _micrometres(text, name, path):
+    match = re.fullmatch(rf"\s*({NUMBER})\s*u\s*", str(text))
+    if not match:
+        raise KitFileError(f"{path}: device parameter {name} = {text!r} is not a size in u")
+    return _decimal(match.group(1), f"{path}: {name}")
+
+
+def read_rule_file_recipes(kit, base, rules, layers):
+    models = base / kit.models
+    lvs = base / kit.lvs_deck
+    parameters_path = base / kit.device_parameters
+    parameters = _json(parameters_path)
+    parameters = parameters.get("techParams") if isinstance(parameters, dict) else None
+    if not isinstance(parameters, dict):
+        raise KitFileError(f"{parameters_path}: no 'techParams' table")
+    lvs_text = _read(lvs)
+    model_text = _read(models)
+    recipes = {}
+    for recipe, model, prefix, length_rule, recipe_layers in kit.recipes:
+        missing = [layer for layer in recipe_layers if layer not in layers]
+        if missing:
+            raise KitFileError(f"recipe {recipe} uses layers missing from the table: {', '.join(missing)}")
+        entry = {}
+        if model:
+            where = f"{models}: .subckt {model}"
+            found = re.findall(rf"^\.subckt\s+{re.escape(model)}\s.*?^\.ends\b", model_text, re.M | re.S | re.I)
+            if len(found) != 1:
+                raise KitFileError(f"{models}: expected one .subckt {model}, found {len(found)}")
+            extracted = re.findall(rf"\bmos4\(\s*'{re.escape(model)}'\s*\)", lvs_text)
+            if len(extracted) != 1:
+                raise KitFileError(f"{lvs}: expected one extraction of mos4('{model}'), found {len(extracted)}")
+            named = _parameter(parameters, f"{prefix}_model", parameters_path)
+            if named != model:
+                raise KitFileError(f"{parameters_path}: {prefix}_model is {named!r}, not {model!r}")
+            min_length = _micrometres(_parameter(parameters, f"{prefix}_minL", parameters_path), f"{prefix}_minL", parameters_path)
+            min_width = _micrometres(_parameter(parameters, f"{prefix}_minW", parameters_path), f"{prefix}_minW", parameters_path)
+            rule = rules[length_rule]
+            entry["model"] = model
+            entry["model_file"] = "$PDK_ROOT/" + models.relative_to(base.parent).as_posix()
+            entry["size_suffix"] = size_suffix(found[0], where)
+            entry["min_length"] = _float(max(min_length, Decimal(repr(rule["value"]))))
+            entry["min_width"] = _float(min_width)
+            entry["size_source"] = (f"{prefix}_minW and {prefix}_minL of the kit's device parameters, "
+                                    f"the length no less than rule {rule['klayout'][0]}")
+        entry["layers"] = list(recipe_layers)
+        recipes[recipe] = entry
+    return recipes
+
+
+def build_rule_file_table(kit, root):
+    base = root / kit.pdk
+    rules, grid = read_rule_file_rules(kit, base)
+    layers = read_rule_file_layers(kit, base)
+
+    def source(path):
+        return f"$PDK_ROOT/{kit.pdk}/{path}"
+
+    return {
+        "kit": kit.name,
+        "pdk": kit.pdk,
+        "grid": {"value": _float(grid), "klayout": ["grid", _float(grid)]},
+        "sources": {
+            "klayout": source(kit.rule_values),
+            "klayout_tech": source(kit.tech_rule_values),
+            "extra": source(kit.extra_deck),
+            "layers": source(kit.layer_map),
+            "front_end_layers": source(kit.layer_properties),
+            "models": source(kit.models),
+            "lvs": source(kit.lvs_deck),
+            "device_parameters": source(kit.device_parameters),
+            "notes": ("Rules are the DRC deck's rule values. They must equal the technology values that the DRC "
+                      "runner reads first, and a stricter value that the extra-rules deck states wins. The layer map "
+                      "holds metals and vias only, so Activ, GatPoly, pSD, NWell, ThickGateOx and Cont come from the "
+                      "layer properties."),
+        },
+        "layers": layers,
+        "rules": rules,
+        "recipes": read_rule_file_recipes(kit, base, rules, layers),
     }
 
 
@@ -831,7 +1408,7 @@ def dump(table, header, split=()):
 
 def table_text(kit, root):
     table = build_table(kit, root)
-    text = dump(table, HEADER.format(kit=kit.name), split=("recipes",))
+    text = dump(table, HEADER.format(kit=kit.name), split=("roles", "recipes"))
     if tomllib.loads(text) != table:
         raise RuntimeError("the written TOML does not read back as the table")
     return text
