@@ -1,5 +1,8 @@
 import argparse
+import os
+import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from keibridge.build import SWEEPS
@@ -10,9 +13,85 @@ from keibridge.primitives.resarray import ResArray
 BENCHES = Path(__file__).resolve().parent
 FINGER_CURRENT_UA = 5  # of each reference finger
 UNIT_FINGERS = 2  # of each mirror unit
-SHEET_OHMS = 2000  # res_xhigh_po at tt
 DROP_V = 0.1  # across the measured resistor, centred on VDD/2
 IDLE_V = 0.15  # above VDD/2, on both ports of every other resistor
+
+
+# KITS
+
+@dataclass(frozen=True)
+class Kit:
+    folder: str  # of its decks, under benches/
+    devices: dict  # model to True for a p-channel device
+    pfet_drop: float  # of a p-channel pair's common mode below VDD/2
+    pfet_note: tuple  # deck comment on that drop
+    gate_source: tuple  # of a pair finger near 1.25 uA, n and p, for the nodesets
+    drain: float  # of the mirror output, from its source rail
+    cascode: float  # of the mirror cascode gates, from the source rail
+    mirror_gate: tuple  # nodesets of G, n and p, from the source rail
+    resistor: str
+    residue: str  # of the bias in a ratio
+    sheet: object  # ohms per square at tt, or how to read them from the kit
+    mirror_options: tuple = ()  # deck lines after the mirror's reltol
+
+
+def kit_parameter(relative, section, name):
+    """A .param of one .LIB section of the kit's ngspice models, as a number."""
+    root = os.environ.get("PDK_ROOT")
+    path = Path(root or "") / relative
+    if not root or not path.is_file():
+        raise FileNotFoundError(f"no {relative} under $PDK_ROOT ({root})")
+    inside = re.search(rf"(?ims)^\.lib\s+{section}\s*$(.*?)^\.endl\s+{section}\s*$", path.read_text())
+    found = inside and re.findall(rf"(?im)^\s*\.param\s+{name}\s*=\s*([0-9.eE+-]+)\s*$", inside[1])
+    try:
+        if not found or len(found) != 1:
+            raise ValueError
+        return float(found[0])
+    except ValueError:
+        raise ValueError(f"{path}: no single readable .param {name} in .LIB {section}") from None
+
+
+KITS = {
+    "sky130": Kit(
+        folder=".",
+        devices={"nfet_g5v0d10v5": False, "pfet_g5v0d10v5": True},
+        pfet_drop=0.3,
+        pfet_note=("A pfet pair at VDD/2 leaves its tail 0.13 V at sf_cold, so it sits 0.3 V lower.",),
+        gate_source=(1.05, 1.3),
+        drain=1.2,
+        cascode=1.9,
+        mirror_gate=(1.1, 1.3),
+        resistor="res_xhigh_po",
+        residue="0.003%",
+        sheet=2000,
+    ),
+    "sg13g2": Kit(
+        folder="sg13g2",
+        devices={"sg13_hv_nmos": False, "sg13_hv_pmos": True},
+        pfet_drop=0.3,
+        pfet_note=("A pmos pair sits 0.3 V below VDD/2 as on SKY130, which leaves its tail 0.67 V",
+                   "at sf_cold.",),
+        gate_source=(0.9, 1.15),
+        drain=1.5,
+        cascode=1.7,
+        mirror_gate=(0.82, 1.05),
+        resistor="rppd",
+        residue="0.000001%",
+        sheet=("ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib", "res_typ", "rsh_rppd"),
+        mirror_options=(
+            "",
+            "* With the default pivot threshold of 1e-3, Newton stalls in some mismatch",
+            "* samples of the extracted mirrors at ff_cold and sf_cold, and gmin and source",
+            "* stepping fail as well. A threshold of 0.5 makes the solver take larger",
+            "* pivots, and those samples then converge.",
+            ".options pivrel=0.5",
+        ),
+    ),
+}
+
+
+def sheet_ohms(kit):
+    return kit.sheet if isinstance(kit.sheet, (int, float)) else kit_parameter(*kit.sheet)
 
 
 def tag(spec):
@@ -20,11 +99,10 @@ def tag(spec):
     return spec.name.split("_", 1)[1]
 
 
-def is_pfet(spec):
-    polarity = spec.device.split("_")[0]
-    if polarity not in ("nfet", "pfet"):
+def is_pfet(spec, kit):
+    if spec.device not in kit.devices:
         raise ValueError(f"{spec.name}: no bench drives a {spec.device}")
-    return polarity == "pfet"
+    return kit.devices[spec.device]
 
 
 def heading(kind, spec):
@@ -38,10 +116,11 @@ def reference_ua(spec):
 
 # PAIR OFFSET
 
-def pair_instance(spec):
+def pair_instance(spec, kit):
     name = tag(spec)
     upper = name.upper()
-    if is_pfet(spec):
+    n_source, p_source = kit.gate_source
+    if is_pfet(spec, kit):
         return [
             heading("PAIR", spec),
             f"ITAIL_{upper} vdd {name}_s {{tail}}",
@@ -54,7 +133,7 @@ def pair_instance(spec):
             f"CHOLD_{upper} {name}_ga 0 1",
             f"VINPUT_{upper} {name}_gb common_p dc 0 ac 1",
             f"X{upper} {name}_da {name}_db {name}_ga {name}_gb {name}_s vdd {spec.name}",
-            f".nodeset v({name}_da)=1 v({name}_db)=1 v({name}_ga)={{cm_p}} v({name}_s)={{cm_p+1.3}}",
+            f".nodeset v({name}_da)=1 v({name}_db)=1 v({name}_ga)={{cm_p}} v({name}_s)={{cm_p+{p_source:g}}}",
         ]
     return [
         heading("PAIR", spec),
@@ -68,14 +147,14 @@ def pair_instance(spec):
         f"CHOLD_{upper} {name}_ga 0 1",
         f"VINPUT_{upper} {name}_gb common_n dc 0 ac 1",
         f"X{upper} {name}_da {name}_db {name}_ga {name}_gb {name}_s 0 {spec.name}",
-        f".nodeset v({name}_da)={{vdd-1}} v({name}_db)={{vdd-1}} v({name}_ga)={{cm_n}} v({name}_s)={{cm_n-1.05}}",
+        f".nodeset v({name}_da)={{vdd-1}} v({name}_db)={{vdd-1}} v({name}_ga)={{cm_n}} v({name}_s)={{cm_n-{n_source:g}}}",
     ]
 
 
-def pair_check(spec):
+def pair_check(spec, kit):
     name = tag(spec)
     upper = name.upper()
-    headroom = f"v(vdd) - v({name}_s)" if is_pfet(spec) else f"v({name}_s)"
+    headroom = f"v(vdd) - v({name}_s)" if is_pfet(spec, kit) else f"v({name}_s)"
     return [
         "unlet balance carried gate headroom",
         f"let balance = abs(i(VDA_{upper}) - i(VDB_{upper}))/tail",
@@ -91,13 +170,13 @@ def pair_check(spec):
     ]
 
 
-def pair_deck(pairs):
+def pair_deck(pairs, kit=KITS["sky130"]):
     lines = [
         "Differential pair input offset",
         ".param vdd=3.3",
         ".param tail=10u",
         ".param sense=1e5",
-        ".param cm_n={vdd/2} cm_p={vdd/2-0.3}",
+        f".param cm_n={{vdd/2}} cm_p={{vdd/2-{kit.pfet_drop:g}}}",
         ".csparam tail={tail}",
         "",
         "* At the default reltol of 1e-3 a servoed gate has converged 0.8 mV off, so",
@@ -107,7 +186,7 @@ def pair_deck(pairs):
         "* SUPPLIES",
         "VSUPPLY vdd 0 {vdd}",
         "",
-        "* A pfet pair at VDD/2 leaves its tail 0.13 V at sf_cold, so it sits 0.3 V lower.",
+        *(f"* {line}" for line in kit.pfet_note),
         "VCOMMON_N common_n 0 {cm_n}",
         "VCOMMON_P common_p 0 {cm_p}",
         "",
@@ -122,7 +201,7 @@ def pair_deck(pairs):
         "* run gives gm per side. The nodesets spare ngspice the gmin stepping.",
     ]
     for spec in pairs:
-        lines += ["", *pair_instance(spec)]
+        lines += ["", *pair_instance(spec, kit)]
     lines += [
         "",
         "* MEASUREMENT",
@@ -135,7 +214,7 @@ def pair_deck(pairs):
         "let valid = 1",
     ]
     for spec in pairs:
-        lines += pair_check(spec)
+        lines += pair_check(spec, kit)
     lines += ["if valid eq 0", "  quit 1", "end", ""]
     for spec in pairs:
         name = tag(spec)
@@ -156,17 +235,18 @@ def pair_deck(pairs):
 
 # MIRROR RATIO
 
-def mirror_instance(spec):
+def mirror_instance(spec, kit):
     name = tag(spec)
     upper = name.upper()
-    if is_pfet(spec):
+    n_gate, p_gate = kit.mirror_gate
+    if is_pfet(spec, kit):
         return [
             heading("MIRROR", spec),
             f"IREF_{upper} {name}_dr 0 {{reference_{name}}}",
             f"VDO_{upper} {name}_do drain_p 0",
             f"BSERVO_{upper} {name}_g 0 V = swing*(1 - tanh(sense*(v(drain_p) - v({name}_dr))/swing))",
             f"X{upper} {name}_dr {name}_do {name}_g cascode_p vdd vdd {spec.name}",
-            f".nodeset v({name}_dr)={{vdd-drain}} v({name}_g)={{vdd-1.3}}",
+            f".nodeset v({name}_dr)={{vdd-drain}} v({name}_g)={{vdd-{p_gate:g}}}",
         ]
     return [
         heading("MIRROR", spec),
@@ -174,14 +254,14 @@ def mirror_instance(spec):
         f"VDO_{upper} drain_n {name}_do 0",
         f"BSERVO_{upper} {name}_g 0 V = swing*(1 + tanh(sense*(v({name}_dr) - v(drain_n))/swing))",
         f"X{upper} {name}_dr {name}_do {name}_g cascode_n 0 0 {spec.name}",
-        f".nodeset v({name}_dr)={{drain}} v({name}_g)=1.1",
+        f".nodeset v({name}_dr)={{drain}} v({name}_g)={n_gate:g}",
     ]
 
 
-def mirror_check(spec):
+def mirror_check(spec, kit):
     name = tag(spec)
     upper = name.upper()
-    drain = "drain_p" if is_pfet(spec) else "drain_n"
+    drain = "drain_p" if is_pfet(spec, kit) else "drain_n"
     return [
         "unlet held gate moved",
         f"let held = abs(v({name}_dr) - v({drain}))",
@@ -196,18 +276,19 @@ def mirror_check(spec):
     ]
 
 
-def mirror_deck(mirrors):
+def mirror_deck(mirrors, kit=KITS["sky130"]):
     lines = [
         "Cascode current mirror ratio",
         ".param vdd=3.3",
         ".param sense=1e3",
         ".param swing={vdd/2}",
-        ".param drain=1.2",
-        ".param cascode=1.9",
+        f".param drain={kit.drain:g}",
+        f".param cascode={kit.cascode:g}",
         "",
         "* The default reltol of 1e-3 leaves each current 0.1% uncertain, so the",
         "* currents are solved to 1 ppm.",
         ".options reltol=1e-6",
+        *kit.mirror_options,
         "",
         f"* Reference currents are {FINGER_CURRENT_UA} uA for each reference finger.",
         *(f".param reference_{tag(spec)}={reference_ua(spec)}u ratio_{tag(spec)}={spec.ratio}" for spec in mirrors),
@@ -225,7 +306,7 @@ def mirror_deck(mirrors):
         "* beyond the rails. The nodesets spare ngspice the gmin stepping.",
     ]
     for spec in mirrors:
-        lines += ["", *mirror_instance(spec)]
+        lines += ["", *mirror_instance(spec, kit)]
     lines += [
         "",
         "* MEASUREMENT",
@@ -246,7 +327,7 @@ def mirror_deck(mirrors):
         lines.append(f"alter VDO_{tag(spec).upper()} dc=0")
     lines += ["op", "let valid = 1"]
     for spec in mirrors:
-        lines += mirror_check(spec)
+        lines += mirror_check(spec, kit)
     lines += ["if valid eq 0", "  quit 1", "end", ""]
     for spec in mirrors:
         name = tag(spec)
@@ -337,11 +418,11 @@ def array_check(spec, plots):
     return lines
 
 
-def array_deck(arrays):
+def array_deck(arrays, kit=KITS["sky130"]):
     lines = [
         "Resistor array ratio",
         ".param vdd=3.3",
-        f".param sheet={SHEET_OHMS}",
+        f".param sheet={sheet_ohms(kit):g}",
         f".param foot={{vdd/2-{DROP_V / 2:g}}} top={{vdd/2+{DROP_V / 2:g}}} idle={{vdd/2+{IDLE_V:g}}}",
         ".csparam foot={foot} top={top} idle={idle}",
         "",
@@ -352,7 +433,7 @@ def array_deck(arrays):
         f"* Each resistor is measured alone, with {DROP_V:g} V across it centred on VDD/2,",
         "* where the front end's gain resistors sit. One drop for every resistor gives",
         "* each about the same mean potential against the body, so the body and voltage",
-        "* terms of res_xhigh_po leave at most 0.003% in a ratio. The other resistors",
+        f"* terms of {kit.resistor} leave at most {kit.residue} in a ratio. The other resistors",
         f"* idle {IDLE_V:g} V above VDD/2 and the body sits at 0 V, so a short from the",
         "* measured resistor to either draws a current that only one of its two sources",
         "* carries.",
@@ -413,22 +494,31 @@ def swept(specs, kind):
     return chosen
 
 
-def decks(specs=None):
-    specs = SWEEPS["sky130"] if specs is None else specs
-    return {
-        "pair_offset.sp": pair_deck(swept(specs, DiffPair)),
-        "mirror_ratio.sp": mirror_deck(swept(specs, CascodeMirror)),
-        "resarray_ratio.sp": array_deck(swept(specs, ResArray)),
-    }
+def decks(specs=None, kit="sky130"):
+    """Deck text by file name, for every bench with a swept cell of its kind."""
+    specs = SWEEPS[kit] if specs is None else specs
+    written = {}
+    for name, kind, deck in (("pair_offset.sp", DiffPair, pair_deck), ("mirror_ratio.sp", CascodeMirror, mirror_deck),
+                             ("resarray_ratio.sp", ResArray, array_deck)):
+        if chosen := swept(specs, kind):
+            written[name] = deck(chosen, KITS[kit])
+    return written
+
+
+def kit_decks():
+    """Deck text of every kit, by path under benches/."""
+    return {str(Path(KITS[kit].folder) / name): text for kit in sorted(KITS) for name, text in decks(kit=kit).items()}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 benches/write_benches.py")
     parser.add_argument("--out", type=Path, default=BENCHES)
     options = parser.parse_args(argv)
-    for name, text in decks().items():
-        (options.out / name).write_text(text)
-        print(f"wrote {options.out / name}")
+    for name, text in kit_decks().items():
+        path = options.out / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"wrote {path}")
     return 0
 
 

@@ -44,6 +44,22 @@ SWEEPS = {
         RingCell("guardring_pmos_b", MosSize("sg13_hv_pmos", w=2.0, l=0.4, fingers=2), "ntap", 0.5),
         # Odd multiples of the grid in every size
         RingCell("guardring_nmos_odd", MosSize("sg13_hv_nmos", w=1.505, l=0.455, fingers=2), "ptap", 0.505),
+        # Common-centroid pairs and cascode mirrors
+        DiffPair("diffpair_nmos_a", "sg13_hv_nmos", w=2.0, l=1.0, fingers=4, tap="ptap"),
+        DiffPair("diffpair_pmos_b", "sg13_hv_pmos", w=2.0, l=1.0, fingers=4, tap="ntap"),
+        DiffPair("diffpair_nmos_odd", "sg13_hv_nmos", w=1.505, l=0.505, fingers=4, tap="ptap", ring_width=0.505),
+        CascodeMirror("mirror_nmos_a", "sg13_hv_nmos", w=2.0, l=1.0, cascode_l=0.5, ratio=2, tap="ptap"),
+        CascodeMirror("mirror_pmos_b", "sg13_hv_pmos", w=2.0, l=1.0, cascode_l=0.5, ratio=1, tap="ntap"),
+        CascodeMirror("mirror_nmos_odd", "sg13_hv_nmos", w=1.505, l=1.005, cascode_l=0.505, ratio=2, tap="ptap",
+                      ring_width=0.505),
+        # rppd arrays of the gain path, 260 ohm per square: 20 kOhm stage-2 units
+        ResArray("resarray_stage2", w=2.0, l=154.0, resistors=(("R3A", 2), ("R3B", 2), ("R4A", 4), ("R4B", 4)),
+                 order="common_centroid", dummies=1,
+                 ratios=(("R4A", "R3A"), ("R4B", "R3B"), ("R3B", "R3A"), ("R4B", "R4A"))),
+        ResArray("resarray_gain", w=0.5, l=20.005, resistors=(("RF", 49), ("RG", 2)), order="interdigitated",
+                 dummies=1, ratios=(("RF", "RG"),)),
+        ResArray("resarray_divider", w=1.0, l=10.0, resistors=(("RA", 4), ("RB", 4)), order="common_centroid",
+                 dummies=1, ratios=(("RB", "RA"),)),
     ],
 }
 

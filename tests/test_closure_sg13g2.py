@@ -328,9 +328,9 @@ def sg13g2_table():
     return tomllib.loads((resources.files("keibridge.tech") / "sg13g2.toml").read_text(encoding="utf-8"))
 
 
-def test_sg13g2_finds_no_resistor():
-    assert TECH.recipe("closure")["resistor_markers"] == []
-    assert closure.kit_layers(TECH).resistor_markers == ()
+def test_sg13g2_resistor_marker_is_polyres():
+    assert TECH.recipe("closure")["resistor_markers"] == ["polyres"]
+    assert closure.kit_layers(TECH).resistor_markers == ((128, 0),)
 
 
 def test_sg13g2_tap_materials_come_from_the_table():

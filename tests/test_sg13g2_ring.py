@@ -41,15 +41,19 @@ def built(tmp_path_factory):
     return root
 
 
+def ring_specs():
+    return [spec for spec in SWEEPS["sg13g2"] if isinstance(spec, RingCell)]
+
+
 @pytest.fixture(scope="module")
 def rings():
-    return {spec.name: (spec, build_ring_cell(TECH, spec)[0]) for spec in SWEEPS["sg13g2"]}
+    return {spec.name: (spec, build_ring_cell(TECH, spec)[0]) for spec in ring_specs()}
 
 
 # SWEEP
 
 def test_sweep_names_and_odd_sizes():
-    specs = {spec.name: spec for spec in SWEEPS["sg13g2"]}
+    specs = {spec.name: spec for spec in ring_specs()}
     assert list(specs) == ["guardring_nmos_a", "guardring_pmos_b", "guardring_nmos_odd"]
     odd = specs["guardring_nmos_odd"]
     for value in (odd.device.w, odd.device.l, odd.width):
@@ -57,7 +61,7 @@ def test_sweep_names_and_odd_sizes():
 
 
 def test_sweep_writes_layouts_netlists_and_declarations(built):
-    for spec in SWEEPS["sg13g2"]:
+    for spec in ring_specs():
         gds = built / "gds" / "sg13g2" / f"{spec.name}.gds"
         assert gdstk.read_gds(gds).top_level()[0].name == spec.name
         declared = json.loads(gds.with_suffix(".rings.json").read_text(encoding="utf-8"))
@@ -122,12 +126,13 @@ def test_pmos_psd_encloses_its_gates_by_psd_i1():
     assert not psd.enclosing_check(activ, nm(TECH.rule("psd_enclose_pgate_hv")) + 5).is_empty()
 
 
-def test_dummy_fingers_are_refused_without_local_interconnect():
+def test_dummy_fingers_are_tied_in_metal1_without_local_interconnect():
     row = Row(NMOS, 2.0, 0.45, (((DUMMY, "G", DUMMY), ("S", "S", "D", "D")),), {"G": "top"}, {"S": "bottom", "D": "top"})
-    with pytest.raises(ValueError, match="no local interconnect"):
-        draw_row(gdstk.Cell("row"), TECH, row)
-    with pytest.raises(ValueError, match="no local interconnect"):
-        build_pair(TECH, DiffPair("pair", NMOS, w=2.0, l=0.45, fingers=4, tap="ptap"))
+    cell = gdstk.Cell("row")
+    draw_row(cell, TECH, row)
+    cont, gatpoly, activ, metal1 = (region(cell, layer) for layer in ("cont", "gatpoly", "activ", "metal1"))
+    assert metal1.interacting(cont & gatpoly).interacting(cont & activ).count() == 2
+    build_pair(TECH, DiffPair("pair", NMOS, w=2.0, l=0.45, fingers=4, tap="ptap"))
 
 
 # RINGS

@@ -514,3 +514,105 @@ def test_sg13g2_kit_missing(tmp_path):
     (tmp_path / "pdk").mkdir()
     with pytest.raises(generate.KitFileError, match="ihp-sg13g2: kit directory is missing"):
         generate.generate("sg13g2", tmp_path / "sg13g2.toml", tmp_path / "pdk")
+
+
+# SG13G2 RPPD
+
+RESISTOR_MODELS = "ngspice/models/resistors_mod.lib"
+RESISTOR_LVS = "klayout/tech/lvs/rule_decks/res_extraction.lvs"
+RESISTOR_DERIVATIONS = "klayout/tech/lvs/rule_decks/res_derivations.lvs"
+LAYOUT_PURGE = "klayout/tech/lvs/rule_decks/rfmos_model_mapping.lvs"
+
+
+def test_sg13g2_rppd_layers(sg13g2, sg13g2_table):
+    assert {key: sg13g2.layer(key) for key in ("polyres", "salblock", "extblock")} == {
+        "polyres": (128, 0), "salblock": (28, 0), "extblock": (111, 0)}
+    assert sg13g2_table["recipes"]["closure"]["resistor_markers"] == ["polyres"]
+
+
+def test_sg13g2_rppd_recipe(sg13g2, sg13g2_table):
+    rppd = sg13g2.recipe("rppd")
+    assert (rppd["model"], rppd["size_suffix"], rppd["min_width"], rppd["min_length"]) == ("rppd", "u", 0.5, 0.5)
+    assert rppd["sheet_resistance"] == 260.0
+    assert rppd["shorted_dummies"] is False
+    assert rppd["model_file"].endswith(RESISTOR_MODELS)
+    assert "widths" not in rppd
+    assert rppd["layers"] == ["gatpoly", "polyres", "psd", "salblock", "extblock", "cont", "metal1"]
+    assert rppd["body"] == "polyres" and rppd["keep_off"] == [["thickgateox", "tgo_width"]]
+    assert rppd["block"] == ["salblock", "salblock_enclose_gatpoly"]
+    assert sg13g2_table["sources"]["resistor_models"].endswith(RESISTOR_MODELS)
+
+
+def test_sg13g2_rppd_rules(sg13g2_table):
+    rules = sg13g2_table["rules"]
+    assert rules["rppd_width"] == {"value": 0.5, "klayout": ["Rppd_a", 0.5], "extra": ["Rppd.a", 0.5]}
+    assert rules["rppd_salblock_cont_space"] == {"value": 0.2, "klayout": ["Rppd_c", 0.2], "extra": ["Rppd.c", 0.2]}
+    assert rules["rppd_extblock_enclose"]["value"] == rules["rppd_psd_enclose"]["value"] == 0.18
+    assert rules["rppd_head_length"] == {"value": 0.43, "klayout": ["Rppd_c + Cnt_a + Cnt_d", 0.43]}
+    assert rules["rppd_activ_space"]["value"] == 0.4
+    assert rules["metal2_wide_width"]["value"] == 0.39
+
+
+def test_sg13g2_rppd_head_holds_one_contact_row(sg13g2):
+    rppd = sg13g2.recipe("rppd")
+    parts = [sg13g2.rule(rppd[name]) for name in ("contact_near", "contact_length", "contact_far")]
+    assert sum(parts) == pytest.approx(sg13g2.rule(rppd["head_length"]))
+
+
+# PCell minimum widths around the rule Rppd.a (0.5 um)
+@pytest.mark.parametrize("width, expected", [("0.45u", 0.5), ("0.55u", 0.55)])
+def test_sg13g2_rppd_width_is_the_wider_of_pcell_and_rule(tmp_path, ihp_root, width, expected):
+    root = fake_pdk(tmp_path, ihp_root, PARAMETERS, replace_once(r'("rppd_minW": )"0\.50u"', rf'\g<1>"{width}"'),
+                    kit="ihp-sg13g2")
+    assert generate_sg13g2(tmp_path, root)["recipes"]["rppd"]["min_width"] == expected
+
+
+def test_sg13g2_shorted_dummies_follow_the_layout_purge(tmp_path, ihp_root):
+    root = fake_pdk(tmp_path, ihp_root, LAYOUT_PURGE, replace_once(r"^(\s*)target_netlist\.purge_devices",
+                                                                 r"\g<1># target_netlist.purge_devices"),
+                    kit="ihp-sg13g2")
+    assert generate_sg13g2(tmp_path, root)["recipes"]["rppd"]["shorted_dummies"] is True
+
+
+SG13G2_RPPD_GARBLED = {
+    "model missing": (RESISTOR_MODELS, replace_once(r"^\.subckt rppd ", ".subckt rppd_x "),
+                      r"expected one \.subckt rppd, found 0"),
+    "model terminals": (RESISTOR_MODELS, replace_once(r"^\.subckt rppd 1 2 bn", ".subckt rppd 1 2"),
+                        r"expected two ends and a body terminal"),
+    "extraction missing": (RESISTOR_LVS, replace_once(r"GeneralNTerminalExtractor\.new\('rppd', 2\)",
+                                                      "GeneralNTerminalExtractor.new('rppd_x', 2)"),
+                           r"expected one two-terminal extraction of 'rppd', found 0"),
+    "width garbled": (PARAMETERS, replace_once(r'"rppd_minW": "0\.50u"', '"rppd_minW": "0.50"'),
+                      r"rppd_minW = '0\.50' is not a size in u"),
+    "sheet garbled": (PARAMETERS, replace_once(r'"rppdG2_rspec": "260\.0"', '"rppdG2_rspec": "-1"'),
+                      r"rppdG2_rspec is -1, not a sheet resistance"),
+    "thick oxide no longer excluded": (RESISTOR_DERIVATIONS, replace_once(r"\.join\(thickgateox_drw\)", ""),
+                                       r"polyres_exclude does not name thickgateox_drw"),
+    "extra rule removed": (EXTRA_DECK, replace_once(r'^.*output\("Rppd\.d",.*\n', ""),
+                           r"expected one stated value of rule Rppd\.d, found none"),
+    "layer missing": (SG13G2_LAYERS, replace_once(r"<name>PolyRes\.drawing</name>", "<name>PolyRes.draw</name>"),
+                      r"expected one layer entry 'PolyRes\.drawing'"),
+}
+
+
+@pytest.mark.parametrize("case", SG13G2_RPPD_GARBLED)
+def test_sg13g2_rppd_garbled_kit_file(tmp_path, ihp_root, case):
+    relative, edit, message = SG13G2_RPPD_GARBLED[case]
+    root = fake_pdk(tmp_path, ihp_root, relative, edit, kit="ihp-sg13g2")
+    out_folder = tmp_path / "out"
+    out_folder.mkdir()
+    with pytest.raises(generate.KitFileError, match=message):
+        generate.generate("sg13g2", out_folder / "sg13g2.toml", root)
+    assert list(out_folder.iterdir()) == []
+
+
+def test_resistor_drawing_naming_a_missing_rule_is_refused(tmp_path, pdk_root, monkeypatch):
+    monkeypatch.setitem(generate.KITS["sg13g2"].drawing["rppd"], "space", "poly_gap")
+    with pytest.raises(generate.KitFileError, match="recipe rppd: space names rule 'poly_gap'"):
+        generate.generate("sg13g2", tmp_path / "sg13g2.toml", pdk_root)
+
+
+def test_resistor_drawing_missing_a_field_is_refused(tmp_path, pdk_root, monkeypatch):
+    monkeypatch.delitem(generate.KITS["sg13g2"].drawing["rppd"], "tap_space")
+    with pytest.raises(generate.KitFileError, match=r"recipe rppd: drawing data lacks \['tap_space'\]"):
+        generate.generate("sg13g2", tmp_path / "sg13g2.toml", pdk_root)

@@ -61,8 +61,6 @@ def _check(tech, row):
     for net in set(row.columns):
         if row.column_sides.get(net) not in ("top", "bottom"):
             raise ValueError(f"column net {net} has no side")
-    if DUMMY in row.gates and not tech.has("local"):
-        raise ValueError(f"kit {tech.kit} has no local interconnect, which dummy fingers are tied in")
     if row.l < tech.rule("contact_width") + 2 * tech.rule("poly_enclose_contact_end") and DUMMY in row.gates:
         raise ValueError("a dummy finger this short cannot hold its own poly contact")
     return recipe
@@ -76,6 +74,43 @@ def _column_loads(row, finger_columns, count):
             loads[left] += 1
             loads[right] += 1
     return loads
+
+
+def _gap(first, second):
+    dx = max(first.x0 - second.x1, second.x0 - first.x1, 0.0)
+    dy = max(first.y0 - second.y1, second.y0 - first.y1, 0.0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def _metal1_tie(cell, tech, drawn, columns, outer, contact_box, index):
+    """Join a dummy's poly contact to its end column in the first metal, for a kit without a local interconnect.
+
+    The bar takes the contact's end enclosure above and below, so it stays narrower than a wide
+    line, and it stops at the contact's far edge, to keep clear of the next column.
+    """
+    metal1 = tech.key("metal1")
+    column_x, net, column = columns[outer]
+    side = tech.rule("metal1_enclose_cut")
+    end = tech.rule("metal1_enclose_cut_end")
+    bar = Box(min(column.x0, contact_box.x0 - side), contact_box.y0 - end,
+              max(column.x1, contact_box.x1 + side), contact_box.y1 + end)
+    if bar.height < tech.rule("metal1_width"):
+        bar = bar.grown(0, snap_up((tech.rule("metal1_width") - bar.height) / 2, tech.grid))
+    reach = column.union(Box(column.x0, bar.y0, column.x1, bar.y1))
+
+    # Metal1 of the row's other nets
+    # The wide-line spacing is kept from every shape, wide or not, so no width needs measuring here.
+    space = max(tech.rule("metal1_space"), tech.rule("metal1_wide_space"))
+    others = [box for _, other_net, box in columns if other_net != net]
+    others += [box for layer, box in drawn.ports.values() if layer == metal1]
+    for other in others:
+        if _gap(bar, other) < space - 1e-9 or _gap(reach, other) < space - 1e-9:
+            raise ValueError(f"the tie of dummy finger {index} comes within {space} um of other Metal1")
+
+    _place(cell, tech, drawn, metal1, bar)
+    _place(cell, tech, drawn, metal1, reach)
+    columns[outer] = (column_x, net, reach)
+    return bar
 
 
 def _place(cell, tech, drawn, layer, box):
@@ -236,7 +271,8 @@ def draw_row(cell, tech, row, x=0.0, y=0.0):
         centre = finger_left[index] + l / 2
         away = "bottom" if row.column_sides[nets[outer]] == "top" else "top"
         free = [side for side in (away, "top" if away == "bottom" else "bottom")
-                if all(x1 + clearance <= centre or x0 - clearance >= centre for x0, x1 in strap_spans[side])]
+                if all(x1 + clearance <= centre + 1e-9 or x0 - clearance >= centre - 1e-9
+                       for x0, x1 in strap_spans[side])]
         if not free:
             raise ValueError(f"dummy finger {index} is covered by gate straps on both sides")
         side = free[0]
@@ -250,12 +286,16 @@ def draw_row(cell, tech, row, x=0.0, y=0.0):
         _place(cell, tech, drawn, contact, _mirror(tie_contact, axis, flip))
         if contact_implant:
             _place(cell, tech, drawn, contact_implant, _mirror(tie_contact.grown(contact_implant_margin), axis, flip))
-        tie = Box(min(xs[outer] - half_contact, tie_contact.x0) - reach, tie_contact.y0,
-                  max(xs[outer] + half_contact, tie_contact.x1) + reach, tie_contact.y1)
-        _place(cell, tech, drawn, local, _mirror(tie, axis, flip))
-        column = column_local[outer]
-        reach_in = Box(column.x0, snap_down(axis, grid), column.x1, tie_contact.y1)
-        column_local[outer] = column.union(_mirror(reach_in, axis, flip))
+        if local:
+            tie = Box(min(xs[outer] - half_contact, tie_contact.x0) - reach, tie_contact.y0,
+                      max(xs[outer] + half_contact, tie_contact.x1) + reach, tie_contact.y1)
+            _place(cell, tech, drawn, local, _mirror(tie, axis, flip))
+            column = column_local[outer]
+            reach_in = Box(column.x0, snap_down(axis, grid), column.x1, tie_contact.y1)
+            column_local[outer] = column.union(_mirror(reach_in, axis, flip))
+        else:
+            tie = _metal1_tie(cell, tech, drawn, columns, outer, _mirror(tie_contact, axis, flip), index)
+            reach_out[side] = max(reach_out[side], tie.y1 if not flip else 2 * axis - tie.y0)
 
     # FINGERS
     for index, ends in enumerate(finger_ends):

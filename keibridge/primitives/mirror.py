@@ -64,24 +64,25 @@ def _extent_x(placed):
 
 
 def _jumper(cell, tech, drawn, x, low_bus, high_bus):
-    """A met1 strap between two met2 buses, landing on each with a via."""
-    via = tech.rule("via_width")
-    reach = tech.rule("met1_enclose_via_end")
-    width = snap_up(via + 2 * tech.rule("met1_enclose_via"), 2 * tech.grid)
+    """A first-metal strap between two second-metal buses, landing on each with a via."""
+    via1, metal1 = tech.key("via1"), tech.key("metal1")
+    via = tech.rule("via1_width")
+    reach = tech.rule("metal1_enclose_via1_end")
+    width = snap_up(via + 2 * tech.rule("metal1_enclose_via1"), 2 * tech.grid)
     landings = []
     for bus in (low_bus, high_bus):
         bottom = bus.y0 + snap_down((bus.height - via) / 2, tech.grid)
         landings.append(bottom)
-        drawn.add("via", rect(cell, tech, "via", Box(x - via / 2, bottom, x + via / 2, bottom + via)))
+        drawn.add(via1, rect(cell, tech, via1, Box(x - via / 2, bottom, x + via / 2, bottom + via)))
     low = landings[0] - reach
     high = landings[1] + via + reach
-    drawn.add("met1", rect(cell, tech, "met1", Box(x - width / 2, low, x + width / 2, high)))
+    drawn.add(metal1, rect(cell, tech, metal1, Box(x - width / 2, low, x + width / 2, high)))
 
 
 def build_mirror(tech, spec):
     """Mirror row below, cascode row above; each row keeps its own pair of buses for the
-    middle nodes so that no met1 of one row reaches the other's, and met1 straps at the
-    two ends join them."""
+    middle nodes so that no first metal of one row reaches the other's, and first-metal straps
+    at the two ends join them."""
     recipe = tech.recipe(spec.device)
     require_on_grid("cascode_l", spec.cascode_l, tech.grid)
     if spec.cascode_l < recipe["min_length"] - 1e-9:
@@ -99,9 +100,9 @@ def build_mirror(tech, spec):
     lower = draw_row(cell, tech, lower_row)
     height = bus_height(tech)
     pitch = bus_pitch(tech)
-    # The rows' middle-node buses stand apart by the met1 spacing plus the columns' via landings.
-    overhang = max(0.0, tech.rule("met1_enclose_via_end") - (height - tech.rule("via_width")) / 2)
-    gap = snap_up(max(tech.rule("met2_space"), tech.rule("met1_space") + 2 * overhang), grid)
+    # The rows' middle-node buses stand apart by the first-metal spacing plus the columns' via landings.
+    overhang = max(0.0, tech.rule("metal1_enclose_via1_end") - (height - tech.rule("via1_width")) / 2)
+    gap = snap_up(max(tech.rule("metal2_space"), tech.rule("metal1_space") + 2 * overhang), grid)
     tracks = [lower.top, lower.top + pitch]
     tracks += [tracks[1] + height + gap, tracks[1] + height + gap + pitch]
     upper_y = snap_up(tracks[3] + height - trial.bottom, grid)
@@ -119,16 +120,18 @@ def build_mirror(tech, spec):
     draw_bus(cell, tech, drawn, upper.columns, "DO", upper.top + pitch)
 
     # MIDDLE NODES, strapped beyond the columns at either end
+    metal2 = tech.key("metal2")
     metal_edge = max(box.x1 for _, _, box in lower.columns + upper.columns)
     metal_start = min(box.x0 for _, _, box in lower.columns + upper.columns)
-    offset = tech.rule("met1_space") + snap_up(tech.rule("via_width") + 2 * tech.rule("met2_enclose_via_end"), grid) / 2
+    via = tech.rule("via1_width")
+    offset = tech.rule("metal1_space") + snap_up(via + 2 * tech.rule("metal2_enclose_via1_end"), grid) / 2
     right = snap_up(metal_edge + offset, grid)
     left = -snap_up(-(metal_start - offset), grid)
     for low_bus, high_bus, x in ((lower_xr, upper_xr, right), (lower_xo, upper_xo, left)):
         for bus in (low_bus, high_bus):
-            end = tech.rule("met2_enclose_via_end") + tech.rule("via_width") / 2
+            end = tech.rule("metal2_enclose_via1_end") + via / 2
             stretched = bus.union(Box(x - end, bus.y0, x + end, bus.y1))
-            drawn.add("met2", rect(cell, tech, "met2", stretched))
+            drawn.add(metal2, rect(cell, tech, metal2, stretched))
         _jumper(cell, tech, drawn, x, low_bus, high_bus)
     for internal in ("XR", "XO"):
         drawn.ports.pop(internal)

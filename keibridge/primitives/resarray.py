@@ -4,10 +4,11 @@ from dataclasses import dataclass
 import gdstk
 
 from keibridge.devices.mos import Drawn
-from keibridge.devices.resistor import ResistorSize, check_size, draw_markers, draw_unit
+from keibridge.devices.resistor import (ResistorSize, check_size, draw_markers, draw_unit, instance_parameters,
+                                       pad_grows, recipe, tap_space, unit_space)
 from keibridge.devices.row import bus_height
 from keibridge.devices.shapes import Box, cut_array, label, rect, snap_down, snap_up
-from keibridge.primitives.guardring import declaration, draw_ring, inner_box, subckt, write_cell
+from keibridge.primitives.guardring import declaration, draw_ring, frame, inner_box, subckt, write_cell
 
 ORDERS = ("interdigitated", "common_centroid")
 DUMMY = None
@@ -121,32 +122,47 @@ def ports(spec):
 
 # NETLIST
 
-def _length(value):
-    return f"{value:.4f}".rstrip("0").rstrip(".")
-
-
 def resarray_netlist(tech, spec):
-    """One kit resistor for each unit, in series in the order the layout joins them."""
+    """One kit resistor for each unit, in series in the order the layout joins them, and the dummies where
+    the kit's LVS keeps a device whose terminals are all on one net."""
     model = check_spec(tech, spec)
     order = unit_order(spec)
     found = chains(order)
-    length = _length(spec.l)
+    sizes = instance_parameters(tech, ResistorSize(spec.w, spec.l))
     lines = []
     for name, _ in spec.resistors:
         places = found[name]
         nodes = [f"{name}_1"] + [f"{name}_n{index}" for index in range(1, len(places))] + [f"{name}_2"]
         for index in range(len(places)):
-            lines.append(f"X{name}_{index + 1} {nodes[index]} {nodes[index + 1]} B {model} l={length}")
-    for number in range(1, order.count(DUMMY) + 1):
-        lines.append(f"XDUMMY{number} B B B {model} l={length}")
+            lines.append(f"X{name}_{index + 1} {nodes[index]} {nodes[index + 1]} B {model} {sizes}")
+    if recipe(tech).get("shorted_dummies", True):
+        for number in range(1, order.count(DUMMY) + 1):
+            lines.append(f"XDUMMY{number} B B B {model} {sizes}")
     return subckt(spec.name, ports(spec), lines)
 
 
 # LAYOUT
 
-# KLayout's deck asks 0.28 um beside met2 wider than 3 um in both directions; a port stub stays at
-# most 3 um wide, so stubs of neighbouring units keep the ordinary met2 spacing.
+# SKY130's KLayout deck asks 0.28 um beside met2 wider than 3 um in both directions. A port stub or
+# track stays no wider than the kit's wide-metal width, so neighbours keep the ordinary met2 spacing.
 STUB_WIDTH = 3.0
+
+
+def wide_metal2(tech):
+    try:
+        return tech.rule("metal2_wide_width")
+    except KeyError:
+        return STUB_WIDTH
+
+
+def _via_inset(tech):
+    """Extra first metal that a via at the edge of a track needs where the first metal's enclosure is larger."""
+    return max(0.0, tech.rule("metal1_enclose_via1") - tech.rule("metal2_enclose_via1"))
+
+
+def track_span(tech, count):
+    """Head length that `count` link tracks take."""
+    return count * bus_height(tech) + (count - 1) * tech.rule("metal2_space") + 2 * _via_inset(tech)
 
 
 def _bands(tech, head, count, side):
@@ -156,11 +172,14 @@ def _bands(tech, head, count, side):
     """
     grid = tech.grid
     least = bus_height(tech)
-    space = tech.rule("met2_space")
+    space = tech.rule("metal2_space")
+    inset = _via_inset(tech)
+    if inset:
+        head = head.grown(0.0, -inset)
     if count * least + (count - 1) * space > head.height + 1e-9:
         most = int((head.height + space) // (least + space) + 1e-9)
         raise ValueError(f"{count} resistors need {count} link tracks over each head, which holds {most}")
-    height = snap_down((head.height - (count - 1) * space) / count, grid)
+    height = min(snap_down((head.height - (count - 1) * space) / count, grid), wide_metal2(tech))
     offset = snap_down((head.height - count * height - (count - 1) * space) / 2, grid)
     bands = []
     for index in range(count):
@@ -173,28 +192,30 @@ def _bands(tech, head, count, side):
 
 
 def _vias(cell, tech, drawn, zone):
-    return drawn.add("via", cut_array(cell, tech, "via", zone, tech.rule("via_width"), tech.rule("via_space")))
+    via1 = tech.key("via1")
+    return drawn.add(via1, cut_array(cell, tech, via1, zone, tech.rule("via1_width"), tech.rule("via1_space")))
 
 
 def _metal2(cell, tech, drawn, box):
-    return drawn.add("met2", rect(cell, tech, "met2", box))
+    metal2 = tech.key("metal2")
+    return drawn.add(metal2, rect(cell, tech, metal2, box))
 
 
 def landing_length(tech):
     """met1 beyond a head that holds a port's vias clear of the tracks over the head."""
-    return (tech.rule("met2_space") + tech.rule("met2_enclose_via") + tech.rule("via_width")
-            + tech.rule("met1_enclose_via"))
+    return (tech.rule("metal2_space") + tech.rule("metal2_enclose_via1") + tech.rule("via1_width")
+            + tech.rule("metal1_enclose_via1"))
 
 
 def _landing(cell, tech, drawn, head, side):
     """Vias on the met1 beyond a head and the start of a met2 stub that leaves the row outward."""
     grid = tech.grid
-    reach = tech.rule("met1_enclose_via_end")
-    enclosure = tech.rule("met2_enclose_via")
-    via = tech.rule("via_width")
-    width = min(head.width, STUB_WIDTH)
+    reach = tech.rule("metal1_enclose_via1_end")
+    enclosure = tech.rule("metal2_enclose_via1")
+    via = tech.rule("via1_width")
+    width = min(head.width, wide_metal2(tech))
     x0 = head.x0 + snap_down((head.width - width) / 2, grid)
-    start = tech.rule("met2_space")
+    start = tech.rule("metal2_space")
     if side == "bottom":
         stub = Box(x0, head.y0 - landing_length(tech), x0 + width, head.y0 - start)
         zone = Box(x0 + reach, stub.y1 - enclosure - via, x0 + width - reach, stub.y1 - enclosure)
@@ -219,32 +240,34 @@ def draw_array(cell, tech, spec):
     check_spec(tech, spec)
     order = unit_order(spec)
     size = ResistorSize(spec.w, spec.l)
-    pitch = spec.w + tech.rule("res_space")
+    pitch = spec.w + unit_space(tech)
+    names = [name for name, _ in spec.resistors]
+    pad = track_span(tech, len(names)) if pad_grows(tech) else 0.0
     drawn = Drawn()
 
     # UNITS
     units = []
     for index in range(len(order)):
-        unit = draw_unit(cell, tech, size, index * pitch)
+        unit = draw_unit(cell, tech, size, index * pitch, pad=pad)
         drawn.merge(unit.drawn)
         units.append(unit)
-    draw_markers(cell, tech, drawn, drawn.extent("poly"))
+    draw_markers(cell, tech, drawn, drawn.extent(tech.key("poly")))
 
     # Every head gets the met1 that a port lands on, so the units stay alike.
     length = landing_length(tech)
+    metal1 = tech.key("metal1")
     for unit in units:
         bottom, top = unit.heads["bottom"], unit.heads["top"]
-        drawn.add("met1", rect(cell, tech, "met1", Box(bottom.x0, bottom.y0 - length, bottom.x1, bottom.y0)))
-        drawn.add("met1", rect(cell, tech, "met1", Box(top.x0, top.y1, top.x1, top.y1 + length)))
+        drawn.add(metal1, rect(cell, tech, metal1, Box(bottom.x0, bottom.y0 - length, bottom.x1, bottom.y0)))
+        drawn.add(metal1, rect(cell, tech, metal1, Box(top.x0, top.y1, top.x1, top.y1 + length)))
 
     # LINKS
     # Each resistor has a track of its own over every head, so links of different resistors cross
     # in met2 over met1 and never meet.
-    names = [name for name, _ in spec.resistors]
     bands = {side: _bands(tech, units[0].heads[side], len(names), side) for side in ("bottom", "top")}
-    reach = tech.rule("met1_enclose_via_end")
-    enclosure = tech.rule("met2_enclose_via")
-    end_reach = tech.rule("met2_enclose_via_end")
+    reach = tech.rule("metal1_enclose_via1_end")
+    enclosure = tech.rule("metal2_enclose_via1")
+    end_reach = tech.rule("metal2_enclose_via1_end")
     joined = {}
     ends = {}
     for track, name in enumerate(names):
@@ -268,7 +291,7 @@ def draw_array(cell, tech, spec):
 
 def _check_track_gaps(tech, joined):
     """Links on one track keep the met2 spacing; a unit too narrow for it is refused rather than drawn."""
-    space = tech.rule("met2_space")
+    space = tech.rule("metal2_space")
     pieces = [box for entries in joined.values() for *_, box in entries]
     for index, first in enumerate(pieces):
         for second in pieces[index + 1:]:
@@ -283,28 +306,35 @@ def build_resarray(tech, spec):
     cell = gdstk.Cell(spec.name)
     array = draw_array(cell, tech, spec)
     drawn = array.drawn
-    poly = drawn.extent("poly")
+    poly = drawn.extent(tech.key("poly"))
 
     # RING
     grid = tech.grid
-    clear = poly.grown(tech.rule("res_diff_space"))
+    clear = poly.grown(tap_space(tech))
     clear = Box(-snap_up(-clear.x0, grid), -snap_up(-clear.y0, grid), snap_up(clear.x1, grid), snap_up(clear.y1, grid))
     inner = inner_box(tech, drawn, spec.tap).union(clear)
     ring = draw_ring(cell, tech, spec.tap, inner, spec.ring_width)
+    tap = tech.recipe(spec.tap)
+    outer = inner.grown(spec.ring_width)
+    marker, rule = tap["marker"]
+    for layer, width in recipe(tech).get("keep_off", []):
+        if layer == marker:
+            _open_marker(cell, tech, marker, inner, outer, tech.rule(rule), tech.rule(width))
 
     # The resistor implant fills the ring's hole, because a gap to the ring's own implant would be narrower
     # than the implant spacing.
-    rect(cell, tech, "psdm", inner.grown(-tech.rule("psdm_enclose_tap")))
+    implant, rule = tap["implant"]
+    rect(cell, tech, implant, inner.grown(-tech.rule(rule)))
 
     # DUMMY TIES
     # Dummies at each end join the ring in met1 at both heads.
-    outer = inner.grown(spec.ring_width)
+    metal1 = tech.key("metal1")
     if spec.dummies:
         for side in ("bottom", "top"):
             head = array.units[spec.dummies - 1].heads[side]
-            rect(cell, tech, "met1", Box(outer.x0, head.y0, head.x1, head.y1))
+            rect(cell, tech, metal1, Box(outer.x0, head.y0, head.x1, head.y1))
             head = array.units[-spec.dummies].heads[side]
-            rect(cell, tech, "met1", Box(head.x0, head.y0, outer.x1, head.y1))
+            rect(cell, tech, metal1, Box(head.x0, head.y0, outer.x1, head.y1))
 
     # PORTS
     # Each port's stub runs out over the ring, where a wire from above lands on it clear of the units.
@@ -315,12 +345,30 @@ def build_resarray(tech, spec):
         else:
             box = Box(box.x0, box.y0, box.x1, outer.y1)
             y = outer.y1 - spec.ring_width / 2
-        rect(cell, tech, "met2", box)
-        label(cell, tech, "met2", port, (box.x0 + box.x1) / 2, y)
+        rect(cell, tech, tech.key("metal2"), box)
+        label(cell, tech, tech.key("metal2"), port, (box.x0 + box.x1) / 2, y)
     metal, box = ring.ports["B"]
     label(cell, tech, metal, "B", *box.center)
 
     return cell, {"cell": spec.name, "rings": [declaration(tech, "body", spec.tap, poly, inner)]}
+
+
+def _open_marker(cell, tech, layer, inner, outer, reach, least):
+    """Replace the ring's marker box by a frame over the ring, for a marker that the kit's LVS does not
+    allow over a resistor body. A narrow ring gets a frame widened inward to the marker's least width."""
+    number, datatype = tech.layer(layer)
+    box = outer.grown(reach)
+    drawn = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (number, datatype)]
+    found = [polygon for polygon in drawn
+             if all(abs(a - b) < 1e-6 for a, b in zip([*polygon.bounding_box()[0], *polygon.bounding_box()[1]],
+                                                        box.as_list()))]
+    if len(found) != 1 or len(drawn) != 1:
+        raise ValueError(f"expected the ring's one {layer} marker, found {len(drawn)} shapes of it")
+    cell.remove(*found)
+    inset = max(reach, snap_up(least - (outer.x1 - inner.x1) - reach, tech.grid))
+    hole = inner.grown(-inset)
+    for piece in frame(hole, box.x1 - hole.x1):
+        rect(cell, tech, layer, piece)
 
 
 def write_resarray(tech, spec, gds_path, spice_path):

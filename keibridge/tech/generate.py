@@ -301,6 +301,23 @@ SG13G2_RULES = (
     ("metal2_enclose_via1_end", None, "M2.c1"),
     ("metal2_area", "Mn_d", "M2.d"),
     ("metal2_wide_space", "Mn_e", None),
+    ("metal2_wide_width", "Mn_e_w", None),
+    ("psd_enclose_pres", "pSD_n", "pSD.n"),
+    ("extblock_width", "EXTB_a", "EXTB.a"),
+    ("extblock_space", "EXTB_b", "EXTB.b"),
+    ("extblock_psd_space", "EXTB_c", "EXTB.c"),
+    ("salblock_width", "Sal_a", "Sal.a"),
+    ("salblock_space", "Sal_b", "Sal.b"),
+    ("salblock_enclose_gatpoly", "Sal_c", "Sal.c"),
+    ("salblock_gatpoly_space", "Sal_d", "Sal.d"),
+    ("salblock_cont_space", "Sal_e", "Sal.e"),
+    ("rppd_width", "Rppd_a", "Rppd.a"),
+    ("rppd_psd_enclose", "Rppd_b", "Rppd.b"),
+    ("rppd_salblock_cont_space", "Rppd_c", "Rppd.c"),
+    ("rppd_extblock_enclose", "Rppd_d", "Rppd.d"),
+    ("rppd_salblock_length", "Rppd_e", "Rppd.e"),
+    ("rppd_head_length", "Rppd_c + Cnt_a + Cnt_d", None),
+    ("rppd_activ_space", "Sal_c + Sal_d", None),
 )
 
 # The layer map holds metals and vias only (name and one type of its line);
@@ -319,6 +336,9 @@ SG13G2_PROPERTY_LAYERS = (
     ("nwell", "NWell.drawing"),
     ("thickgateox", "ThickGateOx.drawing"),
     ("cont", "Cont.drawing"),
+    ("polyres", "PolyRes.drawing"),
+    ("salblock", "SalBlock.drawing"),
+    ("extblock", "EXTBlock.drawing"),
 )
 
 # recipe, SPICE subcircuit (None for a tap), PCell parameter prefix, gate length rule, layers
@@ -327,6 +347,12 @@ SG13G2_RECIPES = (
     ("sg13_hv_pmos", "sg13_hv_pmos", "pmosHV", "gate_length_pmos_hv", ("activ", "gatpoly", "psd", "nwell", "thickgateox")),
     ("ntap", None, None, None, ("activ", "nwell", "thickgateox")),
     ("ptap", None, None, None, ("activ", "psd", "thickgateox")),
+)
+
+# recipe, SPICE subcircuit, PCell parameter prefix, sheet resistance parameter, extractor name in the LVS
+# deck, layers
+SG13G2_RESISTORS = (
+    ("rppd", "rppd", "rppd", "rppdG2_rspec", "rppd", ("gatpoly", "polyres", "psd", "salblock", "extblock", "cont", "metal1")),
 )
 
 SG13G2_ROLES = {
@@ -373,12 +399,32 @@ SG13G2_DRAWING = {
         "clearances": {"activ": "ptap_ngate_space_hv", "gatpoly": "gatpoly_activ_space",
                        "cont": "cont_gatpoly_activ_space", "metal1": "metal1_wide_space"},
     },
+    # The body is GatPoly under PolyRes and SalBlock.  Every Cont of the head stands exactly Rppd.c from
+    # the SalBlock (the deck checks it as a minimum and a maximum), so a head holds one row of contacts
+    # and its Met1 pad keeps the endcap around that row, which puts neighbouring pads at M1.e when the
+    # bodies stand at Gat.b.  The kit's LVS drops a PolyRes body that touches ThickGateOx.
+    "rppd": {
+        "body": "polyres",
+        "head_length": "rppd_head_length",
+        "contact_near": "rppd_salblock_cont_space",
+        "contact_far": "gatpoly_enclose_cont",
+        "contact_border": "gatpoly_enclose_cont",
+        "contact_width": "cont_width",
+        "contact_length": "cont_width",
+        "contact_space": "cont_space",
+        "pad_border": "metal1_enclose_cont_end",
+        "marks": [["psd", "rppd_psd_enclose"], ["extblock", "rppd_extblock_enclose"]],
+        "block": ["salblock", "salblock_enclose_gatpoly"],
+        "space": "gatpoly_space",
+        "tap_space": "rppd_activ_space",
+        "keep_off": [["thickgateox", "tgo_width"]],
+    },
 }
 
 # Device diffusion is Activ as well, so each tap is told apart by its well and
-# pSD.  The kit has no resistor in the library yet.
+# pSD.  GatPoly under PolyRes is a resistor body.
 SG13G2_CLOSURE = {
-    "resistor_markers": [],
+    "resistor_markers": ["polyres"],
     "ptap": {"and": ["activ", "psd"], "not": ["nwell"], "in_nwell": False},
     "ntap": {"and": ["activ", "nwell"], "not": ["psd"], "in_nwell": True},
 }
@@ -424,6 +470,11 @@ class RuleFileKit:
     roles: dict
     drawing: dict
     closure: dict
+    resistors: tuple = ()
+    resistor_models: str = ""
+    resistor_lvs_deck: str = ""
+    resistor_lvs_derivations: str = ""
+    layout_purge_deck: str = ""
 
 
 KITS = {
@@ -463,6 +514,11 @@ KITS = {
         roles=SG13G2_ROLES,
         drawing=SG13G2_DRAWING,
         closure=SG13G2_CLOSURE,
+        resistors=SG13G2_RESISTORS,
+        resistor_models="libs.tech/ngspice/models/resistors_mod.lib",
+        resistor_lvs_deck="libs.tech/klayout/tech/lvs/rule_decks/res_extraction.lvs",
+        resistor_lvs_derivations="libs.tech/klayout/tech/lvs/rule_decks/res_derivations.lvs",
+        layout_purge_deck="libs.tech/klayout/tech/lvs/rule_decks/rfmos_model_mapping.lvs",
     ),
 }
 
@@ -926,6 +982,9 @@ def size_suffix(body, where):
     value, suffix = _decimal(default.group(1), where), default.group(2).lower()
     if suffix == "u":
         return "u"
+    # a default in metres, such as l=0.5e-6
+    if not suffix and Decimal("1e-8") <= value < Decimal("1e-3"):
+        return "u"
     if not suffix and value >= Decimal("0.01"):
         return ""
     raise KitFileError(f"{where}: cannot tell the unit of W and L from l = {default.group(0)}")
@@ -1126,9 +1185,14 @@ def add_drawing(table, drawing):
         if rule is not None and rule not in rules:
             raise KitFileError(f"recipe {recipe}: {what} names rule {rule!r}, which the table lacks")
 
-    if set(drawing) != set(recipes) - {name for name, entry in recipes.items() if "widths" in entry}:
+    resistors = {name for name, entry in recipes.items() if "widths" in entry or "sheet_resistance" in entry}
+    if set(drawing) - resistors != set(recipes) - resistors or not set(drawing) <= set(recipes):
         raise KitFileError(f"kit {table['kit']}: drawing data for {sorted(drawing)}, MOS and tap recipes {sorted(recipes)}")
     for recipe, fields in drawing.items():
+        if recipe in resistors:
+            check_resistor_drawing(recipe, fields, check)
+            recipes[recipe].update(copy.deepcopy(fields))
+            continue
         for layer, rule in fields.get("marks", []):
             check(recipe, "a mark", layer, rule)
         for name in ("implant", "well", "marker"):
@@ -1139,6 +1203,29 @@ def add_drawing(table, drawing):
         for layer, rule in fields.get("clearances", {}).items():
             check(recipe, "a clearance", layer, rule)
         recipes[recipe].update({name: value for name, value in fields.items()})
+
+
+RESISTOR_LAYER_FIELDS = ("body",)
+RESISTOR_RULE_FIELDS = ("head_length", "contact_near", "contact_far", "contact_border", "contact_width",
+                        "contact_length", "contact_space", "pad_border", "space", "tap_space")
+
+
+def check_resistor_drawing(recipe, fields, check):
+    known = {*RESISTOR_LAYER_FIELDS, *RESISTOR_RULE_FIELDS, "marks", "block", "keep_off"}
+    unknown = sorted(set(fields) - known)
+    missing = sorted({*RESISTOR_LAYER_FIELDS, *RESISTOR_RULE_FIELDS} - set(fields))
+    if unknown or missing:
+        raise KitFileError(f"recipe {recipe}: drawing data lacks {missing or 'nothing'}, has unknown {unknown or 'nothing'}")
+    for name in RESISTOR_LAYER_FIELDS:
+        check(recipe, name, layer=fields[name])
+    for name in RESISTOR_RULE_FIELDS:
+        check(recipe, name, rule=fields[name])
+    for layer, rule in fields.get("marks", []):
+        check(recipe, "a mark", layer, rule)
+    if "block" in fields:
+        check(recipe, "its block", *fields["block"])
+    for layer, width in fields.get("keep_off", []):
+        check(recipe, "a layer kept off the body", layer, width)
 
 
 def add_closure(table, closure):
@@ -1328,7 +1415,60 @@ def read_rule_file_recipes(kit, base, rules, layers):
                                     f"the length no less than rule {rule['klayout'][0]}")
         entry["layers"] = list(recipe_layers)
         recipes[recipe] = entry
+    for row in kit.resistors:
+        recipes[row[0]] = read_rule_file_resistor(kit, base, rules, layers, parameters, parameters_path, row)
     return recipes
+
+
+def read_rule_file_resistor(kit, base, rules, layers, parameters, parameters_path, row):
+    recipe, model, prefix, sheet_parameter, extractor, recipe_layers = row
+    missing = [layer for layer in recipe_layers if layer not in layers]
+    if missing:
+        raise KitFileError(f"recipe {recipe} uses layers missing from the table: {', '.join(missing)}")
+    models = base / kit.resistor_models
+    where = f"{models}: .subckt {model}"
+    found = re.findall(rf"^\.subckt\s+{re.escape(model)}\s.*?^\.ends\b", _read(models), re.M | re.S | re.I)
+    if len(found) != 1:
+        raise KitFileError(f"{models}: expected one .subckt {model}, found {len(found)}")
+    terminals = re.match(rf"\.subckt\s+{re.escape(model)}\s+([^\n]*)", found[0], re.I).group(1).split()
+    if len(terminals) != 3:
+        raise KitFileError(f"{where}: expected two ends and a body terminal, found {' '.join(terminals)}")
+    lvs = base / kit.resistor_lvs_deck
+    extracted = re.findall(rf"GeneralNTerminalExtractor\.new\(\s*'{re.escape(extractor)}'\s*,\s*2\s*\)", _read(lvs))
+    if len(extracted) != 1:
+        raise KitFileError(f"{lvs}: expected one two-terminal extraction of '{extractor}', found {len(extracted)}")
+    min_width = _micrometres(_parameter(parameters, f"{prefix}_minW", parameters_path), f"{prefix}_minW", parameters_path)
+    min_length = _micrometres(_parameter(parameters, f"{prefix}_minL", parameters_path), f"{prefix}_minL", parameters_path)
+    sheet = _decimal(str(_parameter(parameters, sheet_parameter, parameters_path)), f"{parameters_path}: {sheet_parameter}")
+    if sheet <= 0:
+        raise KitFileError(f"{parameters_path}: {sheet_parameter} is {sheet}, not a sheet resistance")
+    width_rule, length_rule = rules[f"{recipe}_width"], rules[f"{recipe}_salblock_length"]
+
+    # layers the kit's LVS takes away from a resistor body
+    derivations = _read(base / kit.resistor_lvs_derivations)
+    exclude = re.search(r"^polyres_exclude\s*=(.*?)^\s*$", derivations, re.M | re.S)
+    if not exclude:
+        raise KitFileError(f"{base / kit.resistor_lvs_derivations}: no polyres_exclude")
+    kept_off = kit.drawing.get(recipe, {}).get("keep_off", [])
+    for layer, _ in kept_off:
+        if f"{layer}_drw" not in exclude.group(1):
+            raise KitFileError(f"{base / kit.resistor_lvs_derivations}: polyres_exclude does not name {layer}_drw")
+    # The kit's LVS purges devices whose terminals all share one net from the layout netlist only, so a
+    # shorted dummy must stay out of the schematic.
+    purged = bool(re.search(r"^\s*target_netlist\.purge_devices\b", _read(base / kit.layout_purge_deck), re.M))
+    return {
+        "model": model,
+        "model_file": "$PDK_ROOT/" + models.relative_to(base.parent).as_posix(),
+        "size_suffix": size_suffix(found[0], where),
+        "shorted_dummies": not purged,
+        "min_width": _float(max(min_width, Decimal(repr(width_rule["value"])))),
+        "min_length": _float(max(min_length, Decimal(repr(length_rule["value"])))),
+        "sheet_resistance": _float(sheet),
+        "size_source": (f"{prefix}_minW and {prefix}_minL of the kit's device parameters, no less than rules "
+                        f"{width_rule['klayout'][0]} and {length_rule['klayout'][0]}; any width on the grid; "
+                        f"sheet_resistance (ohm per square) is {sheet_parameter}"),
+        "layers": list(recipe_layers),
+    }
 
 
 def build_rule_file_table(kit, root):
@@ -1352,10 +1492,12 @@ def build_rule_file_table(kit, root):
             "models": source(kit.models),
             "lvs": source(kit.lvs_deck),
             "device_parameters": source(kit.device_parameters),
+            **({"resistor_models": source(kit.resistor_models), "resistor_lvs": source(kit.resistor_lvs_deck)}
+               if kit.resistors else {}),
             "notes": ("Rules are the DRC deck's rule values. They must equal the technology values that the DRC "
                       "runner reads first, and a stricter value that the extra-rules deck states wins. The layer map "
-                      "holds metals and vias only, so Activ, GatPoly, pSD, NWell, ThickGateOx and Cont come from the "
-                      "layer properties."),
+                      "holds metals and vias only, so Activ, GatPoly, pSD, NWell, ThickGateOx, Cont, PolyRes, SalBlock "
+                      "and EXTBlock come from the layer properties."),
         },
         "layers": layers,
         "rules": rules,

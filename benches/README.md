@@ -71,6 +71,25 @@ ngspice keeps the old value of a vector whose new value cannot be read, and read
 
 The same file measures 40 samples at tt of a divider of two equal 5.73 x 20 um units and of two 0.69 x 20 um units, for the architecture's table. With seeds 1 to 40 the ratio about 0.5 spans -0.65% to +0.86% (sigma 0.36%) and -1.91% to +2.51% (sigma 1.05%). The table gives -0.4% to +0.9% and -1.3% to +2.7%. The sigmas are 18% above the kit's 4.64% / sqrt(W x L) for each unit, and the extremes of 40 samples move by 0.1% to 0.6% when the netlist draws its random numbers in another order (the arrays' own schematic, with two dummies, gives -0.57% to +0.66% and -1.67% to +1.95%).
 
+## SG13G2
+
+`write_benches.py` writes the same three decks for SG13G2 into benches/sg13g2/ from `SWEEPS["sg13g2"]`. The benches, servos and checks are the same. A small table of kit data in the script sets what differs:
+
+| | SKY130 | SG13G2 |
+|---|---|---|
+| devices | nfet_g5v0d10v5, pfet_g5v0d10v5 | sg13_hv_nmos, sg13_hv_pmos |
+| pfet pair common mode | VDD/2 - 0.3 V | VDD/2 - 0.3 V (tail keeps 0.67 V at sf_cold) |
+| pair source nodeset, n and p | 1.05 V, 1.3 V from the gate | 0.9 V, 1.15 V from the gate |
+| mirror DO and cascode gates, from the source rail | 1.2 V, 1.9 V | 1.5 V, 1.7 V |
+| mirror G nodeset, n and p | 1.1 V, 1.3 V from the source rail | 0.82 V, 1.05 V from the source rail |
+| sheet resistance of the array check | 2000 Ohm/sq (res_xhigh_po) | rsh_rppd of res_typ in the kit's cornerRES.lib (260 Ohm/sq) |
+
+With DO at 1.5 V and the cascode gates at 1.7 V, the mirror output moves by at most 0.03% when DO is brought 0.1 V nearer its rail, against 0.13% with the SKY130 values. rppd has no body or voltage term that shows in a ratio, so the bias alone leaves under 1e-6 % in every ratio.
+
+The IHP models need the kit's .spiceinit (the OSDI models and the model path) and PDK=ihp-sg13g2. Mismatch is switched on by the `_mismatch` sections of cornerMOShv.lib and cornerRES.lib, which signoff reads for its samples, and `.option seed` picks the sample.
+
+tests/test_sg13g2_benches.py runs the SG13G2 decks with the kit's models on cells of its own, written from the swept sizes, and on the project's schematics of the swept cells. It covers the same planted imbalances and void runs as the SKY130 tests, 40 mismatch samples of each bench at one hot and one cold corner (pair at ss_hot and sf_cold, mirror at fs_hot and ff_cold, arrays at ss_hot and ff_cold), and compares the spread at tt with the kit's Pelgrom coefficients. The file takes about 60 s on 2 cores.
+
 ## Run times
 
 Measured with `signoff sim ... --corner X -j 2` on the extracted cells, 41 runs (the corner and 40 samples):
