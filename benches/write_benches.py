@@ -33,6 +33,7 @@ class Kit:
     residue: str  # of the bias in a ratio
     sheet: object  # ohms per square at tt, or how to read them from the kit
     mirror_options: tuple = ()  # deck lines after the mirror's reltol
+    mirror_start: str = "The nodesets spare ngspice the gmin stepping."
 
 
 def kit_parameter(relative, section, name):
@@ -86,6 +87,7 @@ KITS = {
             "* pivots, and those samples then converge.",
             ".options pivrel=0.5",
         ),
+        mirror_start="The nodesets set the start, and ngspice still steps gmin at ff_cold and fs_hot.",
     ),
 }
 
@@ -303,7 +305,7 @@ def mirror_deck(mirrors, kit=KITS["sky130"]):
         "",
         "* The reference current is forced into DR, and a servo drives G until DR sits",
         "* within about 1 mV of DO. It swings G through a tanh from 0 V to VDD, never",
-        "* beyond the rails. The nodesets spare ngspice the gmin stepping.",
+        f"* beyond the rails. {kit.mirror_start}",
     ]
     for spec in mirrors:
         lines += ["", *mirror_instance(spec, kit)]

@@ -284,6 +284,41 @@ SG13G2 findings
      - None in our script. signoff's Magic and netgen LVS compares the same cells with sizes.
      - ``signoff run signoff/primitives_sg13g2.toml`` (lvs).
 
+The SG13G2 pair, mirror and array raised three more cases:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SG5
+     - Dummy fingers were refused on SG13G2, which has no local interconnect for their ties, so the
+       pair and the mirror could not be drawn.
+     - high
+     - The tie is chosen by the kit's roles: li on SKY130, a Metal1 bar under 0.3 um wide on SG13G2,
+       0.22 um from every other Metal1.
+     - tests/test_sg13g2_pair_mirror.py, and drc, lvs and closure of ``signoff run
+       signoff/primitives_sg13g2.toml``. tests/test_sg13g2_sky130_unchanged.py holds SKY130 unchanged.
+   * - SG6
+     - The kit's KLayout LVS purges shorted dummy resistors from the layout only, so a schematic that
+       lists them fails ``make lvs-klayout``.
+     - medium
+     - The kit table records that the deck purges shorted devices, and the SG13G2 array netlists leave
+       the dummy units out.
+     - ``make lvs-klayout`` on the three SG13G2 arrays, tests/test_tech.py.
+   * - SG7
+     - Newton stalled in 7 of 205 mismatch runs of the extracted SG13G2 mirrors at ff_cold and sf_cold,
+       and the runs reached signoff's time-out.
+     - medium
+     - The SG13G2 mirror deck sets pivrel=0.5, and its bench has ``minutes = 0.25``.
+     - tests/test_sg13g2_benches.py runs the seven samples on mirrors that ``signoff extract`` writes.
+       ``signoff sim signoff/primitives_sg13g2.toml mirror --corner X`` at every corner with 40
+       samples: no void run.
+
 Known limits of the repaired checks, each written down here and not listed as a miss because no case
 of ours fails on it:
 

@@ -413,6 +413,40 @@ def test_every_sample_prints_physical_figures(tmp_path, bench, corner):
     assert statistics.stdev(spread) > (0.05 if bench == "resarray_ratio.sp" else 0.5), "the samples show no mismatch"
 
 
+# Newton stalled in these samples of the extracted mirrors until the deck raised pivrel. The
+# schematics converge in them with either setting, so the cells are extracted here by signoff from
+# the layouts that the build drew (make test draws them before pytest).
+STALLED = [("ff_cold", 9), ("ff_cold", 10), ("ff_cold", 33), ("ff_cold", 37),
+           ("sf_cold", 13), ("sf_cold", 26), ("sf_cold", 31)]
+
+
+@pytest.fixture(scope="module")
+def extracted_mirrors(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("extracted")
+    names = [spec.name for spec in MIRRORS]
+    done = subprocess.run(["signoff", "extract", "signoff/primitives_sg13g2.toml", *names, "--to", str(folder),
+                           "--out", str(folder / "logs")], cwd=REPO, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, f"signoff extract failed: {done.stdout[-2000:]}{done.stderr[-2000:]}"
+    netlists = []
+    for name in names:
+        text = (folder / f"{name}.spice").read_text()
+        assert re.search(rf"(?im)^\.subckt {name} DR DO G GC S B$", text), f"{name}: other ports"
+        netlists.append(text)
+    return netlists
+
+
+def test_extracted_mirrors_converge_in_the_stalled_samples(tmp_path, extracted_mirrors):
+    netlists = extracted_mirrors
+    with ThreadPoolExecutor(2) as pool:
+        logs = list(pool.map(lambda case: run_bench(tmp_path / f"{case[0]}_{case[1]}", "mirror_ratio.sp",
+                                                    netlists, *case), STALLED))
+    wrong = []
+    for (corner, seed), log in zip(STALLED, logs):
+        found = printed(log, MIRROR_FIGURES, "ratio_error_pct")
+        wrong += [f"{corner} sample {seed}: {text}" for text in beyond(found, 30)]
+    assert not wrong, "; ".join(wrong)
+
+
 @pytest.mark.parametrize("offset, gm, fails", [
     (49.99, 80, False), (50.01, 80, True), (-50.01, 80, True),
     (0, 40.01, False), (0, 39.99, True), (0, 159.99, False), (0, 160.01, True), (0, math.nan, True),

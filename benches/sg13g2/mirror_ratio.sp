@@ -32,7 +32,7 @@ VCASCODE_P vdd cascode_p {cascode}
 
 * The reference current is forced into DR, and a servo drives G until DR sits
 * within about 1 mV of DO. It swings G through a tanh from 0 V to VDD, never
-* beyond the rails. The nodesets spare ngspice the gmin stepping.
+* beyond the rails. The nodesets set the start, and ngspice still steps gmin at ff_cold and fs_hot.
 
 * NMOS MIRROR A
 IREF_NMOS_A vdd nmos_a_dr {reference_nmos_a}

@@ -2,7 +2,7 @@
 
 We build a front end for resistive bridges (strain gauges and thermistors) with built-in self-test, on SKY130 and on SG13G2 at 3.3 V. It amplifies the bridge by 100, trims its own offset with a 6-bit DAC, and watches itself: a test mode swaps the bridge for an on-chip reference, a window comparator flags an output outside the window that Center and Span set, and a supply-current sensor flags a current outside its band. Every layout is drawn by our own Python generators with gdstk (the package `keibridge`). No kit cell or PCell is placed.
 
-The library now holds the SKY130 kit table, HV MOS devices (nfet_g5v0d10v5 and pfet_g5v0d10v5 in rows of fingers, with contacts, gate straps, dummies and buses to met2), taps, res_xhigh_po resistor units, the closed guard ring, the common-centroid differential pair, the cascode current mirror and the interdigitated resistor array. Their SKY130 sweep (doc/primitives.md) is checked by signoff in CI. On SG13G2 the kit table, the HV MOS devices (sg13_hv_nmos, sg13_hv_pmos) and the closed guard ring are drawn by the same code (doc/sg13g2.md). The design and its known traps are in the architecture notes and the design review. doc/design_review.rst lists each review finding with its severity, its fix and the test or run that covers it.
+The library now holds the SKY130 kit table, HV MOS devices (nfet_g5v0d10v5 and pfet_g5v0d10v5 in rows of fingers, with contacts, gate straps, dummies and buses to met2), taps, res_xhigh_po resistor units, the closed guard ring, the common-centroid differential pair, the cascode current mirror and the interdigitated resistor array. Their SKY130 sweep (doc/primitives.md) is checked by signoff in CI. On SG13G2 the same code draws the HV MOS devices (sg13_hv_nmos, sg13_hv_pmos), rppd units, the guard ring, the pair, the mirror and the array from the kit's own table (doc/sg13g2.md), and both configurations end SIGNOFF PASS in CI. The design and its known traps are in the architecture notes and the design review. doc/design_review.rst lists each review finding with its severity, its fix and the test or run that covers it.
 
 ## Set-up and use
 

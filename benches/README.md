@@ -83,12 +83,15 @@ The same file measures 40 samples at tt of a divider of two equal 5.73 x 20 um u
 | mirror DO and cascode gates, from the source rail | 1.2 V, 1.9 V | 1.5 V, 1.7 V |
 | mirror G nodeset, n and p | 1.1 V, 1.3 V from the source rail | 0.82 V, 1.05 V from the source rail |
 | sheet resistance of the array check | 2000 Ohm/sq (res_xhigh_po) | rsh_rppd of res_typ in the kit's cornerRES.lib (260 Ohm/sq) |
+| pivot threshold of the mirror deck (pivrel) | 1e-3 (the default) | 0.5 |
 
 With DO at 1.5 V and the cascode gates at 1.7 V, the mirror output moves by at most 0.03% when DO is brought 0.1 V nearer its rail, against 0.13% with the SKY130 values. rppd has no body or voltage term that shows in a ratio, so the bias alone leaves under 1e-6 % in every ratio.
 
+On the extracted SG13G2 mirrors with mismatch on, Newton stalled at the default pivot threshold in 7 of 205 runs (ff_cold samples 9, 10, 33 and 37, sf_cold samples 13, 26 and 31). Gmin and source stepping failed there as well, and the runs reached signoff's time-out. Gate nodesets at the solved values and itl1=500 left at least one of them stalled. With pivrel=0.5 every one of the 205 runs converges, although every run at ff_cold and fs_hot and 8 of 41 at sf_cold still pass through dynamic gmin stepping. The figures of the runs that converged before moved by at most 4e-7 of the output current (4.3e-5 % in a sample at tt, 9e-8 % in a corner figure), which is below the reltol of 1e-6. With `signoff sim ... mirror --corner X -j 2` the 41 runs take 13 s at tt and ss_hot, 15 s at sf_cold, 43 s at fs_hot and 54 s at ff_cold, and the slowest run takes 3.8 s (at ff_cold). The schematics converge in the same samples at either threshold, so tests/test_sg13g2_benches.py runs those samples on the mirrors that `signoff extract` writes from the layouts of the build.
+
 The IHP models need the kit's .spiceinit (the OSDI models and the model path) and PDK=ihp-sg13g2. Mismatch is switched on by the `_mismatch` sections of cornerMOShv.lib and cornerRES.lib, which signoff reads for its samples, and `.option seed` picks the sample.
 
-tests/test_sg13g2_benches.py runs the SG13G2 decks with the kit's models on cells of its own, written from the swept sizes, and on the project's schematics of the swept cells. It covers the same planted imbalances and void runs as the SKY130 tests, 40 mismatch samples of each bench at one hot and one cold corner (pair at ss_hot and sf_cold, mirror at fs_hot and ff_cold, arrays at ss_hot and ff_cold), and compares the spread at tt with the kit's Pelgrom coefficients. The file takes about 60 s on 2 cores.
+tests/test_sg13g2_benches.py runs the SG13G2 decks with the kit's models on cells of its own, written from the swept sizes, and on the project's schematics of the swept cells. It covers the same planted imbalances and void runs as the SKY130 tests, 40 mismatch samples of each bench at one hot and one cold corner (pair at ss_hot and sf_cold, mirror at fs_hot and ff_cold, arrays at ss_hot and ff_cold), and compares the spread at tt with the kit's Pelgrom coefficients. The file takes about 70 s on 2 cores.
 
 ## Run times
 
@@ -100,4 +103,4 @@ Measured with `signoff sim ... --corner X -j 2` on the extracted cells, 41 runs 
 | mirror | 24 to 28 s | 1.1 s |
 | resarray | 15 to 19 s | 0.4 to 0.7 s |
 
-Each bench has `minutes = 0.1` (6 s a run) in signoff/primitives_sky130.toml, about five times the longer run, so a stuck run fails quickly.
+Each bench has `minutes = 0.1` (6 s a run) in signoff/primitives_sky130.toml, about five times the longer run, so a stuck run fails quickly. The SG13G2 mirror bench has `minutes = 0.25` (15 s), about four times its slowest run (3.8 s at ff_cold, where every run steps gmin); the other SG13G2 benches keep 0.1.
