@@ -51,4 +51,4 @@ On SG13G2 two more checks run on every layout. `make lvs-klayout` runs the kit's
 
 ## CI time
 
-The last full run of .ci/run on a clean clone took 112 s on 8 cores (2026-12-24, with the eighteen SKY130 primitive cells, three of them resistor arrays, wire resistance in the extraction and 40-sample benches).
+The last full run of .ci/run on a clean clone took 226 s on 8 cores (2026-12-24, with 18 SKY130 and 12 SG13G2 primitive cells, wire resistance in every extraction, 40-sample benches, the kit's KLayout LVS and our own checks on SG13G2). pytest alone took 138 s of it.
