@@ -1,5 +1,4 @@
 import argparse
-import gzip
 import json
 import math
 import sys
@@ -11,9 +10,9 @@ import klayout.db as db
 import numpy
 
 from keibridge import tech as kit_tables
+from keibridge.checks import gds
+from keibridge.checks.gds import read_gds
 
-GDS_HEADER = b"\x00\x06\x00\x02"
-GZIP_MAGIC = b"\x1f\x8b"
 RING_KEYS = {"name", "layers", "inner", "hole"}
 DECLARATION_KEYS = {"cell", "rings"}
 GRID_TOLERANCE = 1e-6
@@ -289,40 +288,12 @@ def resistor_marker(tech, name):
 # LAYOUT
 
 def read_layout(gds_path):
-    gds_path = Path(gds_path)
-    if not gds_path.is_file():
-        raise ClosureError(f"{gds_path}: no such GDS file")
-
-    # stream header
-    try:
-        with open(gds_path, "rb") as stream:
-            head = stream.read(len(GDS_HEADER))
-        if head.startswith(GZIP_MAGIC):
-            with gzip.open(gds_path, "rb") as stream:
-                head = stream.read(len(GDS_HEADER))
-    except (OSError, EOFError) as error:
-        raise ClosureError(f"{gds_path}: unreadable GDS ({error})") from error
-    if head != GDS_HEADER:
-        raise ClosureError(f"{gds_path}: not a GDS stream")
-
-    layout = db.Layout()
-    try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise ClosureError(f"{gds_path}: unreadable GDS ({error})") from error
-    return layout
+    return read_gds(gds_path, ClosureError)
 
 
 def flat_layer(layout, cell, layer):
-    # flattened, merged shapes of one layer
-    region = db.Region()
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if (info.layer, info.datatype) == tuple(layer):
-            region += db.Region(layout.begin_shapes(cell.cell_index(), index))
-
     # Shapes that meet only at a corner are not joined.
-    return region.merged(True, 0)
+    return gds.flat_layer(layout, cell, layer, corners_join=False)
 
 
 def material(layout, cell, layers):

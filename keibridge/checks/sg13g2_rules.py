@@ -1,5 +1,4 @@
 import argparse
-import gzip
 import json
 import math
 import os
@@ -12,8 +11,9 @@ from pathlib import Path
 import klayout.db as db
 import numpy
 
-GDS_HEADER = b"\x00\x06\x00\x02"
-GZIP_MAGIC = b"\x1f\x8b"
+from keibridge.checks import gds
+from keibridge.checks.gds import read_gds
+
 
 KIT = "ihp-sg13g2"
 TECH_FOLDER = Path("libs.tech/klayout/tech")
@@ -190,26 +190,7 @@ def load_kit(pdk_root=None):
 # LAYOUT
 
 def read_layout(gds_path):
-    gds_path = Path(gds_path)
-    if not gds_path.is_file():
-        raise RuleError(f"{gds_path}: no such GDS file")
-    try:
-        with open(gds_path, "rb") as stream:
-            head = stream.read(len(GDS_HEADER))
-        if head.startswith(GZIP_MAGIC):
-            with gzip.open(gds_path, "rb") as stream:
-                head = stream.read(len(GDS_HEADER))
-    except (OSError, EOFError) as error:
-        raise RuleError(f"{gds_path}: unreadable GDS ({error})") from error
-    if head != GDS_HEADER:
-        raise RuleError(f"{gds_path}: not a GDS stream")
-
-    layout = db.Layout()
-    try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise RuleError(f"{gds_path}: unreadable GDS ({error})") from error
-
+    layout = read_gds(gds_path, RuleError)
     tops = layout.top_cells()
     if not tops:
         raise RuleError(f"{gds_path}: no top cell")
@@ -220,12 +201,7 @@ def read_layout(gds_path):
 
 
 def flat_layer(layout, cell, layer):
-    region = db.Region()
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if (info.layer, info.datatype) == tuple(layer):
-            region += db.Region(layout.begin_shapes(cell.cell_index(), index))
-    return region.merged()
+    return gds.flat_layer(layout, cell, layer)
 
 
 def to_database(value, dbu, what):
