@@ -8,6 +8,7 @@ import pytest
 from keibridge.build import SWEEPS, build
 from keibridge.checks import closure
 from keibridge.tech import Tech, load
+from test_closure import box, ring
 
 TECH = load("sg13g2")
 ACTIV = (1, 0)
@@ -26,26 +27,6 @@ GATE = (4.75, 4.5, 5.25, 5.5)
 
 # FIXTURE LAYOUTS
 
-def frame(outer, widths, layer, cut=None):
-    x0, y0, x1, y1 = outer
-    left, bottom, right, top = widths
-    bars = [
-        gdstk.rectangle((x0, y0), (x0 + left, y1)),
-        gdstk.rectangle((x1 - right, y0), (x1, y1)),
-        gdstk.rectangle((x0 + left, y0), (x1 - right, y0 + bottom)),
-        gdstk.rectangle((x0 + left, y1 - top), (x1 - right, y1)),
-    ]
-    cutter = [gdstk.rectangle(cut[:2], cut[2:])] if cut else []
-    shapes = gdstk.boolean(bars, cutter, "not")
-    for shape in shapes:
-        shape.layer, shape.datatype = layer
-    return shapes
-
-
-def box(corners, layer):
-    return [gdstk.rectangle(corners[:2], corners[2:], layer=layer[0], datatype=layer[1])]
-
-
 def grown(corners, by):
     x0, y0, x1, y1 = corners
     return (x0 - by, y0 - by, x1 + by, y1 + by)
@@ -53,11 +34,11 @@ def grown(corners, by):
 
 def ptap_ring(outer=OUTER, widths=WIDTHS, cut=None):
     implant = tuple(width + 2 * PSD_ENCLOSURE for width in widths)
-    return frame(outer, widths, ACTIV, cut) + frame(grown(outer, PSD_ENCLOSURE), implant, PSD)
+    return ring(outer, widths, ACTIV, cut) + ring(grown(outer, PSD_ENCLOSURE), implant, PSD)
 
 
 def ntap_ring(outer=OUTER, widths=WIDTHS, cut=None, well=True):
-    shapes = frame(outer, widths, ACTIV, cut)
+    shapes = ring(outer, widths, ACTIV, cut)
     if well:
         shapes += box(grown(outer, NWELL_ENCLOSURE), NWELL)
     return shapes
@@ -136,7 +117,7 @@ def test_ntap_ring_around_a_pmos_passes(tmp_path, capsys):
 
 
 def test_thick_oxide_and_metal_over_the_ring_change_nothing(tmp_path):
-    extras = frame(grown(OUTER, 0.27), (1.04,) * 4, THICKGATEOX) + frame(OUTER, WIDTHS, (8, 0))
+    extras = ring(grown(OUTER, 0.27), (1.04,) * 4, THICKGATEOX) + ring(OUTER, WIDTHS, (8, 0))
     gds_path = write(tmp_path, ptap_ring() + extras + nmos(), [declared(PTAP_LAYERS)])
     assert lines_of(check(gds_path)) == []
 
@@ -240,7 +221,7 @@ def test_ntap_ring_partly_outside_nwell_fails(tmp_path):
 
 
 def test_ntap_ring_under_psd_is_no_ntap(tmp_path, capsys):
-    shapes = ntap_ring() + frame(grown(OUTER, PSD_ENCLOSURE), (0.56,) * 4, PSD) + pmos()
+    shapes = ntap_ring() + ring(grown(OUTER, PSD_ENCLOSURE), (0.56,) * 4, PSD) + pmos()
     gds_path = write(tmp_path, shapes, [declared(NTAP_LAYERS)])
 
     lines = lines_of(check(gds_path))
@@ -293,7 +274,7 @@ def test_device_activ_in_the_hole_leaves_one_piece(tmp_path):
 
 def test_device_activ_wrapped_in_a_loop_is_no_tap(tmp_path):
     # a pmos whose Activ closes round a hole still carries its gate
-    loop = frame((3.0, 3.0, 7.0, 7.0), (0.5,) * 4, ACTIV) + box((4.75, 2.7, 5.25, 3.8), GATPOLY)
+    loop = ring((3.0, 3.0, 7.0, 7.0), (0.5,) * 4, ACTIV) + box((4.75, 2.7, 5.25, 3.8), GATPOLY)
     shapes = ntap_ring() + loop + box((2.6, 2.6, 7.4, 7.4), PSD)
     gds_path = write(tmp_path, shapes, [declared(NTAP_LAYERS)])
 
@@ -307,7 +288,7 @@ def test_device_activ_wrapped_in_a_loop_is_no_tap(tmp_path):
     "layers", [(ACTIV,), (ACTIV, PSD, THICKGATEOX), (ACTIV, NWELL)], ids=["activ only", "with tgo", "ntap layers"]
 )
 def test_declared_layers_other_than_the_kit_material_fail(tmp_path, layers):
-    shapes = ptap_ring() + frame(grown(OUTER, 0.27), (1.04,) * 4, THICKGATEOX) + nmos()
+    shapes = ptap_ring() + ring(grown(OUTER, 0.27), (1.04,) * 4, THICKGATEOX) + nmos()
     gds_path = write(tmp_path, shapes, [declared(layers)])
 
     (line, *_) = lines_of(check(gds_path))
