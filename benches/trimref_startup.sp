@@ -1,19 +1,21 @@
 Trim reference start-up: output current after supply ramps of 1 us and 10 ms and a dip to 1 V
 .param vdd=3.3
+* Phase 1 holds each copy at its final supply in the designed state and reads
+* it as the copy's own operating point; phase 2 starts it from 0 V.
+.param on=1
 
 * SUPPLIES
-* Each run has its own copy of the cell. The op is solved at the DC values,
-* which are the supplies at the end of the transient. ngspice starts a
-* transient from the DC values too, so the ramps' are set to 0 V before it.
-VFAST fast 0 DC {vdd} PWL(0 0 1u {vdd})
-VSLOW slow 0 DC {vdd} PWL(0 0 10m {vdd})
-VDIP dip 0 DC 2.97 PWL(0 2.97 5m 2.97 5.001m 1 5.011m 1 5.012m 2.97)
+* Each run has its own copy of the cell. In phase 2 fast ramps from 0 V to
+* the supply in 1 us and slow in 10 ms; dip ramps to 2.97 V in 1 us, and at
+* 5 ms its supply falls to 1 V for 10 us and comes back in 1 us.
+VFAST fast 0 PWL(0 {on*vdd} 1u {vdd})
+VSLOW slow 0 PWL(0 {on*vdd} 10m {vdd})
+VDIP dip 0 PWL(0 {on*2.97} 1u 2.97 5m 2.97 5.001m 1 5.011m 1 5.012m 2.97)
 
 * LOADS
 * 252 kOhm returned to half of each copy's own supply. The loads are ideal,
-* because with four res_xhigh_po units the transient's own operating point
-* once settled with the load at -169 V, where the model's body term saturates
-* the current, and the units' expressions overflowed in gmin stepping.
+* because with four res_xhigh_po units on the output an op once settled with
+* the load at -169 V, where the model's body term saturates the current.
 EFAST fast_return 0 fast 0 0.5
 VOUT_FAST fast_out fast_load 0
 RFAST fast_load fast_return 252k
@@ -27,93 +29,158 @@ RDIP dip_load dip_return 252k
 XFAST fast 0 fast_out trimref
 XSLOW slow 0 slow_out trimref
 XDIP dip 0 dip_out trimref
-.nodeset v(fast_out)={vdd/2 + 0.18} v(slow_out)={vdd/2 + 0.18} v(dip_out)=1.67
 
+* OPERATING POINT OF EACH COPY
+* An op at the final supplies finds, besides the designed state, states that
+* no circuit can hold (see the dc deck), and gmin stepping printed error
+* lines in about one mismatch sample of 40. In phase 1 the .ic values hold
+* each copy's PTAT resistor node, PTAT mirror gate, CTAT gate and start-up
+* node near the designed state while the t = 0 point is solved; the transient
+* releases them, and the copy settles there without a start-up. Without the
+* PTAT resistor node, that t = 0 point printed a unit's overflow in 2 of 40
+* samples at ss_hot. A copy's values after 1 ms are its
+* operating point. Each copy has its own mismatch, which a run keeps across
+* alterparam and reset, so phase 2 compares each copy with itself. In phase
+* 2 the same lines hold those nodes at 0 V with the supplies at 0 V.
+.ic v(xfast.rp)={on*(vdd - 0.09)} v(xfast.nb)={on*0.85} v(xfast.cg)={on*0.6} v(xfast.st)={on*0.01}
+.ic v(xslow.rp)={on*(vdd - 0.09)} v(xslow.nb)={on*0.85} v(xslow.cg)={on*0.6} v(xslow.st)={on*0.01}
+.ic v(xdip.rp)={on*(2.97 - 0.09)} v(xdip.nb)={on*0.85} v(xdip.cg)={on*0.6} v(xdip.st)={on*0.01}
+
+* With steps of up to 20 us the 10 ms ramp's copy at ff_cold and -40 C took
+* one step of 1.25 us, as its loop came on at 1.41 V, into a state with the
+* PTAT resistor's node at -1 kV; the transients take steps of 5 us at most.
 .options reltol=1e-4 method=gear
 
 * MEASUREMENT
 * A copy that fails to start gives a settled error near -100%, which is a
-* figure, not a void run. Only a DC point outside its range or a transient
-* that stops short of its end voids the run.
+* figure, not a void run. Only a copy outside its designed state in phase 1,
+* or a transient that stops short of its end, voids the run.
 .control
 let valid = 1
-op
-unlet fast_dc slow_dc dip_dc
-let fast_dc = i(VOUT_FAST)
-let slow_dc = i(VOUT_SLOW)
-let dip_dc = i(VOUT_DIP)
-if fast_dc ge 0.1e-6 and fast_dc le 2e-6 and slow_dc ge 0.1e-6 and slow_dc le 2e-6 and dip_dc ge 0.1e-6 and dip_dc le 2e-6
+
+* PHASE 1
+tran 1u 1m 0 5u
+unlet fast_dc slow_dc dip_dc fast_early slow_early dip_early
+meas tran fast_dc find i(VOUT_FAST) at=1m
+meas tran slow_dc find i(VOUT_SLOW) at=1m
+meas tran dip_dc find i(VOUT_DIP) at=1m
+meas tran fast_early find i(VOUT_FAST) at=0.5m
+meas tran slow_early find i(VOUT_SLOW) at=0.5m
+meas tran dip_early find i(VOUT_DIP) at=0.5m
+* Each copy must be in the designed state: its output between 0.1 and 2 uA
+* and settled since 0.5 ms, its inner nodes between the rails, 20 to 300 mV on
+* the PTAT resistor, and the start-up node released.
+unlet last rail
+let last = length(time) - 1
+let rail = v(fast)[last]
+if fast_dc ge 0.1e-6 and fast_dc le 2e-6 and abs(fast_dc/fast_early - 1) le 1e-4 and rail - v(xfast.rp)[last] ge 0.02 and rail - v(xfast.rp)[last] le 0.3 and v(xfast.st)[last] ge 0 and v(xfast.st)[last] le 0.2 and v(xfast.nb)[last] ge 0 and v(xfast.nb)[last] le rail and v(xfast.pg)[last] ge 0 and v(xfast.pg)[last] le rail and v(xfast.pcas)[last] ge 0 and v(xfast.pcas)[last] le rail and v(xfast.ncas)[last] ge 0 and v(xfast.ncas)[last] le rail and v(xfast.cg)[last] ge 0 and v(xfast.cg)[last] le rail and v(xfast.cd)[last] ge 0 and v(xfast.cd)[last] le rail and v(xfast.cm)[last] ge 0 and v(xfast.cm)[last] le rail and v(xfast.p2m)[last] ge 0 and v(xfast.p2m)[last] le rail
 else
-  echo Error: trimref has no valid operating point at the final supplies
-  print fast_dc slow_dc dip_dc
+  echo Error: trimref fast copy is not in its designed state in phase 1
+  print fast_dc fast_early
+  let valid = 0
+end
+let rail = v(slow)[last]
+if slow_dc ge 0.1e-6 and slow_dc le 2e-6 and abs(slow_dc/slow_early - 1) le 1e-4 and rail - v(xslow.rp)[last] ge 0.02 and rail - v(xslow.rp)[last] le 0.3 and v(xslow.st)[last] ge 0 and v(xslow.st)[last] le 0.2 and v(xslow.nb)[last] ge 0 and v(xslow.nb)[last] le rail and v(xslow.pg)[last] ge 0 and v(xslow.pg)[last] le rail and v(xslow.pcas)[last] ge 0 and v(xslow.pcas)[last] le rail and v(xslow.ncas)[last] ge 0 and v(xslow.ncas)[last] le rail and v(xslow.cg)[last] ge 0 and v(xslow.cg)[last] le rail and v(xslow.cd)[last] ge 0 and v(xslow.cd)[last] le rail and v(xslow.cm)[last] ge 0 and v(xslow.cm)[last] le rail and v(xslow.p2m)[last] ge 0 and v(xslow.p2m)[last] le rail
+else
+  echo Error: trimref slow copy is not in its designed state in phase 1
+  print slow_dc slow_early
+  let valid = 0
+end
+let rail = v(dip)[last]
+if dip_dc ge 0.1e-6 and dip_dc le 2e-6 and abs(dip_dc/dip_early - 1) le 1e-4 and rail - v(xdip.rp)[last] ge 0.02 and rail - v(xdip.rp)[last] le 0.3 and v(xdip.st)[last] ge 0 and v(xdip.st)[last] le 0.2 and v(xdip.nb)[last] ge 0 and v(xdip.nb)[last] le rail and v(xdip.pg)[last] ge 0 and v(xdip.pg)[last] le rail and v(xdip.pcas)[last] ge 0 and v(xdip.pcas)[last] le rail and v(xdip.ncas)[last] ge 0 and v(xdip.ncas)[last] le rail and v(xdip.cg)[last] ge 0 and v(xdip.cg)[last] le rail and v(xdip.cd)[last] ge 0 and v(xdip.cd)[last] le rail and v(xdip.cm)[last] ge 0 and v(xdip.cm)[last] le rail and v(xdip.p2m)[last] ge 0 and v(xdip.p2m)[last] le rail
+else
+  echo Error: trimref dip copy is not in its designed state in phase 1
+  print dip_dc dip_early
   let valid = 0
 end
 if valid eq 0
   quit 1
 end
+unlet fast_pg_dc fast_nb_dc fast_cg_dc fast_cm_dc fast_st_dc slow_pg_dc slow_nb_dc slow_cg_dc slow_cm_dc slow_st_dc dip_pg_dc dip_nb_dc dip_cg_dc dip_cm_dc dip_st_dc
+let fast_pg_dc = v(xfast.pg)[last]
+let fast_nb_dc = v(xfast.nb)[last]
+let fast_cg_dc = v(xfast.cg)[last]
+let fast_cm_dc = v(xfast.cm)[last]
+let fast_st_dc = v(xfast.st)[last]
+let slow_pg_dc = v(xslow.pg)[last]
+let slow_nb_dc = v(xslow.nb)[last]
+let slow_cg_dc = v(xslow.cg)[last]
+let slow_cm_dc = v(xslow.cm)[last]
+let slow_st_dc = v(xslow.st)[last]
+let dip_pg_dc = v(xdip.pg)[last]
+let dip_nb_dc = v(xdip.nb)[last]
+let dip_cg_dc = v(xdip.cg)[last]
+let dip_cm_dc = v(xdip.cm)[last]
+let dip_st_dc = v(xdip.st)[last]
 set point_dc = $curplot
-alter VFAST dc=0
-alter VSLOW dc=0
 
-tran 1u 12m 0 20u
-unlet fast_end slow_end dip_end fast_peak
-let fast_wave = i(VOUT_FAST)
-let slow_wave = i(VOUT_SLOW)
-let dip_wave = i(VOUT_DIP)
-meas tran fast_end find fast_wave at=12m
-meas tran slow_end find slow_wave at=12m
-meas tran dip_end find dip_wave at=12m
-meas tran fast_peak max fast_wave from=1u to=12m
-if fast_end gt -1 and slow_end gt -1 and dip_end gt -1 and fast_peak gt -1
+* PHASE 2
+alterparam on=0
+reset
+tran 1u 12m 0 5u
+unlet fast_end slow_end dip_end fast_peak dip_peak
+meas tran fast_end find i(VOUT_FAST) at=12m
+meas tran slow_end find i(VOUT_SLOW) at=12m
+meas tran dip_end find i(VOUT_DIP) at=12m
+meas tran fast_peak max i(VOUT_FAST) from=1u to=12m
+meas tran dip_peak max i(VOUT_DIP) from=5.012m to=12m
+if fast_end gt -1 and slow_end gt -1 and dip_end gt -1 and fast_peak gt -1 and dip_peak gt -1
 else
   echo Error: trimref start-up transient did not reach 12 ms
-  let valid = 0
-end
-if valid eq 0
   quit 1
 end
+
+* SETTLED ERROR
 let fast_error = 100*(fast_end/{$point_dc}.fast_dc - 1)
 let slow_error = 100*(slow_end/{$point_dc}.slow_dc - 1)
 let dip_error = 100*(dip_end/{$point_dc}.dip_dc - 1)
-let kick_pct = 100*(fast_peak - fast_end)/{$point_dc}.fast_dc
+
+* STATE
+* The output alone can come close to its value with the loop in another
+* state, for example with the start-up held on. Each copy's PTAT gate, mirror
+* gate, CTAT gate, CTAT mirror and start-up node at 12 ms are compared with
+* phase 1, and the largest difference is the copy's state error.
+unlet fast_pg_end fast_nb_end fast_cg_end fast_cm_end fast_st_end slow_pg_end slow_nb_end slow_cg_end slow_cm_end slow_st_end dip_pg_end dip_nb_end dip_cg_end dip_cm_end dip_st_end
+meas tran fast_pg_end find v(xfast.pg) at=12m
+meas tran fast_nb_end find v(xfast.nb) at=12m
+meas tran fast_cg_end find v(xfast.cg) at=12m
+meas tran fast_cm_end find v(xfast.cm) at=12m
+meas tran fast_st_end find v(xfast.st) at=12m
+meas tran slow_pg_end find v(xslow.pg) at=12m
+meas tran slow_nb_end find v(xslow.nb) at=12m
+meas tran slow_cg_end find v(xslow.cg) at=12m
+meas tran slow_cm_end find v(xslow.cm) at=12m
+meas tran slow_st_end find v(xslow.st) at=12m
+meas tran dip_pg_end find v(xdip.pg) at=12m
+meas tran dip_nb_end find v(xdip.nb) at=12m
+meas tran dip_cg_end find v(xdip.cg) at=12m
+meas tran dip_cm_end find v(xdip.cm) at=12m
+meas tran dip_st_end find v(xdip.st) at=12m
+let fast_state = 1000*max(max(max(max(abs(fast_pg_end - {$point_dc}.fast_pg_dc), abs(fast_nb_end - {$point_dc}.fast_nb_dc)), abs(fast_cg_end - {$point_dc}.fast_cg_dc)), abs(fast_cm_end - {$point_dc}.fast_cm_dc)), abs(fast_st_end - {$point_dc}.fast_st_dc))
+let slow_state = 1000*max(max(max(max(abs(slow_pg_end - {$point_dc}.slow_pg_dc), abs(slow_nb_end - {$point_dc}.slow_nb_dc)), abs(slow_cg_end - {$point_dc}.slow_cg_dc)), abs(slow_cm_end - {$point_dc}.slow_cm_dc)), abs(slow_st_end - {$point_dc}.slow_st_dc))
+let dip_state = 1000*max(max(max(max(abs(dip_pg_end - {$point_dc}.dip_pg_dc), abs(dip_nb_end - {$point_dc}.dip_nb_dc)), abs(dip_cg_end - {$point_dc}.dip_cg_dc)), abs(dip_cm_end - {$point_dc}.dip_cm_dc)), abs(dip_st_end - {$point_dc}.dip_st_dc))
 
 * RINGING
-* The start-up kick lifts the output several times above its final value
-* for under a microsecond and then releases it below. Ringing is the largest
-* excursion above the final value after the output has first fallen back
-* below it, so only a second swing above the final value counts. A response
-* that never falls back has none.
-let samples = length(fast_wave)
-let index = 0
-let state = 0
-let ring_peak = fast_end
-while index lt samples
-  let sample = fast_wave[index]
-  if state eq 0
-    if sample ge fast_end
-      let state = 1
-    end
-  else
-    if state eq 1
-      if sample lt fast_end
-        let state = 2
-      end
-    else
-      if sample gt ring_peak
-        let ring_peak = sample
-      end
-    end
-  end
-  let index = index + 1
-end
-let ringing_pct = 100*(ring_peak - fast_end)/fast_end
+* The largest excursion of the output above its final value after the 1 us
+* ramp. The same after the dipped supply has come back is printed apart as
+* dip_overshoot_pct: it holds the supply's 2 V/us edge coupling into the
+* output as well as the loops' response.
+let ringing_pct = 100*(fast_peak - fast_end)/fast_end
+let dip_overshoot_pct = 100*(dip_peak - dip_end)/dip_end
+
 let settled_error_pct = fast_error
 print settled_error_pct
 let settled_error_pct = slow_error
 print settled_error_pct
 let settled_error_pct = dip_error
 print settled_error_pct
-print kick_pct
+let state_error_mv = fast_state
+print state_error_mv
+let state_error_mv = slow_state
+print state_error_mv
+let state_error_mv = dip_state
+print state_error_mv
 print ringing_pct
+print dip_overshoot_pct
 .endc
 .end

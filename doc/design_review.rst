@@ -406,22 +406,48 @@ The SKY130 master bias and trim reference (doc/bias.md) raised these cases.
      - None yet. These are corner crossings, which the study of corner crossings takes up.
      - tests/test_opamp_bias_window.py, project:miss:opamp-hot-crossings.
    * - BT3
-     - The trim reference's operating point passes through gmin stepping at sf_cold and 125 C, where a
-       resistor unit's body term overflows and prints an error line, and its start-up transient does not
-       finish at ss_hot and 125 C. signoff voids both runs. With 40 mismatch samples (``signoff sim ...
-       trimref_dc --corner X --samples 40``) 2 to 6 runs at each corner are void the same way.
+     - The trim reference's operating point was not found reliably. ngspice finds, besides the designed
+       state, states that no circuit can hold: the PTAT resistor's node near -1 kV, where the kit's
+       res_xhigh_po turns negative above about 140 V a unit, or the CTAT gate at -0.6 V. Newton's op
+       reached them from nodesets, gmin stepping left error lines in 1 to 6 of 40 mismatch samples at
+       every corner, a kit unit on the high-impedance output sent the first iterations to 1e150 V, and
+       a 10 ms ramp's transient once stepped into the -1 kV state as its loop came on.
      - high
-     - Not found yet. Nodesets on the cell's nodes and gmin stepping switched off each moved the failure
-       to other corners (doc/bias.md).
-     - ``signoff run signoff/frontend_sky130.toml``, rows trimref_*/schematic in signoff/pending,
-       project:block:trimref-sky130.
+     - The benches no longer use an op on the cell. Each holds the PTAT mirror gate, the CTAT gate and
+       the start-up node near the designed state by .ic while the t = 0 point is solved and reads the
+       cell after it has settled in a transient; the dc deck holds the output at its voltage and measures
+       four Rf-type units apart; the start-up deck compares each copy with its own settled state of
+       phase 1 (alterparam and reset keep the sample's mismatch), with steps of at most 5 us. Each deck
+       refuses a state with inner nodes outside the rails, the start-up held on, or an output that has
+       not settled. All 15 corner runs and 200 mismatch runs of each deck are valid (doc/bias.md).
+     - Rows trimref_*, trimref_startup_state; tests/test_trimref.py (held-on start-up, unsettled
+       output, start-up node past its bound, the held output against a loaded one).
    * - BT4
-     - After a 1 us supply ramp the trim reference's output is kicked to 590% to 980% above its final
-       value for under a microsecond, which an overshoot figure would read as ringing.
-     - low
-     - The stability row reads ringing as a second swing above the final value after the output has
-       first fallen back below it (0.43% at tt). The kick is printed as kick_pct.
+     - After a 1 us supply ramp the start-up node rose to the supply, and MS1 kicked the output to 590%
+       to 980% above its final value. With the kick limited to the pull-up current, the output still
+       overshot by 10.3% at fs_hot and -40 C, because MS1 went on pulling pg until MS2 released st.
+     - medium
+     - The diode MSD (2 fingers) takes the pull-up current while the loop is off, and MS1 and MS4 mirror
+       half of it. The overshoot after the fast ramp is now at most 1.33% at the corners and 1.77% over
+       the mismatch samples (ringing_pct).
      - Row trimref_ringing.
+   * - BT5
+     - The 10 ms ramp took about 24 Newton iterations a time point at ss_hot and 125 C while the supply
+       was below a volt, and the run did not end within its time-out. The cause is the pull-up chain's
+       inner nodes, held only by junction leakage while their wells sat on VDD.
+     - medium
+     - Each pull-up step of the trim reference, and of the master bias, sits in its own well on its
+       source. The run now takes 15 to 35 s.
+     - Rows trimref_startup and bias_startup at every corner and temperature.
+   * - BT6
+     - When a dipped supply comes back from 1 V to 2.97 V in 1 us, the trim reference's output rises to
+       twice its value during the edge and is still up to 12.1% above it as the edge ends (above 10% in 8
+       of the 15 corner runs, all at 27 or 125 C). It settles within 2 us.
+     - low
+     - None yet. A 5 pF capacitor from RP's node or from pg to VDD, and MP2's well on VDD, each made it
+       larger (ideal capacitors, study runs only). The DAC carries the excursion only while the supply
+       recovers from a brown-out.
+     - Stretch row trimref_dip_overshoot (the project's own bound of 10%).
 
 Known limits of the repaired checks, each written down here and not listed as a miss because no case
 of ours fails on it:

@@ -50,7 +50,7 @@ def settled(log):
 def assert_void(code, log):
     assert code != 0, "the run ended normally"
     assert re.search(r"(?m)^Error: trimref ", log), log[-2000:]
-    assert not re.search(r"(?m)^\s*(ixr_\w+|idd_ua|settled_error_pct|overshoot_pct)\s*=", log), "a figure was printed"
+    assert not re.search(r"(?m)^\s*(ixr_\w+|idd_ua|settled_error_pct|state_error_mv|ringing_pct|dip_overshoot_pct)\s*=", log), "a figure was printed"
 
 
 def device(name):
@@ -155,13 +155,29 @@ def test_correction_drift_bound_fails_past_its_limit():
 
 # START-UP
 
+def test_dc_deck_voids_an_operating_point_that_has_not_settled(tmp_path):
+    """Read 2 us after the inner nodes are released, the output is still moving."""
+    text = (BENCHES / "trimref_dc.sp").read_text()
+    old = "meas tran settle_drop find ixr_wave at=0.5m"
+    assert text.count(old) == 1
+    code, log = run(tmp_path, "trimref_dc.sp", text=text.replace(old, old.replace("0.5m", "2u")))
+    assert_void(code, log)
+    assert "has not settled" in log
+
+
+def test_startup_deck_voids_an_operating_point_that_has_not_settled(tmp_path):
+    text = (BENCHES / "trimref_startup.sp").read_text()
+    old = "meas tran slow_early find i(VOUT_SLOW) at=0.5m"
+    assert text.count(old) == 1
+    code, log = run(tmp_path, "trimref_startup.sp", text=text.replace(old, old.replace("0.5m", "2u")))
+    assert_void(code, log)
+    assert "Error: trimref slow copy is not in its designed state in phase 1" in log
+
+
 def test_ptat_loop_does_not_start_without_its_start_up(tmp_path):
-    """Without MS1 and MS4 the op may land on either state, so it is left out and each copy's
-    current is compared with 1 uA (0.7 uA when it runs, 0 when it does not)."""
-    text = (BENCHES / "trimref_startup.sp").read_text().replace("\nop\n", "\n")
-    for copy in ("fast", "slow", "dip"):
-        text = text.replace(f"let {copy}_dc = i(VOUT_{copy.upper()})", f"let {copy}_dc = 1e-6")
-    code, log = run(tmp_path, "trimref_startup.sp", cell=without("MS1", "MS4"), corner="sf_cold", text=text)
+    """Without MS1 and MS4 the copies stay off when they ramp from 0 V in phase 2, though they
+    hold the designed state in phase 1, where they begin near it."""
+    code, log = run(tmp_path, "trimref_startup.sp", cell=without("MS1", "MS4"), corner="sf_cold")
     assert code == 0, log[-2000:]
     fast, slow, _ = settled(log)
     assert fast < -50 and slow < -50, "the PTAT loop starts by itself at sf_cold"
@@ -177,3 +193,76 @@ def test_open_output_voids(tmp_path, bench):
 def test_dc_deck_voids_an_output_out_of_saturation(tmp_path):
     text = (BENCHES / "trimref_dc.sp").read_text().replace("if abs(moved) le 0.01", "if abs(moved) le 1e-9")
     assert_void(*run(tmp_path, "trimref_dc.sp", text=text))
+
+
+def test_dc_deck_voids_a_start_up_held_on(tmp_path):
+    """Without MS2 nothing pulls the start-up node down, so MS1 and MS4 stay on."""
+    code, log = run(tmp_path, "trimref_dc.sp", cell=without("MS2"))
+    assert_void(code, log)
+    assert "Error: trimref inner nodes are outside the rails or its start-up is held on" in log
+
+
+def test_dc_deck_voids_a_start_up_node_past_its_bound(tmp_path):
+    """The start-up node sits near 12 mV at tt; a bound of 5 mV must void the run."""
+    text = (BENCHES / "trimref_dc.sp").read_text().replace(" st le 0.2 ", " st le 0.005 ")
+    code, log = run(tmp_path, "trimref_dc.sp", text=text)
+    assert_void(code, log)
+    assert "start-up is held on" in log
+
+
+def test_startup_deck_voids_a_start_up_held_on(tmp_path):
+    code, log = run(tmp_path, "trimref_startup.sp", cell=without("MS2"))
+    assert_void(code, log)
+    assert re.search(r"(?m)^Error: trimref (fast|slow|dip) copy is not in its designed state in phase 1", log), log[-2000:]
+
+
+def loaded_output(text):
+    """The dc deck with four kit units on the output itself, read as the voltage across them."""
+    units = "\n".join(f"XOUT_{unit} {'load' if unit == 0 else f'out_{unit}'} {'return' if unit == 3 else f'out_{unit + 1}'} 0 "
+                      f"{trimref_cell.RESISTOR} L={trimref_cell.UNIT_LENGTH}" for unit in range(4))
+    nodesets = (".nodeset v(iout)={vdd/2 + 0.18} v(load)={vdd/2 + 0.18} v(out_1)={vdd/2 + 0.135} "
+                "v(out_2)={vdd/2 + 0.09} v(out_3)={vdd/2 + 0.045}")
+    replaced = {
+        "VHOLD iout return {ixr_design*1e-3}": f"VHOLD iout load 0\n{units}\n{nodesets}",
+        "let ixr_wave = output_wave*ixr_design*1e-3/(-i(VLOAD))": "let ixr_wave = v(iout) - v(return)",
+    }
+    for old, new in replaced.items():
+        assert old in text, old
+        text = text.replace(old, new)
+    return text
+
+
+def test_ixr_of_the_held_output_matches_a_loaded_output(tmp_path, tt_dc):
+    """Second route for ixr_mv and its spread: the output drives four kit units directly."""
+    text = loaded_output((BENCHES / "trimref_dc.sp").read_text())
+    code, log = run(tmp_path, "trimref_dc.sp", text=text)
+    assert code == 0, log[-2000:]
+    loaded = figures(log, DC_FIGURES)
+    assert loaded["ixr_mv"] == pytest.approx(tt_dc["ixr_mv"], rel=2e-3)
+    assert loaded["ixr_supply_spread_pct"] == pytest.approx(tt_dc["ixr_supply_spread_pct"], abs=0.02)
+
+
+def shifted_op(first, second):
+    """The start-up deck with the fast copy's phase-1 values of pg and nb raised by first and
+    second volts where its state error is taken."""
+    text = (BENCHES / "trimref_startup.sp").read_text()
+    for node, shift in (("pg", first), ("nb", second)):
+        old = f"abs(fast_{node}_end - {{$point_dc}}.fast_{node}_dc)"
+        assert text.count(old) == 1, old
+        text = text.replace(old, f"abs(fast_{node}_end - ({{$point_dc}}.fast_{node}_dc + {shift}))")
+    return text
+
+
+def test_state_error_is_the_largest_difference(tmp_path):
+    """6 mV on one node and 3 mV on another give 6 mV, whichever node has which."""
+    def state(folder, first, second):
+        code, log = run(folder, "trimref_startup.sp", text=shifted_op(first, second))
+        assert code == 0, log[-2000:]
+        return [float(value) for value in re.findall(r"(?m)^state_error_mv = (\S+)$", log)]
+    with ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(state, tmp_path / name, first, second)
+                for name, first, second in (("pg_high", 0.006, 0.003), ("nb_high", 0.003, 0.006))]
+        for done in runs:
+            fast, slow, dip = done.result()
+            assert fast == pytest.approx(6, abs=0.05)
+            assert slow < 0.1 and dip < 0.1

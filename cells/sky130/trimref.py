@@ -41,9 +41,18 @@ DEVICES = [
     ("MN1C", NFET, "pg", "ncas", "n1m", "VSS", CASCODE_N, 2),
 
     # START-UP
+    # Each pull-up step sits in its own well on its source. With the wells on VDD the inner
+    # nodes of the chain are held only by junction leakage while the supply is below a volt,
+    # and at ss and 125 C the 10 ms ramp then took about 24 Newton iterations a time point.
     *[(f"MS3_{step}", PFET, f"st_{step + 1}" if step < PULL_UP_STEPS - 1 else "st", "VSS",
-       f"st_{step}" if step else "VDD", "VDD", START_PULL_UP, 1) for step in range(PULL_UP_STEPS)],
+       f"st_{step}" if step else "VDD", f"st_{step}" if step else "VDD", START_PULL_UP, 1)
+      for step in range(PULL_UP_STEPS)],
     ("MS2", NFET, "st", "nb", "VSS", "VSS", MIRROR_N, 8),
+    # MSD takes the pull-up current while the loop is off, so MS1 and MS4 mirror half of that
+    # current and no more. A bare st node rose to the supply and MS1 then kicked the output to
+    # 9 times its value; with MSD of one finger the output still overshot by 10.3% at fs_hot
+    # and -40 C, because MS1 went on pulling pg until MS2 released st.
+    ("MSD", NFET, "st", "st", "VSS", "VSS", START_N, 2),
     ("MS1", NFET, "pg", "st", "VSS", "VSS", START_N, 1),
     # pcas comes from the PTAT current, so it holds MP2C off until the loop runs
     ("MS4", NFET, "pcas", "st", "VSS", "VSS", START_N, 1),

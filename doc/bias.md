@@ -120,7 +120,7 @@ IOUT is 0.72 uA at tt, and the DAC scales it down to its unit. A step of 0.25 mV
 - CTAT core. MP6 copies I_P into MNC1 (2 fingers of 20/2 um, weak inversion). The follower MNC2 puts MNC1's Vgs across RC (21 units, 1.33 MOhm), so I_C = Vgs/RC, 0.49 uA at tt. The diode MPC carries I_C. MCC (100 um2 of NMOS gate) on the loop's high-impedance node sets its dominant pole.
 - Cascode bias. MN3 with the self-cascode stack MP3/MP4 gives pcas, and MP5 with MN4/MN5 gives ncas, both from I_P.
 - Output. MPOP (4 fingers against MP1's 4) and MPOC (2 fingers against MPC's 2) sum their currents into IOUT through the cascodes MPOPC and MPOCC.
-- Start-up. A chain of ten PMOS (0.42/20 um, gates on VSS) pulls st up with about 0.15 uA at tt. While the loop is off, st turns on MS1, which pulls the PMOS gate pg down, and MS4, which pulls pcas down, because pcas comes from I_P and holds MP2C off until the loop runs. Once nb rises, MS2 (8 fingers, 4 times MN2) holds st near 10 mV. Without MS4 the loop did not start from a ramp at -40 C.
+- Start-up. A chain of ten PMOS (0.42/20 um, gates on VSS, each in its own well on its source) pulls st up with 0.11 to 0.35 uA (0.20 uA at tt). While the loop is off, the diode MSD (2 fingers of 1/4 um) takes that current, and MS1 and MS4 (1 finger each) mirror half of it: MS1 pulls the PMOS gate pg down, and MS4 pulls pcas down, because pcas comes from I_P and holds MP2C off until the loop runs. Once nb rises, MS2 (8 fingers, 4 times MN2) takes the pull-up current and holds st near 10 mV, where MS1, MS4 and MSD are off. Without MS1 and MS4 the loop does not start from a ramp at sf_cold.
 
 | Device | Type | W/L (um) | Fingers | Role |
 |---|---|---|---|---|
@@ -139,13 +139,14 @@ IOUT is 0.72 uA at tt, and the DAC scales it down to its unit. A step of 0.25 mV
 | MP3, MP4 | pfet | 10/1, 1/6 | 1 each | pcas self-cascode |
 | MN4, MN5 | nfet | 4/1, 1/10 | 1 each | ncas self-cascode |
 | MCC | nfet | 10/10 | 1 | CTAT loop capacitor |
-| MS3_0 to MS3_9 | pfet | 0.42/20 | 1 each, in series | start-up pull-up |
+| MS3_0 to MS3_9 | pfet | 0.42/20 | 1 each, in series, each well on its source | start-up pull-up |
+| MSD | nfet | 1/4 | 2 | start-up diode |
 | MS2 | nfet | 2/8 | 8 | start-up release |
-| MS1, MS4 | nfet | 1/4 | 1 each | start-up pull-down of pg and pcas |
+| MS1, MS4 | nfet | 1/4 | 1 each | start-up pull-down of pg and pcas, half of MSD's current |
 | RP | res_xhigh_po_0p69 | 0.69/20.005 | 5 in series | PTAT resistor |
 | RC | res_xhigh_po_0p69 | 0.69/20.005 | 21 in series | CTAT resistor |
 
-The cell draws 2.7 uA at tt and 2.6 uA at ss_hot (at most 3.7 uA, at ff_cold and 125 C), inside the budget of 6 and 7 uA.
+The cell draws 2.75 uA at tt and 2.67 uA at ss_hot (at most 3.71 uA, at ff_cold and 125 C), inside the budget of 6 and 7 uA (I x R over corners and temperature).
 
 ### Weights
 
@@ -155,33 +156,43 @@ The hand value a n Vt ln K / RP + b Vgs / RC, with n and Vgs read from single de
 
 ### I x R over corners and temperature
 
-benches/trimref_dc.sp drives IOUT into four Rf-type units returned to VDD/2 and prints ixr_mv, ixr_error_pct against the tt value of 182.71 mV, ixr_supply_spread_pct and idd_ua. The figures below come from `signoff run signoff/frontend_sky130.toml` (rows trimref_ixr and trimref_supply, every corner at -40, 27 and 125 C). The run at sf_cold and 125 C is void there (see Supply), and its values come from the same deck with the corner's kit section outside signoff, where the operating point converged without gmin stepping. Each run takes 1 to 3 s.
+benches/trimref_dc.sp holds IOUT at VDD/2 + 182.71 mV, where the DAC's units meet the Rf junctions, and four Rf-type units between the same two voltages give the resistance; I x R is the output current times that resistance. It prints ixr_mv, ixr_error_pct against the tt value of 182.71 mV, ixr_supply_spread_pct and idd_ua. tests/test_trimref.py runs the deck at tt a second way, with the four units on the output itself, and the two agree within 0.2%.
 
-| Corner | -40 C (mV) | 27 C (mV) | 125 C (mV) | Error range | Supply spread |
-|---|---|---|---|---|---|
-| tt | 182.08 | 182.71 | 183.84 | -0.35 to +0.62% | 0.076 to 0.108% |
-| ss_hot | 182.75 | 183.81 | 184.79 | +0.02 to +1.14% | 0.078 to 0.124% |
-| ff_cold | 181.23 | 181.74 | 183.32 | -0.81 to +0.33% | 0.075 to 0.096% |
-| sf_cold | 173.59 | 174.03 | 175.25 | -4.99 to -4.08% | 0.069 to 0.095% |
-| fs_hot | 191.05 | 191.94 | 193.15 | +4.56 to +5.72% | 0.086 to 0.121% |
+The figures below come from `signoff sim signoff/frontend_sky130.toml trimref_dc --corner X --schematic --samples 40` at each corner, which runs the corner at -40, 27 and 125 C and 40 mismatch samples at the corner's own temperature. All 15 corner runs and all 200 mismatch runs are valid; each takes about 3 s.
 
-Six mismatch samples at tt (seeds 1 to 6) give -1.84% to +4.18%. The worst error is +5.72% at fs_hot and 125 C, against +-12%. The process spread comes from the two device types' thresholds (sf against fs), which move Vgs of MNC1.
+| Corner | -40 C (mV) | 27 C (mV) | 125 C (mV) | Error range | Supply spread | idd_ua |
+|---|---|---|---|---|---|---|
+| tt | 182.08 | 182.71 | 183.84 | -0.35 to +0.62% | 0.076 to 0.108% | 2.55 to 3.11 |
+| ss_hot | 182.75 | 183.81 | 184.79 | +0.02 to +1.14% | 0.078 to 0.123% | 2.16 to 2.67 |
+| ff_cold | 181.23 | 181.74 | 183.32 | -0.81 to +0.33% | 0.075 to 0.096% | 3.08 to 3.71 |
+| sf_cold | 173.59 | 174.03 | 175.25 | -4.99 to -4.08% | 0.069 to 0.095% | 2.81 to 3.51 |
+| fs_hot | 191.05 | 191.94 | 193.15 | +4.56 to +5.72% | 0.086 to 0.121% | 2.40 to 2.84 |
+
+The worst error is +5.72% at fs_hot and 125 C, against +-12%. The process spread comes from the two device types' thresholds (sf against fs), which move Vgs of MNC1. The supply current is 2.75 uA at tt and at most 3.71 uA (ff_cold, 125 C), against the budget's 6 and 7 uA.
+
+With mismatch, I x R spreads with a sigma of 5.1 to 6.7 mV (2.8% to 3.7%) over the 40 samples of each corner, from 160.3 mV (sf_cold, -12.3%) to 208.5 mV (fs_hot, +14.1%). The row holds the corners, not the samples; the spread is a spread of the trim step from die to die, which the trim DAC's range must cover.
 
 ### Supply
 
-The deck holds its operating point at the corner's supply, then steps the supply to 3.63, 3.3 and 2.97 V in a slow transient and reads I x R after 1 ms at each. The spread (greatest less least, over the value at 3.3 V) is at most 0.124% (ss_hot, -40 C). A 7.5 mV correction found at 3.3 V therefore moves by at most 9 uV over 2.97 to 3.63 V, against the 0.1 mV that tests/test_trimref.py allows at tt, ss_hot and ff_cold. The same transient raises the return by 0.1 V at 2.97 V, and the run voids if the output moves by more than 1%.
+The deck holds the corner's supply for 1 ms, then steps it to 3.63, 3.3 and 2.97 V at 0.8 V/ms and reads I x R 1.2 ms after each step. The spread (greatest less least, over the value at 3.3 V) is at most 0.123% at the corners and 0.124% over the mismatch samples. A 7.5 mV correction found at 3.3 V therefore moves by at most 9 uV over 2.97 to 3.63 V, against the 0.1 mV that tests/test_trimref.py allows at tt, ss_hot and ff_cold. The same transient raises the return by 0.1 V at 2.97 V, and the run voids if the output moves by more than 1%.
 
-An op after an alter starts from the previous solution, and at -40 C gmin stepping then ended with RP's node at -1.2 kV and the output off. The deck moves the supply by a transient for that reason, and sets nodesets on the load, because without them gmin stepping drove a unit's body term out of range and printed an error line. The nodesets did not remove that line at sf_cold and 125 C, where signoff voids the run. With 40 mismatch samples at each corner (`signoff sim signoff/frontend_sky130.toml trimref_dc --corner X --schematic --samples 40`) 2 to 6 runs of each corner are void the same way or end at a false operating point, which the deck's check refuses. Nodesets on the cell's own nodes and gmin stepping switched off each moved the failure to other corners, and `.options optran` changed nothing.
+### Operating point
+
+ngspice finds, besides the designed state, states of the cell that no circuit can hold. The kit's res_xhigh_po multiplies its body resistance by 1.12 - 0.12 sqrt(1 + (1.30 V Efac)^2), which turns negative above about 140 V across a unit, and with it Newton's op reached a state with RP's node near -1.3 kV and the start-up held on, whose output is close to the right one. From nodesets near the designed state, Newton's op at ff_cold and -40 C ended with the CTAT gate at -0.6 V and 14 uA out. In gmin stepping a unit's expression overflows and prints an error line, which signoff counts as a void run: 2 to 6 of 40 mismatch samples at every corner, and the corner run at sf_cold and 125 C, were void that way. A kit unit on the high-impedance output node itself sent Newton's first iterations to 1e150 V.
+
+The decks therefore use no op on the cell. Each holds RP's node, the PTAT mirror gate nb, the CTAT gate cg and the start-up node st near the designed state by .ic while the t = 0 point is solved, and the transient releases them, so the cell settles into its designed state without a start-up. The dc deck reads its operating point at 1 ms, with method=gear: with the trapezoidal rule the output swung by 0.02% with a period near 200 us at fs_hot, which a gear run with steps of 0.2 us showed to be the integration's own ringing. Each deck refuses a state with an output outside 0.1 to 2 uA, an inner node outside the rails, RP dropping less than 20 or more than 300 mV, st above 0.2 V, or an output that moved by more than 1e-4 over the last half millisecond. tests/test_trimref.py shows each refusal: a cell without MS2 (start-up held on), st's bound at 5 mV, an output read 2 us after release, and an open output.
 
 ### Start-up and stability
 
-benches/trimref_startup.sp runs three copies of the cell: a ramp from 0 V to the supply in 1 us, a ramp in 10 ms, and a 2.97 V supply that dips to 1 V for 10 us. It prints settled_error_pct of each (the current at 12 ms against the operating point at the final supply), kick_pct (the largest output after the fast ramp over the final value) and ringing_pct (the largest excursion above the final value after the output has first fallen back below it, which only a second swing, that is ringing, can give). The loads are ideal 252 kOhm resistors, because with four res_xhigh_po units the transient's own operating point once settled with the load at -169 V.
+benches/trimref_startup.sp runs three copies of the cell in two phases. In phase 1 each copy holds its final supply (the corner's for fast and slow, 2.97 V for dip) and settles from the .ic values above for 1 ms; that is the copy's own operating point, with its own mismatch, which a run keeps across alterparam and reset. In phase 2 the same lines hold those nodes at 0 V with the supplies at 0 V: fast ramps to the supply in 1 us, slow in 10 ms, and dip ramps to 2.97 V in 1 us, falls to 1 V at 5 ms for 10 us and comes back in 1 us. It prints, for each copy, settled_error_pct (the output at 12 ms against phase 1) and state_error_mv (the largest difference of pg, nb, cg, cm and st at 12 ms from phase 1), ringing_pct (the largest output above its final value after the fast ramp) and dip_overshoot_pct (the same after the dipped supply has come back). Both transients take steps of 5 us at most: at 20 us, the slow copy at ff_cold and -40 C took one step of 1.25 us, as its loop came on at 1.41 V, into the -1.3 kV state. The loads are ideal 252 kOhm resistors.
 
-Every copy starts at every corner and temperature that finished, and settles within 0.001%. Without MS1 and MS4 the copies do not start at sf_cold.
+From `signoff sim signoff/frontend_sky130.toml trimref_startup --corner X --schematic --samples 40` at each corner, every copy starts at every corner and temperature and in every mismatch sample: the settled error is within 2e-5% and the state error within 0.5 uV, in all 15 corner runs and 200 mismatch runs. A run takes 15 to 35 s. Without MS1 and MS4 the copies do not start at sf_cold.
 
-After the fast ramp the output is kicked to 590% to 980% above its final value for under a microsecond, then falls below it and rises to it without a second swing: ringing_pct is 0.43% at tt. We hold ringing, not the kick, to the 10% of the stability row, because the kick is a start-up transient of under a microsecond and the DAC's units carry it only while the supply comes up. The pull-up brings st up only after the ramp has ended (st reaches 2.7 V at 2.4 us), and while pg falls by about 1 V, MP2's gate-to-source capacitance (about 3.7 pF over 32 fingers) drags RP's node down with it. RP then carries several times its current until that node recovers, with a time constant near RP times 3.7 pF (1.2 us). The overshoot did not change when MS1 was cut to 0.42/4 or 0.42/20 um, which is consistent with that cause. A remedy needs a large capacitor from RP's node to a rail or a smaller PTAT pair, and has not been tried.
+The overshoot after the fast ramp is at most 1.33% (ss_hot, -40 C) at the corners and 1.77% over the mismatch samples (sf_cold). Two changes brought it there. With st bare, the pull-up raised it to the supply, and MS1 kicked the output to 590% to 980% above its final value for under a microsecond; the diode MSD now holds st at a Vgs and MS1 mirrors a share of the pull-up current. With MSD of one finger the output still overshot by 10.3% at fs_hot and -40 C, because MS1 went on pulling pg after the loop had come on, until MS2 released st; with two fingers MS1 carries half the pull-up current.
 
-The transient is also slow or fails at the hot corners. At ss_hot and 125 C the run did not end within 90 s, fs_hot and sf_cold at 125 C take about 70 s, and the other runs take 8 to 25 s. In mismatch sample 6 at tt the dip copy ended at a false solution (745% settled error) after an out-of-range error in a resistor unit's body term.
+The pull-up chain's steps each sit in their own well on their source. With the wells on VDD the 10 ms ramp took about 24 Newton iterations a time point while the supply was below a volt (2918 iterations for 121 time points over the first 30 us of the slow copy alone at ss_hot and 125 C, with signoff's ngspice settings), and the run did not end within its time-out; the chain's inner nodes were held only by junction leakage. With the wells on the sources the same 30 us take 43 iterations for 20 time points.
+
+When the dipped supply comes back from 1 V to 2.97 V in 1 us, the output rises to about twice its value during the edge and is still up to 12.1% above it as the edge ends (above 10% in 8 of the 15 corner runs, all at 27 or 125 C, and up to 13.3% over the mismatch samples); it settles within 2 us. The project's own stretch row trimref_dip_overshoot (10%) misses, and it stands as project:miss:trimref-dip-overshoot (design review BT6). In study runs outside signoff, a 5 pF ideal capacitor from RP's node or from pg to VDD, and MP2's well on VDD, each made it larger, so the cause is not the lag of RP's node alone; it is not found yet.
 
 ## Supply budget
 
