@@ -35,7 +35,11 @@ XDUT vdd 0 ia1 ia2 ia3 iwin iidd bias
 .options reltol=1e-6
 
 * MEASUREMENT
-* The operating points at VDD and at 2.97 V are the references. A transient
+* The operating points at VDD and at 2.97 V are the references. Each must have
+* every pin from 0.3 to 1.6 V, a supply current of 1 to 50 uA, the start-up
+* node released, 50 to 600 mV on the source resistor and its inner nodes
+* between the rails, because ngspice also finds states of such cells that no
+* circuit can hold (doc/bias.md, the trim reference's Operating point). A transient
 * that stops early voids the run, but a cell that does not start only prints a
 * large settled error. A maximum step of 20 us on the slow ramp let one run
 * at tt and -40 C settle with PG 0.9 V above VDD, which no operating point
@@ -54,7 +58,7 @@ let pins[4] = v(iidd)
 let pin_low = vecmin(pins)
 let pin_high = vecmax(pins)
 let supply = -i(VSUPPLY)
-if pin_low ge 0.3 and pin_high le 1.6 and supply ge 1e-6 and supply le 50e-6
+if pin_low ge 0.3 and pin_high le 1.6 and supply ge 1e-6 and supply le 50e-6 and v(xdut.start) ge 0 and v(xdut.start) le 0.2 and v(xdut.nr) ge 0.05 and v(xdut.nr) le 0.6 and v(xdut.ng) ge 0 and v(xdut.ng) le v(vdd) and v(xdut.nc) ge 0 and v(xdut.nc) le v(vdd) and v(xdut.pg) ge 0 and v(xdut.pg) le v(vdd) and v(xdut.pc) ge 0 and v(xdut.pc) le v(vdd)
 else
   echo Error: bias has no valid operating point at VDD
   print pin_low pin_high supply
@@ -84,7 +88,7 @@ let pins[4] = v(iidd)
 let pin_low = vecmin(pins)
 let pin_high = vecmax(pins)
 let supply = -i(VSUPPLY)
-if pin_low ge 0.3 and pin_high le 1.6 and supply ge 1e-6 and supply le 50e-6
+if pin_low ge 0.3 and pin_high le 1.6 and supply ge 1e-6 and supply le 50e-6 and v(xdut.start) ge 0 and v(xdut.start) le 0.2 and v(xdut.nr) ge 0.05 and v(xdut.nr) le 0.6 and v(xdut.ng) ge 0 and v(xdut.ng) le v(vdd) and v(xdut.nc) ge 0 and v(xdut.nc) le v(vdd) and v(xdut.pg) ge 0 and v(xdut.pg) le v(vdd) and v(xdut.pc) ge 0 and v(xdut.pc) le v(vdd)
 else
   echo Error: bias has no valid operating point at 2.97 V
   print pin_low pin_high supply

@@ -139,7 +139,7 @@ let dip_error = 100*(dip_end/{$point_dc}.dip_dc - 1)
 * The output alone can come close to its value with the loop in another
 * state, for example with the start-up held on. Each copy's PTAT gate, mirror
 * gate, CTAT gate, CTAT mirror and start-up node at 12 ms are compared with
-* phase 1, and the largest difference is the copy's state error.
+* phase 1, and the largest difference is printed as the copy's state error.
 unlet fast_pg_end fast_nb_end fast_cg_end fast_cm_end fast_st_end slow_pg_end slow_nb_end slow_cg_end slow_cm_end slow_st_end dip_pg_end dip_nb_end dip_cg_end dip_cm_end dip_st_end
 meas tran fast_pg_end find v(xfast.pg) at=12m
 meas tran fast_nb_end find v(xfast.nb) at=12m
@@ -173,6 +173,33 @@ print settled_error_pct
 let settled_error_pct = slow_error
 print settled_error_pct
 let settled_error_pct = dip_error
+print settled_error_pct
+* The same for each copy's PTAT gate, mirror gate, CTAT gate and CTAT mirror,
+* which lie 0.4 V or more above VSS, so that a loop left in another state
+* fails the row even with its output near its value.
+let settled_error_pct = 100*(fast_pg_end/{$point_dc}.fast_pg_dc - 1)
+print settled_error_pct
+let settled_error_pct = 100*(fast_nb_end/{$point_dc}.fast_nb_dc - 1)
+print settled_error_pct
+let settled_error_pct = 100*(fast_cg_end/{$point_dc}.fast_cg_dc - 1)
+print settled_error_pct
+let settled_error_pct = 100*(fast_cm_end/{$point_dc}.fast_cm_dc - 1)
+print settled_error_pct
+let settled_error_pct = 100*(slow_pg_end/{$point_dc}.slow_pg_dc - 1)
+print settled_error_pct
+let settled_error_pct = 100*(slow_nb_end/{$point_dc}.slow_nb_dc - 1)
+print settled_error_pct
+let settled_error_pct = 100*(slow_cg_end/{$point_dc}.slow_cg_dc - 1)
+print settled_error_pct
+let settled_error_pct = 100*(slow_cm_end/{$point_dc}.slow_cm_dc - 1)
+print settled_error_pct
+let settled_error_pct = 100*(dip_pg_end/{$point_dc}.dip_pg_dc - 1)
+print settled_error_pct
+let settled_error_pct = 100*(dip_nb_end/{$point_dc}.dip_nb_dc - 1)
+print settled_error_pct
+let settled_error_pct = 100*(dip_cg_end/{$point_dc}.dip_cg_dc - 1)
+print settled_error_pct
+let settled_error_pct = 100*(dip_cm_end/{$point_dc}.dip_cm_dc - 1)
 print settled_error_pct
 let state_error_mv = fast_state
 print state_error_mv

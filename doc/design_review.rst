@@ -420,7 +420,7 @@ The SKY130 master bias and trim reference (doc/bias.md) raised these cases.
        phase 1 (alterparam and reset keep the sample's mismatch), with steps of at most 5 us. Each deck
        refuses a state with inner nodes outside the rails, the start-up held on, or an output that has
        not settled. All 15 corner runs and 200 mismatch runs of each deck are valid (doc/bias.md).
-     - Rows trimref_*, trimref_startup_state; tests/test_trimref.py (held-on start-up, unsettled
+     - Rows trimref_*; tests/test_trimref.py (held-on start-up, unsettled
        output, start-up node past its bound, the held output against a loaded one).
    * - BT4
      - After a 1 us supply ramp the start-up node rose to the supply, and MS1 kicked the output to 590%
@@ -448,6 +448,20 @@ The SKY130 master bias and trim reference (doc/bias.md) raised these cases.
        larger (ideal capacitors, study runs only). The DAC carries the excursion only while the supply
        recovers from a brown-out.
      - Stretch row trimref_dip_overshoot (the project's own bound of 10%).
+   * - BT7
+     - The master bias's start-up deck still solves its references by op. With 40 mismatch samples at
+       each corner, 4 of 200 runs are void (1 at tt, 2 at ff_cold, 1 at fs_hot): gmin stepping passes
+       through a state where a resistor unit's expression overflows and prints an error line. Every
+       corner run is valid, and no valid run shows a failed start-up or a false operating point.
+     - medium
+     - Not fixed. The deck now also refuses an op with the start-up held on, inner nodes outside the
+       rails or the source resistor outside 50 to 600 mV. Three attempts with the trim reference's
+       method (.ic near the running state, the reference read from a settled transient) failed: with ng,
+       nr and the start-up node held, 4 of 200 runs were void the same way (the cascode-bias resistors'
+       far ends are free); with pg held as well at VDD - 1.2 V, one run at fs_hot failed its first time
+       step after the release; at VDD - 1.15 V one run at ss_hot was void again.
+     - ``signoff sim signoff/frontend_sky130.toml bias_startup --corner X --schematic --samples 40``;
+       tests/test_bias.py (start-up held on); project:miss:bias-startup-mismatch-void.
 
 Known limits of the repaired checks, each written down here and not listed as a miss because no case
 of ours fails on it:

@@ -191,3 +191,11 @@ def test_missing_cell_voids_the_run(tmp_path):
     code, log = simulate(tmp_path, "bias_dc.sp", renamed("bias_other"))
     assert code != 0
     assert not re.search(r"(?m)^\s*(model_ratio|output_ua|idd_ua|output_change_pct)\s*=", log)
+
+
+def test_startup_deck_voids_a_start_up_held_on(tmp_path):
+    """Without MSS nothing pulls the start-up node down once the loop runs."""
+    code, log = simulate(tmp_path, "bias_startup.sp", without("MSS"))
+    assert_void(code, log, "bias_startup.sp")
+    assert "Error: bias has no valid operating point at VDD" in log
+

@@ -41,10 +41,12 @@ def without(*names):
 
 
 def settled(log):
+    """The settled errors of the three copies' outputs, which the deck prints before those of
+    their inner nodes (four a copy)."""
     figures(log, [])
     values = [float(value) for value in re.findall(r"(?m)^settled_error_pct = (\S+)$", log)]
-    assert len(values) == 3 and all(math.isfinite(value) for value in values), log[-2000:]
-    return values
+    assert len(values) == 15 and all(math.isfinite(value) for value in values), log[-2000:]
+    return values[:3]
 
 
 def assert_void(code, log):
@@ -251,6 +253,19 @@ def shifted_op(first, second):
         assert text.count(old) == 1, old
         text = text.replace(old, f"abs(fast_{node}_end - ({{$point_dc}}.fast_{node}_dc + {shift}))")
     return text
+
+
+def test_settled_error_of_an_inner_node_follows_its_reference(tmp_path):
+    """The fast copy's pg read against 1.025 times its phase-1 value gives -2.44%, past the
+    row's 2%."""
+    text = (BENCHES / "trimref_startup.sp").read_text()
+    old = "100*(fast_pg_end/{$point_dc}.fast_pg_dc - 1)"
+    assert text.count(old) == 1
+    code, log = run(tmp_path, "trimref_startup.sp", text=text.replace(old, "100*(fast_pg_end/(1.025*{$point_dc}.fast_pg_dc) - 1)"))
+    assert code == 0, log[-2000:]
+    values = [float(value) for value in re.findall(r"(?m)^settled_error_pct = (\S+)$", log)]
+    assert values[3] == pytest.approx(100 * (1 / 1.025 - 1), abs=0.01)
+    assert all(abs(value) < 0.01 for index, value in enumerate(values) if index != 3)
 
 
 def test_state_error_is_the_largest_difference(tmp_path):

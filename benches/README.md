@@ -90,7 +90,7 @@ tests/test_opamp.py runs the decks with the kit's models on the schematic: the v
 
 ## Master bias and trim reference
 
-bias_dc.sp, bias_startup.sp, trimref_dc.sp and trimref_startup.sp are hand-written and described in doc/bias.md. The dc decks load every output with the block it feeds (an NMOS diode of the op-amp's bias input, or Rf-type units returned to VDD/2), check the operating point and quit before any figure. The start-up decks ramp the supply in 1 us and in 10 ms and dip a 2.97 V supply to 1 V. A cell that does not start prints a settled error near -100%, which is a figure and not a void run; a transient that stops early voids the run. One run of a dc deck takes under 3 s, one of bias_startup.sp 7 to 11 s, and one of trimref_startup.sp 8 to 25 s (about 70 s at fs_hot and sf_cold at 125 C, and unfinished at ss_hot and 125 C, doc/bias.md, BT3).
+bias_dc.sp, bias_startup.sp, trimref_dc.sp and trimref_startup.sp are hand-written and described in doc/bias.md. The bias decks load every output with an NMOS diode of the op-amp's bias input, solve their operating points by op and check them before any figure. The trim reference's decks use no op on the cell, because ngspice also finds states of it that no circuit can hold: they hold four inner nodes near the designed state by .ic, let the transient release them, and refuse a state with inner nodes outside the rails, the start-up held on, or an output that has not settled. trimref_dc.sp holds the output at VDD/2 + 182.71 mV and measures four Rf-type units apart; trimref_startup.sp reads each copy's own operating point in a first phase and starts the same copy from 0 V in a second (alterparam and reset keep the sample's mismatch). The start-up decks ramp the supply in 1 us and in 10 ms and dip a 2.97 V supply to 1 V. A cell that does not start prints a settled error near -100%, which is a figure and not a void run; a transient that stops early voids the run. One run of a dc deck takes under 3 s, one of bias_startup.sp 7 to 11 s, and one of trimref_startup.sp 15 to 35 s.
 
 ## SG13G2
 

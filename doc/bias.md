@@ -30,7 +30,7 @@ The PMOS cascodes are 8/4 um and not 8/2 um. In the model bin of L = 2 to 4 um t
 | MP1, MP2 | 8/8 | 1 | PMOS mirror |
 | MP1C, MP2C | 8/4 | 1 | PMOS cascodes |
 | MO_X, MOC_X | 8/8, 8/4 | 1 each | output source and cascode of each output X |
-| MSU | 0.42/20 | 6 in series | start-up pull-up, gate on ng |
+| MSU | 0.42/20 | 6 in series, each well on its source | start-up pull-up, gate on ng |
 | MSS | 2/4 | 1 | start-up sense, gate on ng |
 | MSK | 2/1 | 1 | start-up kick from pg to ng |
 | R1 | res_xhigh_po 0.69/15 | 5 units in series | source resistor, 236.6 kOhm at tt |
@@ -41,7 +41,7 @@ At tt MN1 has 1.45 V of Vgs and 0.48 V of Vdsat, MN2 has 0.25 V of Vdsat, and th
 
 ### Start-up
 
-Without current, ng sits at VSS. MSU, whose gate is ng, then pulls the node `start` up, and MSK conducts from pg to ng. This turns on the PMOS mirror and raises ng until MSS, whose gate is also ng, pulls `start` down and MSK turns off with a negative Vgs. Once started, the start-up draws only the current of MSU through MSS in triode, 0.01 to 0.12 uA over the corners (0.044 uA at tt).
+Without current, ng sits at VSS. MSU, whose gate is ng, then pulls the node `start` up, and MSK conducts from pg to ng. This turns on the PMOS mirror and raises ng until MSS, whose gate is also ng, pulls `start` down and MSK turns off with a negative Vgs. Once started, the start-up draws only the current of MSU through MSS in triode, 0.01 to 0.12 uA over the corners (0.044 uA at tt) as first built, with the chain's wells on VDD. Each step now sits in its own well on its source (see the trim reference's Start-up and stability), and the cell draws 0 to 0.03 uA more (idd_ua in the table below against the first run).
 
 Without MSK the loop stays off at sf_cold after both supply ramps (settled error -100%), so the kick is needed. It recovers from the dip even without MSK, because the loop still carries 5% of its current at 1 V and does not reach its zero-current state in 10 us.
 
@@ -52,7 +52,7 @@ Without MSK the loop stays off at sf_cold after both supply ramps (settled error
 | benches/bias_dc.sp | every output into an NMOS diode of 2 fingers of 16/4 um through a 0 V sense source; IA1 moved to 0.5 V and 1.6 V by that source | model_ratio (once for each output, the current over 1 uA x ((T + 273.15)/300.15)^2), output_ua (the current of IA1, a 1:1 copy of the master current), idd_ua (the cell with its outputs), output_change_pct (IA1 from 0.5 V to 1.6 V, signed) |
 | benches/bias_startup.sp | the same loads, supply ramped from 0 V to VDD in 1 us and in 10 ms, and a 2.97 V supply that falls to 1 V in 1 us, stays for 10 us and returns in 1 us | settled_error_pct (three times: 300 us after the fast ramp, 0.3 ms after the slow one, 300 us after the dip, against the operating point at the final supply, signed, of the worst output), overshoot_pct (greatest output current after the fast ramp over its final value) |
 
-Both decks check their operating point (every pin from 0.3 V to 1.6 V, supply current 1 to 50 uA) and quit with an error before any figure, and the start-up deck also voids a transient that stops early. A cell that does not start is not void, but prints a settled error near -100%. The overshoot is taken from the end of the fast ramp on, because during the ramp the well and junction capacitance of the outputs carries up to 2.7 uA into the loads. The slow ramp runs with a maximum step of 2 us. At 20 us, one run at tt and -40 C settled with pg 0.9 V above VDD, which no operating point of the circuit has. A run of the dc deck takes 0.6 s and one of the start-up deck 7 to 11 s.
+Both decks check their operating point (every pin from 0.3 V to 1.6 V, supply current 1 to 50 uA; the start-up deck also the start-up node, the source resistor's node and the inner nodes) and quit with an error before any figure, and the start-up deck also voids a transient that stops early. A cell that does not start is not void, but prints a settled error near -100%. The overshoot is taken from the end of the fast ramp on, because during the ramp the well and junction capacitance of the outputs carries up to 2.7 uA into the loads. The slow ramp runs with a maximum step of 2 us. At 20 us, one run at tt and -40 C settled with pg 0.9 V above VDD, which no operating point of the circuit has. A run of the dc deck takes 0.6 s and one of the start-up deck 7 to 11 s.
 
 ### Figures
 
@@ -60,23 +60,23 @@ The table comes from `signoff sim signoff/frontend_sky130.toml bias_dc --corner 
 
 | Corner | T (C) | Output (uA) | model_ratio | idd_ua | output_change_pct |
 |---|---|---|---|---|---|
-| tt | -40 | 0.690 | 1.143 | 4.89 | -0.011 |
-| tt | 27 | 1.025 | 1.025 | 7.22 | -0.006 |
-| tt | 125 | 1.659 | 0.943 | 11.64 | -0.004 |
+| tt | -40 | 0.690 | 1.143 | 4.91 | -0.011 |
+| tt | 27 | 1.025 | 1.025 | 7.23 | -0.006 |
+| tt | 125 | 1.659 | 0.943 | 11.65 | -0.004 |
 | ss_hot | -40 | 0.554 | 0.918 | 3.90 | -0.013 |
 | ss_hot | 27 | 0.819 | 0.819 | 5.75 | -0.007 |
 | ss_hot | 125 | 1.309 | 0.744 | 9.18 | -0.005 |
-| ff_cold | -40 | 0.904 | 1.498 | 6.45 | -0.010 |
-| ff_cold | 27 | 1.352 | 1.352 | 9.55 | -0.006 |
-| ff_cold | 125 | 2.210 | 1.256 | 15.52 | -0.004 |
-| sf_cold | -40 | 0.955 | 1.582 | 6.70 | -0.009 |
-| sf_cold | 27 | 1.425 | 1.425 | 9.98 | -0.006 |
+| ff_cold | -40 | 0.904 | 1.498 | 6.48 | -0.010 |
+| ff_cold | 27 | 1.352 | 1.352 | 9.56 | -0.006 |
+| ff_cold | 125 | 2.210 | 1.256 | 15.53 | -0.004 |
+| sf_cold | -40 | 0.954 | 1.582 | 6.70 | -0.009 |
+| sf_cold | 27 | 1.425 | 1.425 | 9.99 | -0.006 |
 | sf_cold | 125 | 2.057 | 1.169 | 14.39 | -0.005 |
-| fs_hot | -40 | 0.524 | 0.868 | 3.79 | -0.016 |
-| fs_hot | 27 | 0.775 | 0.775 | 5.52 | -0.008 |
-| fs_hot | 125 | 1.246 | 0.708 | 8.78 | -0.004 |
+| fs_hot | -40 | 0.524 | 0.868 | 3.82 | -0.016 |
+| fs_hot | 27 | 0.775 | 0.775 | 5.54 | -0.008 |
+| fs_hot | 125 | 1.246 | 0.708 | 8.80 | -0.004 |
 
-With 6 mismatch samples at tt (seeds 1 to 6, run outside signoff with the same deck) the outputs span 0.916 to 1.103 of the model and the supply current 6.53 to 7.63 uA.
+With 40 mismatch samples at each corner (`signoff sim signoff/frontend_sky130.toml bias_dc --corner X --schematic --samples 40`) the outputs span 0.916 to 1.161 of the model at tt and the supply current 6.55 to 8.09 uA; every run is valid. The start-up deck with 40 samples at each corner starts and settles in every valid run, but 4 of its 200 runs are void (1 at tt, 2 at ff_cold, 1 at fs_hot): its op at the final supply goes through gmin stepping, where a resistor unit's expression overflows and prints an error line, as the trim reference's op did. The deck also refuses an op with the start-up node above 0.2 V, the source resistor's node outside 50 to 600 mV or an inner node outside the rails; no valid run was refused that way. Three attempts to read its references from a settled transient, as the trim reference's decks do, did not remove the void runs (design review BT7).
 
 ### Rows and windows
 
@@ -95,7 +95,7 @@ The rows therefore hold the cell's current inside the range over which the op-am
 | bias_ratio_hot | ss_hot, fs_hot | 0.65 to 1.15 | under 44 uA at 1.15, 1.49 MHz and 74 degrees at 0.65 | 0.744, 0.708 |
 | bias_ratio_cold | ff_cold, sf_cold | 0.9 to 1.65 | 1.14 MHz at 0.9, 20 uA and 73 degrees at 1.65 | 1.352, 1.425 |
 
-The supply current of the cell with its five outputs is 7.22 uA at tt and 9.18 uA at ss_hot (rows bias_idd_tt at most 8 and bias_idd at most 15, the budget table). The start-up rows (settled_error_pct within 2%, overshoot_pct at most 10%) and the output-resistance row hold at every corner and at -40, 27 and 125 C: the worst settled error is -0.016%, the worst overshoot 0.032% and the worst output change -0.016%.
+The supply current of the cell with its five outputs is 7.23 uA at tt and 9.18 uA at ss_hot (rows bias_idd_tt at most 8 and bias_idd at most 15, the budget table). The start-up rows (settled_error_pct within 2%, overshoot_pct at most 10%) and the output-resistance row hold at every corner and at -40, 27 and 125 C: the worst settled error is -0.016%, the worst overshoot 0.032% and the worst output change -0.016%.
 
 Outside the five corners the windows do not hold. At ff and 125 C the cell gives 2.21 uA (1.256 of the model), with which the op-amp draws 48.3 uA, and at sf, 2.97 V and 125 C the op-amp's gain falls to 70.4 dB even with the cell's 1.169. Both are listed as project:miss:opamp-hot-crossings with their case in tests/test_opamp_bias_window.py, for the corner-crossing study. The total supply current of the front end at ss_hot and fs_hot against 200 uA is a goal of the configuration (doc/bias.md, Supply budget).
 
@@ -184,7 +184,7 @@ The decks therefore use no op on the cell. Each holds RP's node, the PTAT mirror
 
 ### Start-up and stability
 
-benches/trimref_startup.sp runs three copies of the cell in two phases. In phase 1 each copy holds its final supply (the corner's for fast and slow, 2.97 V for dip) and settles from the .ic values above for 1 ms; that is the copy's own operating point, with its own mismatch, which a run keeps across alterparam and reset. In phase 2 the same lines hold those nodes at 0 V with the supplies at 0 V: fast ramps to the supply in 1 us, slow in 10 ms, and dip ramps to 2.97 V in 1 us, falls to 1 V at 5 ms for 10 us and comes back in 1 us. It prints, for each copy, settled_error_pct (the output at 12 ms against phase 1) and state_error_mv (the largest difference of pg, nb, cg, cm and st at 12 ms from phase 1), ringing_pct (the largest output above its final value after the fast ramp) and dip_overshoot_pct (the same after the dipped supply has come back). Both transients take steps of 5 us at most: at 20 us, the slow copy at ff_cold and -40 C took one step of 1.25 us, as its loop came on at 1.41 V, into the -1.3 kV state. The loads are ideal 252 kOhm resistors.
+benches/trimref_startup.sp runs three copies of the cell in two phases. In phase 1 each copy holds its final supply (the corner's for fast and slow, 2.97 V for dip) and settles from the .ic values above for 1 ms; that is the copy's own operating point, with its own mismatch, which a run keeps across alterparam and reset. In phase 2 the same lines hold those nodes at 0 V with the supplies at 0 V: fast ramps to the supply in 1 us, slow in 10 ms, and dip ramps to 2.97 V in 1 us, falls to 1 V at 5 ms for 10 us and comes back in 1 us. It prints settled_error_pct for each copy's output at 12 ms against phase 1 and then for its pg, nb, cg and cm (row trimref_startup, within 2%, so that a loop left in another state fails even with its output near its value), state_error_mv for each copy (the largest difference of pg, nb, cg, cm and st from phase 1, printed without a row), ringing_pct (the largest output above its final value after the fast ramp) and dip_overshoot_pct (the same after the dipped supply has come back). Both transients take steps of 5 us at most: at 20 us, the slow copy at ff_cold and -40 C took one step of 1.25 us, as its loop came on at 1.41 V, into the -1.3 kV state. The loads are ideal 252 kOhm resistors.
 
 From `signoff sim signoff/frontend_sky130.toml trimref_startup --corner X --schematic --samples 40` at each corner, every copy starts at every corner and temperature and in every mismatch sample: the settled error is within 2e-5% and the state error within 0.5 uV, in all 15 corner runs and 200 mismatch runs. A run takes 15 to 35 s. Without MS1 and MS4 the copies do not start at sf_cold.
 
@@ -196,4 +196,4 @@ When the dipped supply comes back from 1 V to 2.97 V in 1 us, the output rises t
 
 ## Supply budget
 
-The configuration's goal supply_total_ua adds three op-amps at their worst supply current over the corners (37.6 uA at fs_hot), the master bias (9.18 uA at ss_hot), the trim reference (3.01 uA at its worst corner) and the budget table's ss_hot figures for the blocks that are not built yet (window comparator 26 uA, current sensor 22 uA, trim DAC 3 uA). It comes to 176 uA against 200 uA in `signoff run signoff/frontend_sky130.toml`. With the cell's own current the op-amps draw less at the hot corners than their rows assume (0.744 and 0.708 of the model at ss_hot and fs_hot), so the real total is lower.
+The configuration's goal supply_total_ua adds three op-amps at their worst supply current over the corners (37.6 uA at fs_hot), the master bias (9.18 uA at ss_hot), the trim reference (3.08 uA at its worst corner, ff_cold) and the budget table's ss_hot figures for the blocks that are not built yet (window comparator 26 uA, current sensor 22 uA, trim DAC 3 uA). It comes to 176 uA against 200 uA in `signoff run signoff/frontend_sky130.toml`. With the cell's own current the op-amps draw less at the hot corners than their rows assume (0.744 and 0.708 of the model at ss_hot and fs_hot), so the real total is lower.
