@@ -52,4 +52,4 @@ On SG13G2 two more checks run on every layout. `make lvs-klayout` runs the kit's
 
 ## CI time
 
-The last full run of .ci/run on a clean clone took 838 s on 8 cores (2026-12-24, with the primitive sweeps of both kits, the op-amp, master bias and trim reference rows of signoff/frontend_sky130.toml and their three planted faults). The run before the bias and trim reference took 604 s when held to 2 cores with taskset, against 388 s on 8 cores, so the present run is expected near 1300 s on 2 cores; that was not measured.
+The last full runs of .ci/run on a clean clone with an empty HOME (2026-12-24, commit 5f3d4d7: the primitive sweeps of both kits, the op-amp, master bias and trim reference rows of signoff/frontend_sky130.toml and their three planted faults) took 790 s on 8 cores and 1049 s when held to 2 cores with `taskset -c 0,1`, against the limit of 60 minutes on 2 cores.
