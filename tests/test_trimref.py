@@ -157,25 +157,6 @@ def test_correction_drift_bound_fails_past_its_limit():
 
 # START-UP
 
-def test_dc_deck_voids_an_operating_point_that_has_not_settled(tmp_path):
-    """Read 2 us after the inner nodes are released, the output is still moving."""
-    text = (BENCHES / "trimref_dc.sp").read_text()
-    old = "meas tran settle_drop find ixr_wave at=0.5m"
-    assert text.count(old) == 1
-    code, log = run(tmp_path, "trimref_dc.sp", text=text.replace(old, old.replace("0.5m", "2u")))
-    assert_void(code, log)
-    assert "has not settled" in log
-
-
-def test_startup_deck_voids_an_operating_point_that_has_not_settled(tmp_path):
-    text = (BENCHES / "trimref_startup.sp").read_text()
-    old = "meas tran slow_early find i(VOUT_SLOW) at=0.5m"
-    assert text.count(old) == 1
-    code, log = run(tmp_path, "trimref_startup.sp", text=text.replace(old, old.replace("0.5m", "2u")))
-    assert_void(code, log)
-    assert "Error: trimref slow copy is not in its designed state in phase 1" in log
-
-
 def test_ptat_loop_does_not_start_without_its_start_up(tmp_path):
     """Without MS1 and MS4 the copies stay off when they ramp from 0 V in phase 2, though they
     hold the designed state in phase 1, where they begin near it."""
@@ -190,6 +171,20 @@ def test_ptat_loop_does_not_start_without_its_start_up(tmp_path):
 @pytest.mark.parametrize("bench", ["trimref_dc.sp", "trimref_startup.sp"])
 def test_open_output_voids(tmp_path, bench):
     assert_void(*run(tmp_path, bench, cell=without("MPOPC", "MPOCC")))
+
+
+@pytest.mark.parametrize("bench, read, message", [
+    ("trimref_dc.sp", "meas tran settle_drop find ixr_wave at=0.5m", "has not settled"),
+    ("trimref_startup.sp", "meas tran slow_early find i(VOUT_SLOW) at=0.5m",
+     "Error: trimref slow copy is not in its designed state in phase 1"),
+])
+def test_deck_voids_an_operating_point_that_has_not_settled(tmp_path, bench, read, message):
+    """Read 2 us after the inner nodes are released, the output is still moving."""
+    text = (BENCHES / bench).read_text()
+    assert text.count(read) == 1
+    code, log = run(tmp_path, bench, text=text.replace(read, read.replace("0.5m", "2u")))
+    assert_void(code, log)
+    assert message in log
 
 
 def test_dc_deck_voids_an_output_out_of_saturation(tmp_path):
