@@ -43,7 +43,9 @@ lvs-klayout: $(BUILT)
 signoff: $(BUILT)
 	@status=0; \
 	for config in $(CONFIGS); do \
+		started=$$(date +%s); \
 		signoff run $$config || status=1; \
+		echo "== signoff run $$config took $$(( $$(date +%s) - started )) s"; \
 	done; \
 	exit $$status
 
@@ -51,8 +53,9 @@ pytest: install
 	$(PYTHON) -m pytest -q
 
 test: install $(BUILT)
-	@status=0; \
+	@status=0; started=$$(date +%s); \
 	$(PYTHON) -m pytest -q || status=1; \
+	echo "== pytest took $$(( $$(date +%s) - started )) s"; \
 	$(MAKE) --no-print-directory closure || status=1; \
 	$(MAKE) --no-print-directory rules || status=1; \
 	$(MAKE) --no-print-directory lvs-klayout || status=1; \

@@ -1,11 +1,10 @@
-"""Prints the op-amp's operating point as a table: python3 benches/opamp_operating_point.py [CORNER [COMMON]].
-With --input-capacitance CORNER it prints the capacitance seen at INN instead."""
-import os
+"""Prints the op-amp's operating point as a table: python3 benches/opamp_operating_point.py [CORNER [COMMON]]
+[--temp T] [--vdd V]. The corner's process and passives are taken as signoff takes them, at the corner's own
+temperature and supply unless --temp or --vdd moves them. With --input-capacitance CORNER it prints the
+capacitance seen at INN instead."""
+import argparse
 import re
-import subprocess
 import sys
-import tempfile
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,10 +12,23 @@ sys.path.insert(0, str(ROOT / "cells" / "sky130"))
 import opamp  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
-from keibridge.spice import figures, kit_section  # noqa: E402
+from keibridge.spice import figures, frontend_corner, kit_section, run_deck  # noqa: E402
 
 QUANTITIES = ["id", "vgs", "vds", "vdsat", "gm"]
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+def at(corner, temperature=None, supply=None):
+    """The corner moved to another temperature or supply, as a row's `at` point moves it."""
+    moved = dict(corner)
+    if temperature is not None:
+        moved["temp"] = temperature
+    if supply is not None:
+        moved["vdd"] = supply
+    return moved
+
+
+def models(corner):
+    return kit_section(corner["process"], corner.get("res"), corner.get("cap"))
 
 
 def deck(corner, common=None):
@@ -28,22 +40,9 @@ def deck(corner, common=None):
     for name, device, *_ in opamp.DEVICES:
         model = "m" + device
         probes += [f"print @m.xdut.x{name.lower()}_0.{model}[{quantity}]" for quantity in QUANTITIES]
-    return "\n".join([bench[0], *kit_section(corner["process"]), f".temp {corner['temp']}", *body,
+    return "\n".join([bench[0], *models(corner), f".temp {corner['temp']}", *body,
                       f".param vdd={corner['vdd']}", opamp.netlist(), ".control", "op", *probes,
                       ".endc", ".end"]) + "\n"
-
-
-def corner_of(corner_name):
-    limits = tomllib.loads((ROOT / "signoff/frontend_sky130.limits.toml").read_text())
-    return next(corner for corner in limits["corner"] if corner["name"] == corner_name)
-
-
-def simulate(text):
-    with tempfile.TemporaryDirectory() as folder:
-        Path(folder, ".spiceinit").write_text(SPICEINIT)
-        Path(folder, "deck.sp").write_text(text)
-        return subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              env=os.environ | {"SPICE_USERINIT_DIR": folder}, timeout=300)
 
 
 def capacitance_deck(corner, frequency):
@@ -61,7 +60,7 @@ def capacitance_deck(corner, frequency):
     fingers = [device[-1] for device in opamp.DEVICES if device[0] == "MN1A"][0]
     parts = {part: " + ".join(f"abs(@m.xdut.xmn1a_{finger}.m{opamp.NFET}[{part}])" for finger in range(fingers))
              for part in ("cgs", "cgd", "cgb")}
-    return "\n".join([bench[0], *kit_section(corner["process"]), f".temp {corner['temp']}", *body,
+    return "\n".join([bench[0], *models(corner), f".temp {corner['temp']}", *body,
                       f".param vdd={corner['vdd']}", opamp.netlist(), ".control", "op",
                       *[f"let {part}_pf = 1e12*({expression})" for part, expression in parts.items()],
                       "print cgs_pf cgd_pf cgb_pf", f"ac lin 1 {frequency:g} {frequency:g}",
@@ -70,14 +69,14 @@ def capacitance_deck(corner, frequency):
 
 
 def input_capacitance(corner_name, frequency=100e3):
-    done = simulate(capacitance_deck(corner_of(corner_name), frequency))
+    done = run_deck(capacitance_deck(frontend_corner(corner_name), frequency))
     if done.returncode:
         raise SystemExit(f"ngspice exited with {done.returncode}")
     return figures(done.stdout, ["input_pf", "cgs_pf", "cgd_pf", "cgb_pf"])
 
 
-def operating_point(corner_name, common=None):
-    done = simulate(deck(corner_of(corner_name), common))
+def operating_point(corner_name, common=None, temperature=None, supply=None):
+    done = run_deck(deck(at(frontend_corner(corner_name), temperature, supply), common))
     values = {}
     for line in done.stdout.splitlines():
         match = re.match(r"@m\.xdut\.x(\w+?)_0\.m\S+\[(\w+)\] = (\S+)$", line.strip())
@@ -106,8 +105,15 @@ def table(values):
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["--input-capacitance"]:
-        found = input_capacitance(sys.argv[2] if len(sys.argv) > 2 else "tt")
+    parser = argparse.ArgumentParser(description="Operating point of the op-amp in the servo of benches/opamp_dc.sp.")
+    parser.add_argument("--input-capacitance", action="store_true", help="print the capacitance seen at INN")
+    parser.add_argument("corner", nargs="?", default="tt")
+    parser.add_argument("common", nargs="?", help="input common mode in V (VDD/2 if left out)")
+    parser.add_argument("--temp", type=float, help="C, in place of the corner's own")
+    parser.add_argument("--vdd", type=float, help="V, in place of the corner's own")
+    arguments = parser.parse_args()
+    if arguments.input_capacitance:
+        found = input_capacitance(arguments.corner)
         print(" ".join(f"{name} = {value:.4g}" for name, value in found.items()))
         raise SystemExit
-    print(table(operating_point(sys.argv[1] if len(sys.argv) > 1 else "tt", sys.argv[2] if len(sys.argv) > 2 else None)))
+    print(table(operating_point(arguments.corner, arguments.common, arguments.temp, arguments.vdd)))

@@ -342,12 +342,14 @@ The SKY130 op-amp (doc/opamp.md) raised these cases while it was designed and ch
    * - OA1
      - Any offset that is a current (MP1, MN3, the input pair's current factor) moves with the common
        mode, because gm1 of the weak-inversion pair changes 6% to 9% per volt. With 40 samples at an
-       input common mode of 1.2 V, sample 1 gives 79.47 dB of CMRR at ff_cold and 79.96 dB at sf_cold.
+       input common mode of 1.2 V, sample 1 gave 79.47 dB of CMRR at ff_cold and 79.96 dB at sf_cold with
+       MP1 in 14 fingers of 16/16 um.
      - medium
-     - MP1 in 16/16 um fingers and MN3 in 8/10 um fingers. The rest stands as a miss, because A3's
-       common-mode error reaches the front end divided by the stage-1 gain of 50.
-     - The rows opamp_cmrr_samples and opamp_cmrr_low_samples at tt (least 85.4 and 81.3 dB), and
-       tests/test_opamp_misses.py with project:miss:opamp-cmrr-low-cold.
+     - MP1 in 12 fingers of 20/20 um (OA6). The least CMRR at 1.2 V over 40 samples is now 83.2 dB at
+       ff_cold and at least 83.2 dB at every corner.
+     - The rows opamp_cmrr_samples and opamp_cmrr_low_samples at tt, tests/test_opamp_misses.py (sample 1
+       at ff_cold and sf_cold), and ``signoff sim signoff/frontend_sky130.toml opamp_dc --corner X
+       --schematic --samples 40`` at every corner (doc/opamp.md).
    * - OA2
      - With an input pair of 20/8 um fingers INN carries 1.9 pF, and in the stage-1 common-mode loop a
        2 pF bypass across Rf still overshoots by 85 to 93%. No single bypass or shorter Rf held 45 degrees
@@ -370,10 +372,35 @@ The SKY130 op-amp (doc/opamp.md) raised these cases while it was designed and ch
      - None here. A3 is the only amplifier that drives OUT so low, and its feedback factor is 1/3.
      - Not built yet: the stage-2 bench (project:block:ina-sky130).
    * - OA5
-     - The noise from 1 Hz to 1 kHz is 4.0 to 4.5 uVrms against the 3 uVrms stretch row.
+     - The noise from 1 Hz to 1 kHz is 3.5 to 4.9 uVrms over the corners, temperatures and supplies
+       against the 3 uVrms stretch row.
      - low
      - None. The input pair's area was halved for OA2.
-     - The stretch row opamp_noise in ``signoff run signoff/frontend_sky130.toml``.
+     - The stretch row opamp_noise in ``signoff run signoff/frontend_sky130.toml``, and the grid run of
+       doc/opamp.md.
+   * - OA6
+     - With the benches loaded by R4 as kit units and biased by the PTAT model, 40 samples at tt gave
+       78.66 dB of CMRR at 1.2 V (sample 19) against the 80 dB row opamp_cmrr_low_samples. Turning off
+       the mismatch of one device group at a time in that sample's deck left 78.6 to 79.3 dB for every
+       group but MN3 (116 dB without it); a current of 86 nA forced into fold_a of the nominal amplifier
+       gave 79.1 dB. The offset current of the fold side, divided by the pair's body-effect-dependent gm,
+       is the cause.
+     - high
+     - Less current in the cascode branches (MP1 in 12 fingers, 2.2 uA a branch against 3.1) and MP1
+       in 20/20 um fingers, which cuts the current offset of MN3 and MP1 together. In runs of
+       ``signoff sim signoff/frontend_sky130.toml opamp_dc opamp_ac --corner tt --schematic --samples 40``
+       on edited copies of the netlist, input fingers of 20/2, 20/6, 20/8, 40/2 and 40/4 um, MN3 in four
+       fingers, MP1 in 20/20 um alone and MP1 in 11 fingers each left a sample under 80 dB, and MN3 in
+       8/20 um reached 80.1 dB but left 58.9 degrees of margin at tt.
+     - Row opamp_cmrr_low_samples at tt (least 83.6 dB), and the 40-sample runs at every corner in
+       doc/opamp.md.
+   * - OA7
+     - With MC1 of four fingers the margin fell to 59.7 degrees in a mismatch sample at sf_cold (62.6
+       degrees without mismatch).
+     - medium
+     - MC1 of five fingers: at least 64.9 degrees over the 40 samples at sf_cold.
+     - Row opamp_pm at every corner and ``signoff sim signoff/frontend_sky130.toml opamp_ac --corner
+       sf_cold --schematic --samples 40``.
 
 Bias and trim reference findings
 --------------------------------
@@ -391,20 +418,22 @@ The SKY130 master bias and trim reference (doc/bias.md) raised these cases.
      - Covered by
    * - BT1
      - In ngspice the kit's res_xhigh_po has no temperature coefficient (its body is a behavioural
-       resistor), and its corners move it by 15%, so the master current is 0.708 of the op-amp benches'
-       model at fs_hot and 1.582 at sf_cold and -40 C. The architecture expects an 11% fall from 27 C to
-       125 C and under 1% from the resistor corner.
+       resistor), and its corners move it by 15%, so the strong-inversion master current was 0.708 of
+       the op-amp benches' model at fs_hot and 1.582 at sf_cold and -40 C.
      - medium
-     - The bias rows hold the current inside the window over which the op-amp's rows are shown to hold at
-       each corner, instead of at the model.
-     - Rows bias_ratio_tt, bias_ratio_hot and bias_ratio_cold, tests/test_opamp_bias_window.py (both ends
-       of each window), tests/test_spice.py (the resistor over temperature).
+     - The master bias is now PTAT (OS6), and the benches' model is a PTAT voltage across R1's own kit
+       units, fitted to the cell by benches/bias_model.py, so it follows the resistor corner as the
+       cell does. The cell is 0.997 to 1.002 of the model at every corner, temperature and supply.
+     - Row bias_ratio (0.9 to 1.1) at every corner at -40, 27 and 125 C and 2.97 and 3.63 V,
+       tests/test_opamp_bias_window.py (the op-amp's rows at both ends of that window at every corner
+       and binding point), tests/test_spice.py (the resistor over temperature).
    * - BT2
-     - Outside the five corners the windows do not hold: at ff and 125 C the op-amp draws 48.3 uA with the
-       cell's current, and at sf, 2.97 V and 125 C its gain is 70.4 dB.
+     - Outside the five corners the windows of the strong-inversion bias did not hold: at ff and 125 C
+       the op-amp drew 48.3 uA with the cell's current, and at sf, 2.97 V and 125 C its gain was 70.4 dB.
      - medium
-     - None yet. These are corner crossings, which the study of corner crossings takes up.
-     - tests/test_opamp_bias_window.py, project:miss:opamp-hot-crossings.
+     - The PTAT bias and the op-amp's repair (OS1 to OS5). project:miss:opamp-hot-crossings is gone.
+     - Rows opamp_dc_gain_hot, opamp_pm_hot, opamp_idd_hot and opamp_dc_gain_cold at every corner, and
+       the grid run of doc/opamp.md.
    * - BT3
      - The trim reference's operating point was not found reliably. ngspice finds, besides the designed
        state, states that no circuit can hold: the PTAT resistor's node near -1 kV, where the kit's
@@ -449,19 +478,194 @@ The SKY130 master bias and trim reference (doc/bias.md) raised these cases.
        recovers from a brown-out.
      - Stretch row trimref_dip_overshoot (the project's own bound of 10%).
    * - BT7
-     - The master bias's start-up deck still solves its references by op. With 40 mismatch samples at
-       each corner, 4 of 200 runs are void (1 at tt, 2 at ff_cold, 1 at fs_hot): gmin stepping passes
-       through a state where a resistor unit's expression overflows and prints an error line. Every
-       corner run is valid, and no valid run shows a failed start-up or a false operating point.
+     - The master bias's decks solve their operating point by op. With 40 mismatch samples at each
+       corner, 4 of 200 runs of the start-up deck were void (1 at tt, 2 at ff_cold, 1 at fs_hot), and
+       with the PTAT cell the dc deck's corner runs at tt, -40 C, 2.97 V and at ss_hot, -40 C, 3.63 V
+       were void: gmin stepping sent a resistor unit's inner node to 1e176 V, where its body expression
+       overflowed and printed an error line, or left IA1 1.4 mV short of 1.6 V.
      - medium
-     - Not fixed. The deck now also refuses an op with the start-up held on, inner nodes outside the
-       rails or the source resistor outside 50 to 600 mV. Three attempts with the trim reference's
-       method (.ic near the running state, the reference read from a settled transient) failed: with ng,
-       nr and the start-up node held, 4 of 200 runs were void the same way (the cascode-bias resistors'
-       far ends are free); with pg held as well at VDD - 1.2 V, one run at fs_hot failed its first time
-       step after the release; at VDD - 1.15 V one run at ss_hot was void again.
-     - ``signoff sim signoff/frontend_sky130.toml bias_startup --corner X --schematic --samples 40``;
-       tests/test_bias.py (start-up held on); project:miss:bias-startup-mismatch-void.
+     - Clamp diodes to 0.3 V beyond the rails on every node between R1's, RN's and RP's units as well
+       as on the cell's inner nodes, in both decks. Three earlier attempts with the trim reference's
+       method (.ic near the running state, the reference read from a settled transient) and one with
+       ``.options gminsteps=0`` (source stepping then found the cell's zero-current state at -40 C) did
+       not remove them. With the clamps one sample of the dc deck at ff_cold still found the
+       zero-current state when the supply was altered from 3.63 to 2.97 V under nodesets set for
+       3.63 V; the deck now moves the supply by alterparam and reset, so the nodesets follow it (a dc
+       sweep of the supply, tried first, fell back to gmin stepping at most points at -40 C and timed
+       out). Every corner run, every grid point and every mismatch run of both decks is now valid.
+     - ``signoff sim signoff/frontend_sky130.toml bias_dc bias_startup --corner X --schematic --samples
+       40`` at every corner; tests/test_bias.py (start-up held on, output on the supply).
+
+Review of the op-amp, bias and trim reference schematics
+--------------------------------------------------------
+
+A review ran the op-amp, the master bias and the trim reference through decks of its own at the five
+corners and at the crossings of -40 to 125 C and 2.97 to 3.63 V that the corners leave out. Each row
+of its table is a finding here (OS1 to OS9), followed by the plan review's OB1 to OB6. The figures
+after the fix come from ``signoff run signoff/frontend_sky130.toml`` (rows with `at` points) and from
+the grid run of doc/opamp.md (``signoff sim signoff/frontend_sky130.toml opamp_dc opamp_ac opamp_range
+opamp_noise --corner X --schematic --samples 0 --at temp=-40,27,125 --at vdd=2.97,3.63``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - OS1
+     - Op-amp at sf, 125 C, 2.97 V into an ideal 80 kOhm: DC gain 72.6 dB, PM 61.2 degrees, PSRR 84.9
+       dB, CMRR 103.0 and 99.0 dB; MN2B 7 mV above saturation (0.41 V at tt).
+     - high
+     - The PTAT master bias (OS6), MNO and the class-AB stack MB15 at L = 2 um, which lifts gate_n to
+       0.748 V there, and MP1 of 12 fingers (OA6). With the sf_cold models at 125 C and 2.97 V into R4
+       the gain is 98.2 dB, PM 69.5 degrees, PSRR 113.4 dB, CMRR 133.7 and 128.8 dB, and MN2B keeps 0.242 V over
+       saturation (``python3 benches/opamp_operating_point.py sf_cold --temp 125 --vdd 2.97``).
+     - Rows opamp_dc_gain_hot and opamp_pm_hot (125 C, 2.97 V) at every corner; the grid run.
+   * - OS2
+     - Op-amp at ff, 125 C, 2.97 V: DC gain 81.7 dB.
+     - medium
+     - As OS1: 97.9 dB with the ff_cold models at 125 C and 2.97 V.
+     - Row opamp_dc_gain_hot at ff_cold; the grid run.
+   * - OS3
+     - Into R4 drawn as four 5.73 x 20 um units (28.3 kOhm) the gain was 78.0 dB at sf_cold, 77.5 dB at
+       ss, -40 C, 2.97 V, and 66.1 dB at sf, 125 C, 2.97 V, while the benches loaded OUT with an ideal
+       80 kOhm.
+     - high
+     - Every op-amp bench loads OUT with R4 as four res_xhigh_po units of 5.73 x 60 um returned to VDD/2
+       and 10 pF. The least gain over the grid of doc/opamp.md is 97.87 dB (ff_cold models, 125 C, 2.97 V).
+     - Rows opamp_dc_gain, opamp_dc_gain_hot and opamp_dc_gain_cold; tests/test_opamp.py (the
+       follower's deck takes the benches' load lines).
+   * - OS4
+     - A1 in a gain-50 stage driving R3 of two such units at sf, 125 C, 2.97 V: stage gain 47.82
+       (-0.39 dB) against the gain row's 40 dB +-0.5 dB.
+     - high
+     - The op-amp's own gain is now at least 97.9 dB into R4 at every binding point, which leaves a
+       gain-50 stage 0.06% short. The stage itself is not built yet.
+     - Not built yet: project:block:ina-sky130; its ac bench holds the gain row.
+   * - OS5
+     - The op-amp's worst supply current was 38.8 uA at ff, 125 C, 3.63 V, not at fs_hot as
+       doc/opamp.md said.
+     - low
+     - doc/opamp.md names the worst case from the grid: 31.70 uA with the ff_cold models at 125 C and 3.63 V.
+     - Row opamp_idd_hot (125 C, 3.63 V) at every corner; the grid run.
+   * - OS6
+     - Master bias cascodes MN2C and MP1C -137 and -95 mV from saturation at ss_hot, -284 and -287 mV
+       at tt, 125 C, 2.97 V, and -570 and -482 mV at sf, 125 C, 2.97 V (MN2 itself -78 mV), against
+       +219 mV at 27 C.
+     - high
+     - A PTAT beta multiplier in weak inversion (MN1 2 fingers and MN2 16 fingers of 20/2 um, K = 8,
+       R1 of two 0.69 x 12 um units), 1.03 uA at tt. Over every corner, -40, 27 and 125 C and 2.97 and
+       3.63 V the least Vds - Vdsat of the core and cascode devices is +95 mV (MN2 at fs_hot, -40 C,
+       2.97 V); MN2C keeps at least +765 mV and MP1C +1228 mV.
+     - ``python3 benches/bias_operating_point.py --margins`` and tests/test_bias_operating_point.py;
+       rows bias_output_resistance and bias_supply at every corner and point.
+   * - OS7
+     - Master bias output from 2.97 to 3.63 V at 125 C moved 1.5% (tt), 3.8% (ss), 5.4% (ff) and 11.6%
+       (sf), against 0.07% at 27 C.
+     - high
+     - As OS6. The output moves at most 0.054% over the supply (fs_hot, -40 C) and 0.023% at 125 C.
+     - Row bias_supply (within 0.5%) at every corner at -40, 27 and 125 C and 2.97 and 3.63 V.
+   * - OS8
+     - Master bias at ss with low R, 125 C, 3.63 V: 2.478 uA and 17.4 uA of supply against the 15 uA
+       row bias_idd.
+     - medium
+     - As OS6. The PTAT cell gives 1.590 uA and draws 11.31 uA there
+       (``python3 benches/bias_operating_point.py ss_hot 125 3.63 --res low``); the row's worst corner
+       point is 11.37 uA at ff_cold, 125 C, 3.63 V. No miss row is needed.
+     - Row bias_idd at every corner and point; the crossing itself is a command of doc/bias.md, run
+       outside CI.
+   * - OS9
+     - ngspice's op with kit resistor units as the load converged in 3 of 75 operating points to a false
+       state (OUT 3.8 V off, mA of supply) with no error line.
+     - high
+     - Clamp diodes to 0.3 V beyond the rails on the load's inner nodes, and every op-amp deck refuses a
+       supply current outside 5 to 200 uA, OUT away from its target and any inner or load node more
+       than 0.1 V outside the rails. No run of the grid or of the 40-sample runs at every corner was
+       void.
+     - tests/test_opamp.py: supply current in milliamperes, an inner node below the rail and a load node
+       far outside the rails each void the run of every deck.
+   * - OB1
+     - The op-amp loses its gain at sf and 125 C (OS1).
+     - high
+     - OS1.
+     - OS1.
+   * - OB2
+     - The benches loaded the op-amp with a round number (OS3, OS4).
+     - high
+     - OS3.
+     - OS3, OS4.
+   * - OB3
+     - The strong-inversion master bias at 125 C (OS6 to OS8).
+     - high
+     - OS6.
+     - OS6 to OS8.
+   * - OB4
+     - res_xhigh_po has no temperature coefficient in ngspice: a unit moves under 0.1% from -40 to 125 C
+       against +17.7% and -21.6% that the kit's coefficients intend.
+     - medium
+     - The architecture states it. Ratios are immune; absolute currents run once more with the
+       coefficients on the instance line in the crossing study.
+     - tests/test_spice.py (the resistor over temperature). The crossing study is not run yet
+       (project:study:corner-crossings).
+   * - OB5
+     - The trim reference's output copies sit at 0.27 and 0.24 V of source-drain voltage against 0.90
+       and 1.10 V at their diodes, so its output is 6.6% below the sum that it copies.
+     - medium
+     - Not fixed yet: the trim DAC's work matches the copies' drain voltage.
+     - Not built yet: project:block:trimdac-sky130.
+   * - OB6
+     - A res_xhigh_po unit of 0.5 or 0.505 um fails Magic's poly.1a, while the KLayout deck, LVS and
+       extraction pass it; the kit table's floor is 0.5 um.
+     - medium
+     - Not fixed yet: the stage-1 work raises the kit table's floor to Magic's 0.51 um and refuses a
+       shorter unit.
+     - None yet; the generator still accepts 0.5 um.
+
+Change review of the bias, the stage-1 units and the crossing rows
+------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR6
+     - With a fixed bias from 0.7 to 2.0 uA the op-amp stayed under 80 dB at sf, 125 C, 2.97 V (74.0 dB
+       at the PTAT current), because of MN2B's headroom, not the current.
+     - high
+     - More headroom under gate_n: MNO and MB15 at L = 2 um (OS1).
+     - Rows opamp_dc_gain_hot at every corner; tests/test_opamp_bias_window.py (the op-amp's rows at 0.9
+       and 1.1 of the bias model at every corner and binding point).
+   * - CR7
+     - Rf of 250 kOhm as 0.69 x 1.62 um units spreads G1 over -0.55 to +0.60 dB in 40 samples.
+     - high
+     - Rf and Rg from 2.85 x 7.1 um units.
+     - Not built yet: project:block:ina-sky130.
+   * - CR8
+     - A 2 pF bypass with 0.2 pF at the Rf and Rg junction overshoots 26.3 to 30.8% at every corner.
+     - high
+     - At least 4 pF, with the junction's capacitance in the stability bench.
+     - Not built yet: project:block:ina-sky130, project:miss:stage1-cm-loop.
+   * - CR9
+     - Rows at every temperature and supply on eight benches would take half of frontend_sky130's CI
+       budget in model loading.
+     - medium
+     - `at` points only where the op-amp binds (gain and margin at 125 C and 2.97 V, current at 125 C
+       and 3.63 V, gain at -40 C and 2.97 V) and on the bias dc deck, whose runs take under a second;
+       the full grid of the op-amp runs outside CI.
+     - The README's CI times; the grid run of doc/opamp.md.
+   * - CR10
+     - A 25 nA trim unit leaves the range at +-6.9 mV at the trim reference's worst sample.
+     - high
+     - A unit near 28 nA.
+     - Not built yet: project:block:trimdac-sky130.
 
 Known limits of the repaired checks, each written down here and not listed as a miss because no case
 of ours fails on it:

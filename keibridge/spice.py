@@ -1,8 +1,19 @@
-"""Kit sections and printed figures of ngspice runs, shared by the benches' scripts and tests."""
+"""Kit sections, front-end corners, ngspice runs and their printed figures, shared by the benches'
+scripts and tests."""
 import math
 import os
 import re
+import shutil
+import subprocess
+import tempfile
+import tomllib
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff/frontend_sky130.limits.toml"
+
+# ngspice as signoff runs it: one thread, the kit's models unchecked, HSPICE compatibility.
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nset ngbehavior=hsa\n"
 
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector", re.I | re.M)
 
@@ -57,3 +68,29 @@ def kit_section(section, res=None, cap=None):
         elif line.startswith(".param"):
             section_lines.append(line)
     return section_lines
+
+
+def frontend_corner(name):
+    """A corner of the front end's locked limits (process, res, cap, vdd, temp), or a refusal that
+    names the known corners."""
+    corners = tomllib.loads(LIMITS.read_text())["corner"]
+    for corner in corners:
+        if corner["name"] == name:
+            return corner
+    known = ", ".join(corner["name"] for corner in corners)
+    raise SimulationError(f"unknown corner {name!r}; {LIMITS.relative_to(ROOT)} has {known}")
+
+
+def run_deck(text, timeout=300):
+    """One batch run of a deck in a temporary folder of its own with SPICEINIT. Returns the finished
+    process; a missing ngspice and a time-out are refused."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    with tempfile.TemporaryDirectory() as folder:
+        Path(folder, ".spiceinit").write_text(SPICEINIT)
+        Path(folder, "deck.sp").write_text(text)
+        try:
+            return subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                  env=os.environ | {"SPICE_USERINIT_DIR": folder}, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"ngspice did not finish in {timeout} s") from None

@@ -15,7 +15,7 @@ bias_cell = importlib.util.module_from_spec(loader)
 loader.loader.exec_module(bias_cell)
 
 PRINTED = {  # figure and how often the deck prints it
-    "bias_dc.sp": {"model_ratio": 5, "output_ua": 1, "idd_ua": 1, "output_change_pct": 1},
+    "bias_dc.sp": {"model_ratio": 5, "output_ua": 1, "idd_ua": 1, "output_change_pct": 1, "supply_change_pct": 1},
     "bias_startup.sp": {"settled_error_pct": 3, "overshoot_pct": 1},
 }
 DEVICES = {row[0]: row for row in bias_cell.DEVICES}
@@ -72,92 +72,78 @@ def test_cell_uses_only_the_allowed_devices():
 
 # HAND CALCULATION
 
-LIFTS = (0.1, 0.2, 0.3, 0.4)  # V, source of MN2 above the body
+BOLTZMANN_OVER_CHARGE = 8.617e-5  # V/K
 
 
-def characterisation_deck():
-    """MN1 alone as a diode at 1/4 and 1 uA, the same diode at 1/4 uA with its source lifted,
-    and the source resistor alone."""
-    _, _, _, _, _, _, (width, length), fingers = DEVICES["MN1"]
-    assert fingers == 1
+def core_deck():
+    """The beta multiplier's core alone: the diode MN1 fed by an ideal current swept from 0.2 to
+    3 uA, MN2 on the same gate with R1 in its source and its drain held at 1.5 V, and R1 alone."""
+    _, _, _, _, _, _, (width, length), diode_fingers = DEVICES["MN1"]
+    wide_fingers = DEVICES["MN2"][-1]
     _, _, _, units = RESISTORS["R1"]
-    chain = ["top", *[f"r{unit}" for unit in range(1, units)], "0"]
-    lifted = []
-    for index, lift in enumerate(LIFTS):
-        lifted += [f"VLIFT{index} source{index} 0 {lift}", f"ILIFT{index} source{index} lifted{index} 0.25u",
-                   f"XLIFT{index} lifted{index} lifted{index} source{index} 0 {NFET} W={width} L={length}"]
+    chain = ["source", *[f"r{unit}" for unit in range(1, units)], "0"]
+    probe = ["top", *[f"p{unit}" for unit in range(1, units)], "0"]
     return "\n".join([
-        "Master bias hand calculation: MN1 square law, body effect and the source resistor",
-        "IQUARTER 0 quarter 0.25u",
-        f"XQUARTER quarter quarter 0 0 {NFET} W={width} L={length}",
-        "IFULL 0 full 1u",
-        f"XFULL full full 0 0 {NFET} W={width} L={length}",
-        *lifted,
-        "VTOP top 0 0.2",
+        "Master bias core: the diode and the wide side without mirrors or cascodes",
+        "IFEED 0 feed 1u",
+        "VFEED feed gate 0",
+        *[f"XD{finger} gate gate 0 0 {NFET} W={width} L={length}" for finger in range(diode_fingers)],
+        "VDRAIN drain 0 1.5",
+        *[f"XW{finger} drain gate source 0 {NFET} W={width} L={length}" for finger in range(wide_fingers)],
         *[f"XR{unit} {chain[unit]} {chain[unit + 1]} 0 {bias_cell.RESISTOR} L={bias_cell.UNIT_LENGTH}"
           for unit in range(units)],
+        "VTOP top 0 78m",
+        *[f"XP{unit} {probe[unit]} {probe[unit + 1]} 0 {bias_cell.RESISTOR} L={bias_cell.UNIT_LENGTH}"
+          for unit in range(units)],
         ".control",
-        "op",
-        "let resistance = -v(top)/i(VTOP)",
-        "let gate_quarter = v(quarter)",
-        "let gate_full = v(full)",
-        "print resistance",
-        "print gate_quarter",
-        "print gate_full",
-        *[f"let shift{index} = v(lifted{index}) - v(source{index}) - v(quarter)" for index in range(len(LIFTS))],
-        *[f"print shift{index}" for index in range(len(LIFTS))],
+        "dc IFEED 0.2u 3u 0.01u",
+        "let excess = -i(VDRAIN) - i(VFEED)",
+        "meas dc balance when excess=0",
+        "let resistance = -0.078/i(VTOP)",
+        "let r1_ohm = resistance[0]",
+        "print r1_ohm",
         ".endc",
     ]) + "\n"
 
 
 @pytest.fixture(scope="module")
 def hand(tmp_path_factory):
-    """The master current of the dc bench at tt, and the square law's beta and R from the model."""
+    """The master current of the dc bench at tt, the current at which the core alone balances,
+    and R1."""
     folder = tmp_path_factory.mktemp("hand")
     with ThreadPoolExecutor(2) as pool:
         bench = pool.submit(simulate, folder / "dc", "bias_dc.sp", BIAS)
-        alone = pool.submit(simulate, folder / "devices", None, "", text=characterisation_deck())
+        alone = pool.submit(simulate, folder / "core", None, "", text=core_deck())
     code, log = bench.result()
     assert code == 0, log[-2000:]
     master = printed(log, "bias_dc.sp")["output_ua"][0] * 1e-6
     code, log = alone.result()
     assert code == 0, log[-2000:]
-    names = ["resistance", "gate_quarter", "gate_full", *[f"shift{index}" for index in range(len(LIFTS))]]
-    values = figures(log, names)
-
-    # square law through 1/4 and 1 uA: sqrt(I) = sqrt(beta/2) (Vgs - Vt)
-    beta = 2 * ((math.sqrt(1e-6) - math.sqrt(0.25e-6)) / (values["gate_full"] - values["gate_quarter"])) ** 2
-    ratio = len([line for line in BIAS.splitlines() if line.startswith("XMN2_")])
-    shifts = [values[f"shift{index}"] for index in range(len(LIFTS))]
-    return master, beta, values["resistance"], ratio, shifts
+    values = figures(log, ["balance", "r1_ohm"])
+    return master, values["balance"], values["r1_ohm"]
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="project:miss:bias-square-law-no-body-effect: the body effect of MN2 (0.1 V at its 0.24 V of source lift) halves the "
-                   "current that the square law without it gives")
-def test_master_current_against_the_square_law(hand):
-    master, beta, resistance, ratio, _ = hand
-    expected = 2 / (beta * resistance ** 2) * (1 - 1 / math.sqrt(ratio)) ** 2
-    assert master == pytest.approx(expected, rel=0.25)
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="project:miss:bias-weak-inversion-law: Vt ln 8 / R1 "
+                   "gives 0.71 uA against the simulated 1.03 uA, because MN1 runs at about 50 nA a square, at "
+                   "the edge of moderate inversion")
+def test_master_current_against_the_weak_inversion_law(hand):
+    """In weak inversion with both bodies on VSS the source of MN2 rises by Vt ln K."""
+    master, _, resistance = hand
+    ratio = DEVICES["MN2"][-1] / DEVICES["MN1"][-1]
+    thermal = BOLTZMANN_OVER_CHARGE * 300.15
+    assert master == pytest.approx(thermal * math.log(ratio) / resistance, rel=0.1)
 
 
-def test_master_current_against_the_square_law_with_body_effect(hand):
-    """sqrt(2 I / beta) (1 - 1/sqrt(K)) = I R + dVt(I R), solved by bisection."""
-    master, beta, resistance, ratio, shifts = hand
-    assert all(later > earlier > 0 for earlier, later in zip(shifts, shifts[1:])), shifts
+def test_master_current_against_the_core_alone(hand):
+    """The mirrors and cascodes copy the current at which the core alone balances."""
+    master, balance, _ = hand
+    assert master == pytest.approx(balance, rel=0.03)
 
-    def shift(lift):
-        points = [(0.0, 0.0), *zip(LIFTS, shifts)]
-        for (left, low), (right, high) in zip(points, points[1:]):
-            if lift <= right:
-                return low + (high - low) * (lift - left) / (right - left)
-        raise AssertionError(f"source lift {lift} V beyond the characterised {LIFTS[-1]} V")
 
-    low, high = 1e-9, LIFTS[-1] / resistance
-    for _ in range(60):
-        current = (low + high) / 2
-        error = math.sqrt(2 * current / beta) * (1 - 1 / math.sqrt(ratio)) - current * resistance - shift(current * resistance)
-        low, high = (current, high) if error > 0 else (low, current)
-    assert master == pytest.approx(current, rel=0.25)
+def test_core_alone_balances_inside_its_sweep(hand):
+    _, balance, resistance = hand
+    assert 0.3e-6 < balance < 2.5e-6, balance
+    assert 50e3 < resistance < 110e3, resistance
 
 
 # START-UP
@@ -190,7 +176,7 @@ def test_output_shorted_to_the_supply_voids_the_run(tmp_path, bench, supply):
 def test_missing_cell_voids_the_run(tmp_path):
     code, log = simulate(tmp_path, "bias_dc.sp", renamed("bias_other"))
     assert code != 0
-    assert not re.search(r"(?m)^\s*(model_ratio|output_ua|idd_ua|output_change_pct)\s*=", log)
+    assert not re.search(r"(?m)^\s*(model_ratio|output_ua|idd_ua|output_change_pct|supply_change_pct)\s*=", log)
 
 
 def test_startup_deck_voids_a_start_up_held_on(tmp_path):

@@ -26,8 +26,8 @@ PRINTED = {  # figure and how often the deck prints it
 }
 MIDDLE = 1  # the VDD/2 common mode among the three of opamp_ac.sp
 INPUT_FINGERS = 8
-MILLER_FINGERS = 4
-LOAD = 80e3
+MILLER_FINGERS = {"MC1": 5, "MC2": 4}
+LOAD = 84.65e3  # R4 of the benches, four res_xhigh_po units of 5.73 x 60 um at tt and 27 C
 LOAD_CAPACITANCE = 10e-12
 
 
@@ -82,15 +82,24 @@ def test_frontend_corners_are_the_primitive_corners():
 
 # FOLLOWER STEP AND OPERATING POINT
 
+BIAS_AND_LOAD = ("BPTAT ", "XRBIAS_", "VRBIAS ", "FBIAS ", "VLOAD ", "XRLOAD_", ".model clamp ", "VCLAMP_", "DHIGH_", "DLOW_")
+
+
+def bench_lines(bench, starts):
+    """The lines of a bench deck that begin with one of the given words, for a deck of the tests."""
+    lines = [line for line in (BENCHES / bench).read_text().splitlines() if line.startswith(starts)]
+    assert {start for start in starts if any(line.startswith(start) for line in lines)} == set(starts)
+    return lines
+
+
 def follower_deck():
     gm = " + ".join(f"@m.xdut.xmn1b_{finger}.m{NFET}[gm]" for finger in range(INPUT_FINGERS))
     return "\n".join([
         "Operational amplifier follower: operating point and a 10 mV step",
         "VSUPPLY vdd 0 {vdd}",
-        "BBIAS vdd ibias I = 1u*((temper + 273.15)/300.15)**2",
+        ".param bias_scale=1",
+        *bench_lines("opamp_dc.sp", BIAS_AND_LOAD),
         "VSTEP inp 0 pulse({vdd/2} {vdd/2 + 10m} 1u 1n 1n 1 2)",
-        "VLOAD load_return 0 {vdd/2}",
-        f"RLOAD out load_return {LOAD:g}",
         f"CLOAD out 0 {LOAD_CAPACITANCE:g}",
         "XDUT vdd 0 inp out out ibias opamp",
         ".nodeset v(out)={vdd/2}",
@@ -253,15 +262,17 @@ def test_hand_gbw_meets_the_printed_gbw(tmp_path, follower, loop_tt):
     devices = {device[0]: device[1:] for device in opamp_cell.DEVICES}
     assert devices["MN1B"][:3] == (NFET, "fold_b", "INP") and devices["MN1B"][6] == INPUT_FINGERS
     for name, gate in (("MC1", "fold_b"), ("MC2", "mirror_b")):
-        assert devices[name] == (PFET, "OUT", gate, "OUT", "OUT", opamp_cell.MILLER, MILLER_FINGERS)
+        assert devices[name] == (PFET, "OUT", gate, "OUT", "OUT", opamp_cell.MILLER, MILLER_FINGERS[name])
 
     log = run_bench(tmp_path, None, [], text=miller_deck(point["fold_b"], point["mirror_b"], gbw * 1e6))
     capacitance = figures(log, ["c_fold", "c_mirror"])
-    total = MILLER_FINGERS * (capacitance["c_fold"] + capacitance["c_mirror"])
+    fold = MILLER_FINGERS["MC1"] * capacitance["c_fold"]
+    mirror = MILLER_FINGERS["MC2"] * capacitance["c_mirror"]
+    total = fold + mirror
     hand = point["gm_input"] / (2 * math.pi * total) / 1e6
     assert hand == pytest.approx(gbw, rel=0.3), (
-        f"gm1 {point['gm_input'] * 1e6:.2f} uS, C1 {MILLER_FINGERS * capacitance['c_fold'] * 1e12:.3f} pF "
-        f"at {point['fold_b']:.3f} V, C2 {MILLER_FINGERS * capacitance['c_mirror'] * 1e12:.3f} pF at "
+        f"gm1 {point['gm_input'] * 1e6:.2f} uS, C1 {fold * 1e12:.3f} pF "
+        f"at {point['fold_b']:.3f} V, C2 {mirror * 1e12:.3f} pF at "
         f"{point['mirror_b']:.3f} V, hand GBW {hand:.3f} MHz against gbw_mhz {gbw:.3f}")
 
 
@@ -270,6 +281,10 @@ def test_hand_gbw_meets_the_printed_gbw(tmp_path, follower, loop_tt):
 STAND_IN = {"gm": 100e-6, "resistance": 100e6, "capacitance": 8e-12, "output": 5e3}
 SMALL_BRIDGE = 0.2e-12  # from OUT to INN
 LARGE_BRIDGE = 2e-12
+
+
+# The decks check these nodes of the cell, so the stand-in holds each at VDD/2.
+INNER_NODES = sorted(set(re.findall(r"v\(xdut\.(\w+)\)", (BENCHES / "opamp_ac.sp").read_text())))
 
 
 def stand_in(bridge=None):
@@ -285,6 +300,7 @@ def stand_in(bridge=None):
         *([f"CBRIDGE OUT INN {bridge:g}"] if bridge else []),
         "ISUPPLY VDD VSS 20u",
         "RBIAS IBIAS VSS 500k",
+        *[f"RINNER_{node} {node} middle 1meg" for node in INNER_NODES],
         ".ends opamp",
     ])
 
@@ -352,7 +368,7 @@ INPUTS_SWAPPED = wrapper("XCORE VDD VSS INN INP OUT IBIAS opamp_core")
 
 def without_bias(bench):
     lines = (BENCHES / bench).read_text().splitlines()
-    kept = [line for line in lines if not line.startswith("BBIAS ")]
+    kept = [line for line in lines if not line.startswith("FBIAS ")]
     assert len(kept) == len(lines) - 1
     return "\n".join(kept) + "\n"
 
@@ -376,10 +392,46 @@ def test_swapped_inputs_void_the_run(tmp_path, bench):
 
 
 def test_range_with_a_load_too_heavy_to_hold_voids_the_run(tmp_path):
-    text = (BENCHES / "opamp_range.sp").read_text()
-    assert text.count("\nRLOAD out load_return 80k\n") == 1
-    code, log = run_void(tmp_path, "opamp_range.sp", [OPAMP], text.replace("load_return 80k", "load_return 1k"))
+    lines = (BENCHES / "opamp_range.sp").read_text().splitlines()
+    kept = [line for line in lines if not line.startswith("XRLOAD_")]
+    assert len(kept) == len(lines) - 4
+    kept.insert(kept.index("CLOAD out 0 10p"), "RLOAD out load_return 1k")
+    code, log = run_void(tmp_path, "opamp_range.sp", [OPAMP], "\n".join(kept) + "\n")
     assert_void(code, log, "opamp_range.sp")
+
+
+# FALSE STATES
+# ngspice has settled these decks in states that no circuit holds (the load's inner nodes at hundreds of
+# volts, OUT 3.4 V off, tens of mA of supply), so each deck must refuse a state of each kind.
+
+NODE_OUTSIDE = wrapper("VOUTSIDE outside VSS -0.5", "ROUTSIDE mirror_a outside 1",
+                       "XCORE VDD VSS INP INN OUT IBIAS opamp_core")
+
+
+def with_line(bench, line, before="XDUT "):
+    lines = (BENCHES / bench).read_text().splitlines()
+    index = next(number for number, text in enumerate(lines) if text.startswith(before))
+    return "\n".join([*lines[:index], line, *lines[index:]]) + "\n"
+
+
+@pytest.mark.parametrize("bench", DECKS)
+def test_supply_current_in_milliamperes_voids_the_run(tmp_path, bench):
+    code, log = run_void(tmp_path, bench, [OPAMP], with_line(bench, "RLEAK vdd_dut 0 3.3k"))
+    assert_void(code, log, bench)
+
+
+@pytest.mark.parametrize("bench", DECKS)
+def test_inner_node_below_the_rail_voids_the_run(tmp_path, bench):
+    code, log = run_void(tmp_path, bench, [NODE_OUTSIDE])
+    assert_void(code, log, bench)
+    assert "Error: opamp has a node outside the rails" in log
+
+
+@pytest.mark.parametrize("bench", DECKS)
+def test_load_node_far_outside_the_rails_voids_the_run(tmp_path, bench):
+    code, log = run_void(tmp_path, bench, [OPAMP], with_line(bench, "VFALSE rload_2 0 -5"))
+    assert_void(code, log, bench)
+    assert "Error: opamp has a node outside the rails" in log
 
 
 # CHECKS OF THE DC DECK AT THEIR LIMITS

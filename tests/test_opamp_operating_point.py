@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from keibridge.spice import SimulationError
+
 SCRIPT = Path(__file__).resolve().parents[1] / "benches/opamp_operating_point.py"
 loader = importlib.util.spec_from_file_location("opamp_operating_point", SCRIPT)
 operating = importlib.util.module_from_spec(loader)
@@ -20,10 +22,19 @@ def test_table_has_a_row_for_every_device(values_tt):
 
 
 def test_tail_and_bias_currents_meet_the_mirror_ratios(values_tt):
+    """The bias model puts 78.11 mV across R1's two kit units, 1.032 uA at tt and 27 C (bias_dc's
+    output_ua of the cell), and the tail is 16 fingers against MB1's 2."""
     tail = abs(values_tt[("MT1", "id")]) * 16
     bias = abs(values_tt[("MB1", "id")]) * 2
-    assert bias == pytest.approx(1e-6, rel=1e-3)
-    assert tail == pytest.approx(8e-6, rel=0.1)
+    assert bias == pytest.approx(1.032e-6, rel=0.01)
+    assert tail == pytest.approx(8 * bias, rel=0.1)
+
+
+def test_temperature_moves_the_bias_as_the_model_law(values_tt):
+    """--temp moves the bench to another temperature: the model's current rises as (T/300.15 K)^0.963."""
+    hot = operating.operating_point("tt", temperature=125)
+    ratio = abs(hot[("MB1", "id")]) / abs(values_tt[("MB1", "id")])
+    assert ratio == pytest.approx((398.15 / 300.15) ** 0.963, rel=0.01)
 
 
 def test_a_device_without_a_printed_value_fails(monkeypatch):
@@ -35,8 +46,8 @@ def test_a_device_without_a_printed_value_fails(monkeypatch):
 
 
 def test_an_unknown_corner_fails():
-    with pytest.raises(StopIteration):
-        operating.operating_point("nokit_corner")
+    with pytest.raises(SimulationError, match="'nokit'.*tt, ss_hot, ff_cold, sf_cold, fs_hot"):
+        operating.operating_point("nokit")
 
 
 def test_input_capacitance_lies_between_the_hand_bounds():

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from keibridge.spice import SimulationError, figures, kit_section
+from keibridge.spice import SimulationError, figures, frontend_corner, kit_section, run_deck
 
 
 def included(lines):
@@ -52,3 +52,26 @@ def test_res_xhigh_po_has_no_temperature_coefficient_in_ngspice(tmp_path):
         values[temperature] = figures(log, ["resistance"])["resistance"]
     assert values[27] == pytest.approx(63.09e3, rel=0.01)
     assert max(values.values()) / min(values.values()) - 1 < 1e-3, values
+
+
+def test_frontend_corner_is_read_from_the_locked_limits():
+    assert frontend_corner("ss_hot") == {"name": "ss_hot", "process": "ss", "res": "high", "cap": "high",
+                                         "vdd": 2.97, "temp": 125}
+
+
+def test_unknown_frontend_corner_is_refused():
+    with pytest.raises(SimulationError, match="'nokit'.*tt, ss_hot, ff_cold, sf_cold, fs_hot"):
+        frontend_corner("nokit")
+
+
+def test_a_deck_runs_in_a_folder_of_its_own_with_signoffs_settings():
+    done = run_deck("settings\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho threads $num_threads\n.endc\n.end\n")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "threads 1" in done.stdout.splitlines()
+    assert "Compatibility modes selected: hs a" in done.stdout
+
+
+def test_a_missing_ngspice_is_refused(monkeypatch):
+    monkeypatch.setenv("PATH", "/nonexistent")
+    with pytest.raises(SimulationError, match="ngspice is not on PATH"):
+        run_deck("t\n.end\n")

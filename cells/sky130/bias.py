@@ -12,33 +12,39 @@ PORTS = "VDD VSS IA1 IA2 IA3 IWIN IIDD"
 OUTPUTS = ("IA1", "IA2", "IA3", "IWIN", "IIDD")
 
 # Finger sizes in um, W and L
-CORE_N = (1, 16)
-CASCODE_N = (8, 2)
+CORE_N = (20, 2)  # MN1 runs about 50 nA a square at 1 uA, at the edge of moderate inversion
+CORE_RATIO = 8
+CASCODE_N = (20, 1)
 MIRROR_P = (8, 8)
 CASCODE_P = (8, 4)  # the model bin of L = 2 to 4 um has up to 0.3 uA of GIDL at ss
 PULL_UP = (0.42, 20)
-SENSE_N = (2, 4)
-KICK_N = (2, 1)
-UNIT_LENGTH = 15  # res_xhigh_po, 0.69 um wide
+SENSE_N = (20, 2)
+KICK_N = (1, 4)
+UNIT_LENGTH = 12  # res_xhigh_po, 0.69 um wide
 
 # name, device, drain, gate, source, body, (W, L), fingers
 DEVICES = [
     # DIODE BRANCH
     ("MP1", PFET, "p1", "pg", "VDD", "VDD", MIRROR_P, 1),
     ("MP1C", PFET, "nc", "pc", "p1", "VDD", CASCODE_P, 1),
-    ("MN1C", NFET, "ng", "nc", "n1", "VSS", CASCODE_N, 1),
-    ("MN1", NFET, "n1", "ng", "VSS", "VSS", CORE_N, 1),
+    ("MN1C", NFET, "ng", "nc", "n1", "VSS", CASCODE_N, 2),
+    ("MN1", NFET, "n1", "ng", "VSS", "VSS", CORE_N, 2),
 
     # RESISTOR BRANCH
     ("MP2", PFET, "p2", "pg", "VDD", "VDD", MIRROR_P, 1),
     ("MP2C", PFET, "pg", "pc", "p2", "VDD", CASCODE_P, 1),
-    ("MN2C", NFET, "pc", "nc", "n2", "VSS", CASCODE_N, 1),
-    ("MN2", NFET, "n2", "ng", "nr", "VSS", CORE_N, 4),
+    ("MN2C", NFET, "pc", "nc", "n2", "VSS", CASCODE_N, 2),
+    ("MN2", NFET, "n2", "ng", "nr", "VSS", CORE_N, 2 * CORE_RATIO),
 
     # START-UP
+    # MSD holds start at a Vgs while the loop is off, so the kick MSK pulls half
+    # the pull-up current from pg and no more. A kick from pg into ng had to pass
+    # both diode-connected cascode stacks, four thresholds in series, and left
+    # the loop off after the 10 ms ramp at tt and -40 C.
     ("MSU", PFET, None, "ng", None, None, PULL_UP, 6),
-    ("MSS", NFET, "start", "ng", "VSS", "VSS", SENSE_N, 1),
-    ("MSK", NFET, "pg", "start", "ng", "VSS", KICK_N, 1),
+    ("MSS", NFET, "start", "ng", "VSS", "VSS", SENSE_N, 2),
+    ("MSD", NFET, "start", "start", "VSS", "VSS", KICK_N, 2),
+    ("MSK", NFET, "pg", "start", "VSS", "VSS", KICK_N, 1),
 ]
 for output in OUTPUTS:
     DEVICES += [
@@ -48,7 +54,7 @@ for output in OUTPUTS:
 
 # name, first end, second end, units in series
 RESISTORS = [
-    ("R1", "nr", "VSS", 5),  # source resistor of the beta multiplier
+    ("R1", "nr", "VSS", 2),  # source resistor of the beta multiplier
     ("RN", "nc", "ng", 8),  # NMOS cascode bias
     ("RP", "pg", "pc", 10),  # PMOS cascode bias
 ]

@@ -7,7 +7,7 @@ PORTS = "VDD VSS INP INN OUT IBIAS"
 
 # Finger sizes in um, W and L. Bias mirrors run 0.5 uA a finger.
 BIAS_N = (16, 4)
-BIAS_P = (16, 16)
+BIAS_P = (20, 20)  # W = 20 um cuts the current-type offset of MP1 in strong inversion; L = 20 um is the model's longest bin
 TAIL_CASCODE = (10, 1)
 INPUT = (20, 4)
 FOLD_CASCODE_P = (10, 1)
@@ -16,7 +16,7 @@ MIRROR_N = (8, 10)
 CLASS_AB_P = (5, 0.5)
 CLASS_AB_N = (2, 0.5)
 OUTPUT_P = (5, 0.5)
-OUTPUT_N = (5, 0.5)
+OUTPUT_N = (5, 2)  # L = 2 lifts gate_n, so the mirror cascode MN2B stays in saturation at sf and 125 C
 MILLER = (20, 16)
 SELF_CASCODE_TAIL = (2, 6)
 SELF_CASCODE_MIRROR = (1, 10)
@@ -48,9 +48,10 @@ DEVICES = [
     ("MN1A", NFET, "fold_a", "INN", "tail", "VSS", INPUT, 8),
     ("MN1B", NFET, "fold_b", "INP", "tail", "VSS", INPUT, 8),
 
-    # FOLDED CASCODE
-    ("MP1A", PFET, "fold_a", "pbias", "VDD", "VDD", BIAS_P, 14),
-    ("MP1B", PFET, "fold_b", "pbias", "VDD", "VDD", BIAS_P, 14),
+    # FOLDED CASCODE: 12 fingers leave 2.2 uA in each cascode branch; less branch current
+    # means less current-type offset from MN3 and MP1, which the body effect turns into CMRR
+    ("MP1A", PFET, "fold_a", "pbias", "VDD", "VDD", BIAS_P, 12),
+    ("MP1B", PFET, "fold_b", "pbias", "VDD", "VDD", BIAS_P, 12),
     ("MP2A", PFET, "sum_a_top", "pcas", "fold_a", "VDD", FOLD_CASCODE_P, 2),
     ("MP2B", PFET, "gate_p", "pcas", "fold_b", "VDD", FOLD_CASCODE_P, 2),
 
@@ -79,7 +80,9 @@ DEVICES = [
     ("MNO", NFET, "OUT", "gate_n", "VSS", "VSS", OUTPUT_N, 2),
 
     # MILLER CAPACITORS, gate on the cascode source, well on OUT
-    ("MC1", PFET, "OUT", "fold_b", "OUT", "OUT", MILLER, 4),
+    # MC1 has five fingers: with four the least margin over 40 mismatch samples at sf_cold was
+    # 59.7 degrees, with five it is 64.9 degrees
+    ("MC1", PFET, "OUT", "fold_b", "OUT", "OUT", MILLER, 5),
     ("MC2", PFET, "OUT", "mirror_b", "OUT", "OUT", MILLER, 4),
 ]
 

@@ -73,7 +73,7 @@ The same file measures 40 samples at tt of a divider of two equal 5.73 x 20 um u
 
 ## Operational amplifier
 
-The four op-amp decks (opamp_dc.sp, opamp_ac.sp, opamp_range.sp, opamp_noise.sp) are hand-written and described in doc/opamp.md. They keep the rules above: the servo of the dc and range decks passes its error through a tanh, so the differential input stays within +-0.5 V, and every deck checks its operating point and quits with an error before it prints a figure. ngspice keeps each analysis's vectors in its own plot, so the decks carry a figure from an earlier analysis by the plot's name (`{$point_mid}.idd_ua`) or in a string variable, and print every figure at the end.
+The four op-amp decks (opamp_dc.sp, opamp_ac.sp, opamp_range.sp, opamp_noise.sp) are hand-written and described in doc/opamp.md. Each biases the amplifier with the master bias's model (78.11 mV x (T/300.15 K)^0.963 across two kit units of R1's size, fitted by bias_model.py) and loads OUT with R4 as four res_xhigh_po units of 5.73 x 60 um returned to VDD/2 and 10 pF, with clamp diodes on the nodes between the units. They keep the rules above: the servo of the dc and range decks passes its error through a tanh, so the differential input stays within +-0.5 V, and every deck checks its operating point and quits with an error before it prints a figure. ngspice keeps each analysis's vectors in its own plot, so the decks carry a figure from an earlier analysis by the plot's name (`{$point_mid}.idd_ua`) or in a string variable, and print every figure at the end.
 
 | Bench | Checked | Limit |
 |---|---|---|
@@ -83,6 +83,7 @@ The four op-amp decks (opamp_dc.sp, opamp_ac.sp, opamp_range.sp, opamp_noise.sp)
 | every op-amp deck | supply current | 5 to 200 uA (400 uA with OUT held at a rail) |
 | opamp_dc | V(IBIAS) | 0.3 to 1.6 V |
 | opamp_ac | loop gain at 10 Hz | at least 100, lagging by less than 90 degrees |
+| every op-amp deck | inner nodes of the cell and nodes of the load | within 0.1 V of the rails |
 
 With `signoff sim signoff/frontend_sky130.toml BENCH --corner X --schematic --samples 40 -j 5` each bench took 13 to 22 s for its 41 runs (the noise deck 6 to 7 s), and the slowest single run took 3 s. The configuration sets `minutes` to 0.2 (dc), 0.3 (ac), 0.15 (range) and 0.1 (noise), four to six times that.
 
@@ -90,7 +91,7 @@ tests/test_opamp.py runs the decks with the kit's models on the schematic: the v
 
 ## Master bias and trim reference
 
-bias_dc.sp, bias_startup.sp, trimref_dc.sp and trimref_startup.sp are hand-written and described in doc/bias.md. The bias decks load every output with an NMOS diode of the op-amp's bias input, solve their operating points by op and check them before any figure. The trim reference's decks use no op on the cell, because ngspice also finds states of it that no circuit can hold: they hold four inner nodes near the designed state by .ic, let the transient release them, and refuse a state with inner nodes outside the rails, the start-up held on, or an output that has not settled. trimref_dc.sp holds the output at VDD/2 + 182.71 mV and measures four Rf-type units apart; trimref_startup.sp reads each copy's own operating point in a first phase and starts the same copy from 0 V in a second (alterparam and reset keep the sample's mismatch). The start-up decks ramp the supply in 1 us and in 10 ms and dip a 2.97 V supply to 1 V. A cell that does not start prints a settled error near -100%, which is a figure and not a void run; a transient that stops early voids the run. One run of a dc deck takes under 3 s, one of bias_startup.sp 7 to 11 s, and one of trimref_startup.sp 15 to 35 s.
+bias_dc.sp, bias_startup.sp, trimref_dc.sp and trimref_startup.sp are hand-written and described in doc/bias.md. The bias decks load every output with an NMOS diode of the op-amp's bias input, solve their operating points by op from nodesets, with clamp diodes to 0.3 V beyond the rails on every inner node of the cell and every node between its resistor units, and check them before any figure. bias_dc.sp moves the supply with alterparam and reset, so its nodesets follow the supply. The trim reference's decks use no op on the cell, because ngspice also finds states of it that no circuit can hold: they hold four inner nodes near the designed state by .ic, let the transient release them, and refuse a state with inner nodes outside the rails, the start-up held on, or an output that has not settled. trimref_dc.sp holds the output at VDD/2 + 182.71 mV and measures four Rf-type units apart; trimref_startup.sp reads each copy's own operating point in a first phase and starts the same copy from 0 V in a second (alterparam and reset keep the sample's mismatch). The start-up decks ramp the supply in 1 us and in 10 ms and dip a 2.97 V supply to 1 V. A cell that does not start prints a settled error near -100%, which is a figure and not a void run; a transient that stops early voids the run. One run of a dc deck takes under 3 s, one of bias_startup.sp 7 to 11 s, and one of trimref_startup.sp 15 to 35 s.
 
 ## SG13G2
 

@@ -4,7 +4,7 @@ Every block takes its current from one master bias (cell `bias`), and the trim D
 
 ## Master bias
 
-The master bias is `bias` in cells/sky130/bias.spice, typed out by cells/sky130/bias.py from a table of devices with one instance for each finger (`python3 cells/sky130/bias.py > cells/sky130/bias.spice`). It is a strong-inversion beta multiplier of nfet_g5v0d10v5 and pfet_g5v0d10v5 with a res_xhigh_po source resistor. Five cascoded PMOS outputs each source 1.03 uA at tt into the NMOS diode of a block (the op-amp's IBIAS pin).
+The master bias is `bias` in cells/sky130/bias.spice, typed out by cells/sky130/bias.py from a table of devices with one instance for each finger (`python3 cells/sky130/bias.py > cells/sky130/bias.spice`). It is a beta multiplier in weak inversion of nfet_g5v0d10v5 and pfet_g5v0d10v5 with a res_xhigh_po source resistor, so its current is PTAT. Five cascoded PMOS outputs each source 1.03 uA at tt into the NMOS diode of a block (the op-amp's IBIAS pin).
 
 | Port | Function |
 |---|---|
@@ -15,104 +15,88 @@ The master bias is `bias` in cells/sky130/bias.spice, typed out by cells/sky130/
 
 ### Circuit
 
-- MN1 is a diode of W/L = 1/16, and MN2 is four of its fingers (K = 4) with R1 in its source. The current is 2/(mu Cox (W/L) R^2) (1 - 1/sqrt(K))^2, so MN1 runs at about 0.66 V of overdrive at tt.
-- MP1 and MP2 mirror the two branches 1:1. MP1C, MP2C and the NMOS cascodes MN1C and MN2C hold the drains of the core, so the current moves by 0.06% from 2.97 V to 3.63 V.
-- The cascode gates come from resistors in the diode branches: RP (10 units) lies between the gate of the PMOS mirror (pg) and the gate of its cascodes (pc), and RN (8 units) between the gate of the NMOS cascodes (nc) and the gate of MN1 (ng). Each drop is the master current times a res_xhigh_po resistor, so it follows the overdrive of the devices that it protects over temperature and corner, and it needs no branch of its own.
-- Each output is a copy of MP1 and MP1C. With pc at about VDD - 1.45 V the output cascode stays in saturation for a pin voltage from 0.5 V to 1.6 V down to 2.97 V.
+- MN1 is two fingers of 20/2 um as a diode, and MN2 is sixteen such fingers (K = 8) with R1 in its source. In weak inversion the source of MN2 rises by n Vt ln K, so the current is n Vt ln 8 / R1, proportional to absolute temperature. At 1.03 uA MN1 runs at about 50 nA a square, at the edge of moderate inversion.
+- MP1 and MP2 mirror the two branches 1:1. MP1C, MP2C and the NMOS cascodes MN1C and MN2C hold the drains of the core.
+- The cascode gates come from resistors in the diode branches: RP (10 units) lies between the gate of the PMOS mirror (pg) and the gate of its cascodes (pc), and RN (8 units) between the gate of the NMOS cascodes (nc) and the gate of MN1 (ng). Each drop is the master current times res_xhigh_po units, so it rises with the current over temperature, as the saturation voltages that it must cover do.
+- Each output is a copy of MP1 and MP1C.
 
-The PMOS cascodes are 8/4 um and not 8/2 um. In the model bin of L = 2 to 4 um the pfet_g5v0d10v5 has a gate-induced drain leakage of 36 to 320 nA at the ss corner (8/2 um, gate 1 V above the drain). At 8/2 um this leakage made the output current fall by 4.9% from 0.5 V to 1.6 V at ss_hot. The bins of L = 1 um and of 4 um and longer show under 0.01 nA.
+The PMOS cascodes are 8/4 um and not 8/2 um. In the model bin of L = 2 to 4 um the pfet_g5v0d10v5 has a gate-induced drain leakage of 36 to 320 nA at the ss corner (8/2 um, gate 1 V above the drain), which made an output fall by 4.9% from 0.5 V to 1.6 V at ss_hot in the first, strong-inversion design. The bins of L = 1 um and of 4 um and longer show under 0.01 nA.
 
 | Device | W/L (um) | Fingers | Function |
 |---|---|---|---|
-| MN1 | 1/16 | 1 | diode of the beta multiplier |
-| MN2 | 1/16 | 4 | K = 4 side, source on R1 |
-| MN1C, MN2C | 8/2 | 1 | NMOS cascodes |
-| MP1, MP2 | 8/8 | 1 | PMOS mirror |
-| MP1C, MP2C | 8/4 | 1 | PMOS cascodes |
+| MN1 | 20/2 | 2 | diode of the beta multiplier |
+| MN2 | 20/2 | 16 | K = 8 side, source on R1 |
+| MN1C, MN2C | 20/1 | 2 each | NMOS cascodes |
+| MP1, MP2 | 8/8 | 1 each | PMOS mirror |
+| MP1C, MP2C | 8/4 | 1 each | PMOS cascodes |
 | MO_X, MOC_X | 8/8, 8/4 | 1 each | output source and cascode of each output X |
 | MSU | 0.42/20 | 6 in series, each well on its source | start-up pull-up, gate on ng |
-| MSS | 2/4 | 1 | start-up sense, gate on ng |
-| MSK | 2/1 | 1 | start-up kick from pg to ng |
-| R1 | res_xhigh_po 0.69/15 | 5 units in series | source resistor, 236.6 kOhm at tt |
-| RN | res_xhigh_po 0.69/15 | 8 units in series | NMOS cascode bias |
-| RP | res_xhigh_po 0.69/15 | 10 units in series | PMOS cascode bias |
+| MSS | 20/2 | 2 | start-up sense, gate on ng |
+| MSD | 1/4 | 2 | start-up diode |
+| MSK | 1/4 | 1 | start-up kick from pg to VSS |
+| R1 | res_xhigh_po 0.69/12 | 2 units in series | source resistor, 75.7 kOhm at tt |
+| RN | res_xhigh_po 0.69/12 | 8 units in series | NMOS cascode bias |
+| RP | res_xhigh_po 0.69/12 | 10 units in series | PMOS cascode bias |
 
-At tt MN1 has 1.45 V of Vgs and 0.48 V of Vdsat, MN2 has 0.25 V of Vdsat, and the PMOS mirror keeps 0.16 V (ff_cold, -40 C) to 0.42 V (ff_cold, 125 C) over its saturation voltage.
+The operating point at tt, 27 C and 3.3 V comes from `python3 benches/bias_operating_point.py tt 27 3.3` (the dc bench's deck up to its control section, with an op and the devices' values; `--res low` or `--res high` swaps the resistor corner). MN1 has 0.735 V of Vgs and 0.204 V over its saturation voltage, MN2 0.137 V, MP1 and MP2 0.147 V, and the cascodes 0.44 V (MN1C) to 1.73 V (MP1C). Over every corner, at -40, 27 and 125 C and at 2.97 and 3.63 V, the least Vds - Vdsat of the core and cascode devices is +95 mV, for MN2 at fs_hot, -40 C and 2.97 V (`python3 benches/bias_operating_point.py --margins`). The cascodes that the strong-inversion design lost at 125 C keep at least +765 mV (MN2C, sf_cold, 125 C, 2.97 V) and +1228 mV (MP1C, fs_hot, 125 C, 2.97 V), and MN1C keeps +152 mV at sf_cold and 125 C.
 
 ### Start-up
 
-Without current, ng sits at VSS. MSU, whose gate is ng, then pulls the node `start` up, and MSK conducts from pg to ng. This turns on the PMOS mirror and raises ng until MSS, whose gate is also ng, pulls `start` down and MSK turns off with a negative Vgs. Once started, the start-up draws only the current of MSU through MSS in triode, 0.01 to 0.12 uA over the corners (0.044 uA at tt) as first built, with the chain's wells on VDD. Each step now sits in its own well on its source (see the trim reference's Start-up and stability), and the cell draws 0 to 0.03 uA more (idd_ua in the table below against the first run).
-
-Without MSK the loop stays off at sf_cold after both supply ramps (settled error -100%), so the kick is needed. It recovers from the dip even without MSK, because the loop still carries 5% of its current at 1 V and does not reach its zero-current state in 10 us.
+Without current, ng sits at VSS. MSU, whose gate is ng, then pulls the node `start` up, the diode MSD holds it at a Vgs, and MSK, which mirrors half of MSD's current, pulls pg down. This turns on the PMOS mirror and raises ng until MSS, whose gate is also ng, pulls `start` down and MSK turns off. Once started, the start-up draws only the current of MSU through MSS in triode, 0.16 uA at tt. Each step of the pull-up sits in its own well on its source (see the trim reference's Start-up and stability). A kick from pg straight into ng had to pass both diode-connected cascode stacks, four thresholds in series, and left the loop off after the 10 ms ramp at tt and -40 C. tests/test_bias.py holds that the loop stays off without the kick.
 
 ### Benches
 
 | Bench | Circuit | Prints |
 |---|---|---|
-| benches/bias_dc.sp | every output into an NMOS diode of 2 fingers of 16/4 um through a 0 V sense source; IA1 moved to 0.5 V and 1.6 V by that source | model_ratio (once for each output, the current over 1 uA x ((T + 273.15)/300.15)^2), output_ua (the current of IA1, a 1:1 copy of the master current), idd_ua (the cell with its outputs), output_change_pct (IA1 from 0.5 V to 1.6 V, signed) |
+| benches/bias_dc.sp | every output into an NMOS diode of 2 fingers of 16/4 um through a 0 V sense source; IA1 moved to 0.5 V and 1.6 V by that source; the supply moved to 2.97 V and 3.63 V (alterparam and reset, so the nodesets follow it) with IA1 brought back to 1.6 V at each | model_ratio (once for each output, the current over the op-amp benches' model), output_ua (IA1, a 1:1 copy of the master current), idd_ua (the cell with its outputs), output_change_pct (IA1 from 0.5 V to 1.6 V, signed, scaled to 1.1 V), supply_change_pct (IA1 from 2.97 V to 3.63 V, signed) |
 | benches/bias_startup.sp | the same loads, supply ramped from 0 V to VDD in 1 us and in 10 ms, and a 2.97 V supply that falls to 1 V in 1 us, stays for 10 us and returns in 1 us | settled_error_pct (three times: 300 us after the fast ramp, 0.3 ms after the slow one, 300 us after the dip, against the operating point at the final supply, signed, of the worst output), overshoot_pct (greatest output current after the fast ramp over its final value) |
 
-Both decks check their operating point (every pin from 0.3 V to 1.6 V, supply current 1 to 50 uA; the start-up deck also the start-up node, the source resistor's node and the inner nodes) and quit with an error before any figure, and the start-up deck also voids a transient that stops early. A cell that does not start is not void, but prints a settled error near -100%. The overshoot is taken from the end of the fast ramp on, because during the ramp the well and junction capacitance of the outputs carries up to 2.7 uA into the loads. The slow ramp runs with a maximum step of 2 us. At 20 us, one run at tt and -40 C settled with pg 0.9 V above VDD, which no operating point of the circuit has. A run of the dc deck takes 0.6 s and one of the start-up deck 7 to 11 s.
+The op-amp benches' model of the master bias is an ideal voltage of 78.11 mV x (T/300.15 K)^0.963 across two kit units of R1's size, fed into IBIAS by a current-controlled source. `python3 benches/bias_model.py` fits it: it runs the cell at tt from -40 to 125 C in steps of 15 C, divides each output current into the voltage that it makes across R1's units, and prints the fit, whose largest error against the cell is 0.096%. Because the model's resistor is a kit unit, it follows the resistor corner as the cell does; model_ratio therefore tests the cell's law at every corner, not the resistor corner.
+
+Both decks check their operating point (every pin from 0.3 V to 1.6 V, supply current 1 to 50 uA, the start-up node, the source resistor's node and the inner nodes between the rails) and quit with an error before any figure, and the start-up deck also voids a transient that stops early. A cell that does not start is not void, but prints a settled error near -100%. Newton's op on the kit's res_xhigh_po sent inner nodes to 1e100 V and more, where a unit's expression overflows: with nodesets near the running point and clamp diodes to 0.3 V beyond the rails on the cell's inner nodes, the dc deck's corner runs at tt, -40 C, 2.97 V and at ss_hot, -40 C, 3.63 V were still void, as 4 of 200 mismatch runs of the start-up deck had been with the strong-inversion cell. The decks now clamp every node between R1's, RN's and RP's units as well. `.options gminsteps=0` was tried and dropped: source stepping then found the cell's zero-current state at -40 C (design review BT7). With the clamps, one mismatch sample of the dc deck at ff_cold (3.63 V) still found the zero-current state when the supply was altered to 2.97 V, because its nodesets were set for 3.63 V; the deck now moves the supply with alterparam and reset, which keeps the sample's mismatch (its supply change stays 0.055%, where a new draw would move the output by percent), and every run below is valid. A run of the dc deck takes under a second and one of the start-up deck 7 to 11 s.
 
 ### Figures
 
-The table comes from `signoff sim signoff/frontend_sky130.toml bias_dc --corner X --schematic --samples 0 --at temp=-40,27,125` at each corner (the corner's process, supply and passives, at the three temperatures). The output current is the same for the five outputs at each corner, so the output column is also the master current.
+The table comes from `signoff sim signoff/frontend_sky130.toml bias_dc --schematic --samples 0` (every corner, its process and passives, at -40, 27 and 125 C and at 2.97 and 3.63 V). The output current is the same for the five outputs, so the output column is also the master current. The output and model_ratio are at 2.97 V, idd_ua at 3.63 V, output_change_pct is the larger in size of the two supplies, and supply_change_pct is from 2.97 V to 3.63 V.
 
-| Corner | T (C) | Output (uA) | model_ratio | idd_ua | output_change_pct |
-|---|---|---|---|---|---|
-| tt | -40 | 0.690 | 1.143 | 4.91 | -0.011 |
-| tt | 27 | 1.025 | 1.025 | 7.23 | -0.006 |
-| tt | 125 | 1.659 | 0.943 | 11.65 | -0.004 |
-| ss_hot | -40 | 0.554 | 0.918 | 3.90 | -0.013 |
-| ss_hot | 27 | 0.819 | 0.819 | 5.75 | -0.007 |
-| ss_hot | 125 | 1.309 | 0.744 | 9.18 | -0.005 |
-| ff_cold | -40 | 0.904 | 1.498 | 6.48 | -0.010 |
-| ff_cold | 27 | 1.352 | 1.352 | 9.56 | -0.006 |
-| ff_cold | 125 | 2.210 | 1.256 | 15.53 | -0.004 |
-| sf_cold | -40 | 0.954 | 1.582 | 6.70 | -0.009 |
-| sf_cold | 27 | 1.425 | 1.425 | 9.99 | -0.006 |
-| sf_cold | 125 | 2.057 | 1.169 | 14.39 | -0.005 |
-| fs_hot | -40 | 0.524 | 0.868 | 3.82 | -0.016 |
-| fs_hot | 27 | 0.775 | 0.775 | 5.54 | -0.008 |
-| fs_hot | 125 | 1.246 | 0.708 | 8.80 | -0.004 |
+| Corner | T (C) | Output (uA) | model_ratio | idd_ua at 3.63 V | output_change_pct | supply_change_pct |
+|---|---|---|---|---|---|---|
+| tt | -40 | 0.808 | 0.9987 | 5.91 | -0.0153 | 0.047 |
+| tt | 27 | 1.032 | 1.0004 | 7.45 | -0.0109 | 0.032 |
+| tt | 125 | 1.354 | 0.9991 | 9.69 | -0.0089 | 0.022 |
+| ss_hot | -40 | 0.704 | 1.0002 | 5.15 | -0.0147 | 0.049 |
+| ss_hot | 27 | 0.899 | 1.0021 | 6.49 | -0.0102 | 0.033 |
+| ss_hot | 125 | 1.179 | 1.0005 | 8.44 | -0.0081 | 0.023 |
+| ff_cold | -40 | 0.949 | 0.9967 | 6.94 | -0.0164 | 0.045 |
+| ff_cold | 27 | 1.212 | 0.9984 | 8.74 | -0.0121 | 0.031 |
+| ff_cold | 125 | 1.591 | 0.9975 | 11.37 | -0.0102 | 0.023 |
+| sf_cold | -40 | 0.949 | 0.9974 | 6.89 | -0.0170 | 0.043 |
+| sf_cold | 27 | 1.212 | 0.9989 | 8.71 | -0.0127 | 0.030 |
+| sf_cold | 125 | 1.591 | 0.9978 | 11.34 | -0.0107 | 0.023 |
+| fs_hot | -40 | 0.703 | 0.9989 | 5.18 | -0.0144 | 0.054 |
+| fs_hot | 27 | 0.899 | 1.0014 | 6.52 | -0.0099 | 0.035 |
+| fs_hot | 125 | 1.179 | 1.0002 | 8.47 | -0.0079 | 0.023 |
 
-With 40 mismatch samples at each corner (`signoff sim signoff/frontend_sky130.toml bias_dc --corner X --schematic --samples 40`) the outputs span 0.916 to 1.161 of the model at tt and the supply current 6.55 to 8.09 uA; every run is valid. The start-up deck with 40 samples at each corner starts and settles in every valid run, but 4 of its 200 runs are void (1 at tt, 2 at ff_cold, 1 at fs_hot): its op at the final supply goes through gmin stepping, where a resistor unit's expression overflows and prints an error line, as the trim reference's op did. The deck also refuses an op with the start-up node above 0.2 V, the source resistor's node outside 50 to 600 mV or an inner node outside the rails; no valid run was refused that way. Three attempts to read its references from a settled transient, as the trim reference's decks do, did not remove the void runs (design review BT7).
+The output rises 1.31 times from 27 C to 125 C and falls to 0.78 of its room value at -40 C at every corner, and the resistor corner moves it by about 15% (0.90 uA at the hot corners with res high, 1.21 uA at the cold ones with res low, at 27 C). The model holds the cell to 0.997 to 1.002 everywhere. The supply current of the cell with its outputs is 7.39 uA at tt (row bias_idd_tt, at most 8) and at most 11.37 uA, at ff_cold, 125 C and 3.63 V (row bias_idd, at most 15). At ss with res low, 125 C and 3.63 V, a crossing that no corner carries, the cell gives 1.590 uA and draws 11.31 uA (`python3 benches/bias_operating_point.py ss_hot 125 3.63 --res low`).
 
-### Rows and windows
+With 40 mismatch samples at each corner (`signoff sim signoff/frontend_sky130.toml bias_dc --corner X --schematic --samples 40`, and the same for bias_startup; the samples run at the corner's own temperature and supply) every one of the 205 runs of each deck is valid. model_ratio spans 0.921 to 1.057 at tt and 0.905 to 1.061 over all corners (ff_cold), the supply current 6.97 to 7.71 uA at tt and at most 8.78 uA (fs_hot), the output change -0.019% to -0.007% and the supply change 0.020% to 0.057%. Every sample starts: the settled error is within -0.058% and +0.048% (sf_cold), and the overshoot after the fast ramp at most 2.60% (sf_cold).
 
-The op-amp was characterised with the bias model 1 uA x (T/300.15 K)^2 (doc/opamp.md). The cell's current follows that model only at tt, for two reasons of the kit's models:
-
-- The res_xhigh_po corners move the sheet resistance by 15% (2000 +- 300 Ohm/sq), and the current goes as 1/R^2, so res high gives 0.76 and res low 1.39 of the tt current. The hot corners have res high and the cold corners res low.
-- In ngspice the resistor body of the kit is a behavioural resistor (its value is an expression of the voltage across it), and its tc1 of -2.47e-3 /K does not act: a unit of 0.69/20 um measures 63.085 kOhm at -40 C, 63.090 kOhm at 27 C and 63.058 kOhm at 125 C (tests/test_spice.py). The current therefore follows 1/mobility alone, about T^1.5.
-
-Both contradict the architecture's bias section, which expects res_xhigh_po to fall 11% from 27 C to 125 C and the kit's high-resistance corner to move a unit by under 1%. At the five corners the master current spans 0.78 to 1.42 uA, narrower than the model's 0.60 to 1.76 uA, because the resistor corner works against the temperature.
-
-The rows therefore hold the cell's current inside the range over which the op-amp's rows are shown to hold at each corner, and tests/test_opamp_bias_window.py runs the op-amp's dc and loop benches at both ends of each window:
-
-| Row | Corners | Window (ratio to the model) | Op-amp at the ends | Cell |
-|---|---|---|---|---|
-| bias_ratio_tt | tt | 0.85 to 1.15 | under 24 uA at 1.15, at least 1.4 MHz at 0.85 | 1.025 |
-| bias_ratio_hot | ss_hot, fs_hot | 0.65 to 1.15 | under 44 uA at 1.15, 1.49 MHz and 74 degrees at 0.65 | 0.744, 0.708 |
-| bias_ratio_cold | ff_cold, sf_cold | 0.9 to 1.65 | 1.14 MHz at 0.9, 20 uA and 73 degrees at 1.65 | 1.352, 1.425 |
-
-The supply current of the cell with its five outputs is 7.23 uA at tt and 9.18 uA at ss_hot (rows bias_idd_tt at most 8 and bias_idd at most 15, the budget table). The start-up rows (settled_error_pct within 2%, overshoot_pct at most 10%) and the output-resistance row hold at every corner and at -40, 27 and 125 C: the worst settled error is -0.016%, the worst overshoot 0.032% and the worst output change -0.016%.
-
-Outside the five corners the windows do not hold. At ff and 125 C the cell gives 2.21 uA (1.256 of the model), with which the op-amp draws 48.3 uA, and at sf, 2.97 V and 125 C the op-amp's gain falls to 70.4 dB even with the cell's 1.169. Both are listed as project:miss:opamp-hot-crossings with their case in tests/test_opamp_bias_window.py, for the corner-crossing study. The total supply current of the front end at ss_hot and fs_hot against 200 uA is a goal of the configuration (doc/bias.md, Supply budget).
+The start-up rows hold at every corner at -40, 27 and 125 C (same runs): the worst settled error is -0.055% (ss_hot, -40 C) against +-2%, and the overshoot after the fast ramp is at most 8.13% at ss_hot and -40 C against the 10% row bias_ringing (5.29% at fs_hot, 3.90% at tt, both at -40 C; under 0.03% at 27 and 125 C). This is the narrowest margin of the cell. The planted fault bias_kick_removed (no MSK) must fail bias_startup in `signoff run`.
 
 ### Hand calculation
 
-tests/test_bias.py compares output_ua at tt (1.025 uA) with the square law. From MN1 as a diode alone, its beta comes from the square root of the current at 0.25 uA and 1 uA (1.106 V and 1.435 V), and R1 alone measures 236.6 kOhm. Without the body effect the square law gives 1.94 uA, 89% too high, and that case stays in the file as a strict xfail. The source of MN2 sits 0.24 V above its body, which raises its threshold by about 0.09 V against 0.24 V of IR. With the threshold shift read from the model at 0.1 to 0.4 V of source lift, the same law gives 1.018 uA, 0.7% from the bench.
+tests/test_bias.py compares output_ua at tt with two routes. The core alone (MN1 and MN2 with R1, with MN2's drain current forced equal to MN1's in a dc sweep) balances at the bench's current within 3%. The weak-inversion law Vt ln 8 / R1 gives 0.71 uA against the simulated 1.03 uA: MN1 runs at about 50 nA a square, at the edge of moderate inversion, where the source of MN2 rises by 78 mV, not by Vt ln 8 = 54 mV. That case stays in the file as a strict xfail, listed as project:miss:bias-weak-inversion-law.
 
 ## Trim reference
 
-The trim reference (cells/sky130/trimref.spice, written by cells/sky130/trimref.py) gives the trim DAC its unit current. It adds a PTAT current from its own beta multiplier to a CTAT current Vgs/R. Both currents are set by res_xhigh_po_0p69 units of L = 20.005 um, the unit of Rf, so I x Rf depends on the two voltages alone and tracks Rf over process and temperature. The master bias cannot give the PTAT share, because its strong-inversion current grows as 1/(mobility x R).
+The trim reference (cells/sky130/trimref.spice, written by cells/sky130/trimref.py) gives the trim DAC its unit current. It adds a PTAT current from its own beta multiplier to a CTAT current Vgs/R. Both currents are set by res_xhigh_po_0p69 units of L = 20.005 um, the unit of Rf, so I x Rf depends on the two voltages alone and tracks Rf over process and temperature. The master bias's PTAT current alone would make I x R rise with temperature (1.31 times from 27 C to 125 C), so the reference sums a PTAT share of its own with a CTAT one.
 
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 3.3 V +-10% |
 | IOUT | current out | cascoded PMOS output, 0.72 uA at tt, sourced into the DAC |
 
-IOUT is 0.72 uA at tt, and the DAC scales it down to its unit. A step of 0.25 mV with Rf = 1 MOhm and G1 = 50 needs about 6 nA a unit, about 1/115 of IOUT. We run the reference at the larger current so that leakage at 125 C and the mirrors' offsets stay small against it.
+IOUT is 0.72 uA at tt, and the DAC scales it down to its unit. A step of 0.25 mV with Rf = 1 MOhm and G1 = 50 needs about 6 nA a unit, about 1/115 of IOUT. The reference runs at the larger current so that leakage at 125 C and the mirrors' offsets stay small against it.
 
 ### Circuit
 
@@ -150,7 +134,7 @@ The cell draws 2.75 uA at tt and 2.67 uA at ss_hot (at most 3.71 uA, at ff_cold 
 
 ### Weights
 
-I x R of the PTAT share rises as T (70 to 119 mV across RP from -40 to 125 C at tt), and MNC1's Vgs falls by 1.5 mV/K. We first summed the two with half of I_C (MPOC of 1 finger against 2, RC of 20 units), which left I x R rising from 117 to 139 mV. Over -40 to 125 C the PTAT part rose by 0.286 mV/K and the CTAT part fell by 0.153 mV/K, so the CTAT share had to grow by 1.87 times. We took the whole of I_C (MPOC of 2 fingers) and 21 units in RC (1.90 times). At the output the PTAT share is then about 0.57 of the CTAT one. This differs from the 1.10 of the architecture's candidate, because MNC1 runs in weak inversion, where its Vgs falls faster than in that candidate. The remaining slope at tt is +0.97% from -40 to 125 C (182.1 to 183.8 mV), so 22 units would flatten it slightly more.
+I x R of the PTAT share rises as T (70 to 119 mV across RP from -40 to 125 C at tt), and MNC1's Vgs falls by 1.5 mV/K. The first design summed the two with half of I_C (MPOC of 1 finger against 2, RC of 20 units), which left I x R rising from 117 to 139 mV. Over -40 to 125 C the PTAT part rose by 0.286 mV/K and the CTAT part fell by 0.153 mV/K, so the CTAT share had to grow by 1.87 times. The design takes the whole of I_C (MPOC of 2 fingers) and 21 units in RC (1.90 times). At the output the PTAT share is then about 0.57 of the CTAT one. This differs from the 1.10 of the architecture's candidate, because MNC1 runs in weak inversion, where its Vgs falls faster than in that candidate. The remaining slope at tt is +0.97% from -40 to 125 C (182.1 to 183.8 mV), so 22 units would flatten it slightly more.
 
 The hand value a n Vt ln K / RP + b Vgs / RC, with n and Vgs read from single devices, gives 203 mV, 11% above the simulated 182.7 mV. MP1 is in moderate inversion at 70 nA a finger (n = 1.89 at its current density, 1.78 at the geometric mean of the two sides), while the circuit's own drop across RP corresponds to n = 1.65. tests/test_trimref.py keeps that comparison as an expected failure.
 
@@ -196,4 +180,4 @@ When the dipped supply comes back from 1 V to 2.97 V in 1 us, the output rises t
 
 ## Supply budget
 
-The configuration's goal supply_total_ua adds three op-amps at their worst supply current over the corners (37.6 uA at fs_hot), the master bias (9.18 uA at ss_hot), the trim reference (3.08 uA at its worst corner, ff_cold) and the budget table's ss_hot figures for the blocks that are not built yet (window comparator 26 uA, current sensor 22 uA, trim DAC 3 uA). It comes to 176 uA against 200 uA in `signoff run signoff/frontend_sky130.toml`. With the cell's own current the op-amps draw less at the hot corners than their rows assume (0.744 and 0.708 of the model at ss_hot and fs_hot), so the real total is lower.
+The configuration's goal supply_total_ua adds three op-amps at their worst supply current over the rows (opamp_idd_hot, 31.70 uA at ff_cold, 125 C and 3.63 V), the master bias at its worst point (bias_idd, 11.37 uA at ff_cold, 125 C and 3.63 V), the trim reference (trimref_idd) and 51 uA for the blocks that are not built yet (window comparator 26 uA, current sensor 22 uA, trim DAC 3 uA, from the budget table's ss_hot column). `signoff run signoff/frontend_sky130.toml` prints it against 200 uA.

@@ -7,19 +7,21 @@ A1, A2 and A3 of the front end are one design, `opamp` in cells/sky130/opamp.spi
 The amplifier is two-stage and Miller compensated:
 
 - The input pair (MN1A, MN1B) is NMOS, because an HV PMOS pair cannot take 2.1 V of common mode at 2.97 V. Each device is 8 fingers of 20/4 um (640 um2 of gate) in weak inversion.
-- The tail is cascoded (MT1, MT2) and carries 8 uA at tt. Its cascode gate comes from a self-cascode pair (MB5, MB6), which sets the drain of MT1 about 0.1 V above its saturation voltage, so the tail still fits under an input common mode of 1.2 V.
-- The first stage is a folded cascode. PMOS sources (MP1A, MP1B, 7 uA each) feed the fold nodes, and PMOS cascodes (MP2A, MP2B) carry 3 uA into a Monticelli summing circuit: a floating current source (MPFA, MNFA) in the left branch, the class-AB control pair (MPAB, MNAB) in the right branch, and an NMOS cascode mirror (MN2A, MN2B, MN3A, MN3B) under both.
-- The output stage is class AB (MPO, MNO). The translinear loops MB13 to MB15 and MB16 to MB18 set the quiescent current, 3.0 uA at tt.
+- The tail is cascoded (MT1, MT2) and carries 7.8 uA at tt. Its cascode gate comes from a self-cascode pair (MB5, MB6), which sets the drain of MT1 about 0.1 V above its saturation voltage, so the tail still fits under an input common mode of 1.2 V.
+- The first stage is a folded cascode. PMOS sources (MP1A, MP1B, 12 fingers of 20/20 um, 6.1 uA each at tt) feed the fold nodes, and PMOS cascodes (MP2A, MP2B) carry 2.2 uA into a Monticelli summing circuit: a floating current source (MPFA, MNFA) in the left branch, the class-AB control pair (MPAB, MNAB) in the right branch, and an NMOS cascode mirror (MN2A, MN2B, MN3A, MN3B) under both.
+- The output stage is class AB (MPO, and MNO of 5/2 um). The translinear loops MB13 to MB15 and MB16 to MB18 set the quiescent current, 3.2 uA at tt. MNO and its loop's diode MB15 are 2 um long, which lifts gate_n to 0.88 V at tt and 0.75 V at sf_cold, 125 C and 2.97 V, so that the mirror cascode MN2B stays in saturation there.
 - The compensation is cascoded Miller. MC1 connects OUT to the source of the PMOS cascode (fold_b) and MC2 connects OUT to the source of the NMOS cascode (mirror_b). These are low-impedance nodes, so there is no right-half-plane zero and no nulling resistor.
 
-The bias current enters at IBIAS into the diode MB1 (1 uA at tt). Every other current is mirrored from it in units of 0.5 uA a finger. The PMOS cascode bias (MB11, MB12) and the mirror cascode bias (MB8, MB9) are self-cascode pairs as well, so the voltage across MP1 and MN3 follows their saturation voltage over the corners.
+The bias current enters at IBIAS into the diode MB1 (1.03 uA at tt, from the master bias). Every other current is mirrored from it in units of 0.5 uA a finger. The PMOS cascode bias (MB11, MB12) and the mirror cascode bias (MB8, MB9) are self-cascode pairs as well, so the voltage across MP1 and MN3 follows their saturation voltage over the corners.
 
 | Port | Function |
 |---|---|
 | VDD, VSS | supply |
 | INP, INN | non-inverting and inverting inputs |
 | OUT | output |
-| IBIAS | bias current in, 1 uA at tt, into a diode to VSS |
+| IBIAS | bias current in, 1.03 uA at tt, into a diode to VSS |
+
+A3 holds OUT at 0.4 V only in its gain-2 network, where its inputs sit near 1.3 V. As a unity follower at 0.4 V its NMOS pair runs out of common mode (the input range starts near 1.2 V), so no mode of the front end may use it that way.
 
 ## Devices and operating point
 
@@ -27,58 +29,58 @@ The table is the operating point at tt in the servo of benches/opamp_dc.sp (OUT 
 
 | Device | W/L (um) | Fingers | Current (uA) | Vgs (V) | Vds (V) | Vds - Vdsat (V) | gm/Id (1/V) |
 |---|---|---|---|---|---|---|---|
-| MB1 | 16/4 | 2 | 1.00 | 0.780 | 0.780 | +0.719 | 18.1 |
-| MB2 | 16/4 | 2 | 1.02 | 0.780 | 2.118 | +2.057 | 18.1 |
-| MB3 | 16/16 | 2 | 1.02 | 1.182 | 1.182 | +1.025 | 10.9 |
-| MT1 | 16/4 | 16 | 7.56 | 0.780 | 0.150 | +0.089 | 18.0 |
-| MT2 | 10/1 | 8 | 7.56 | 0.828 | 0.494 | +0.439 | 19.2 |
-| MB4 | 16/16 | 1 | 0.52 | 1.182 | 2.322 | +2.165 | 10.7 |
-| MB5 | 10/1 | 1 | 0.52 | 0.805 | 0.805 | +0.755 | 19.3 |
-| MB6 | 2/6 | 1 | 0.52 | 0.978 | 0.174 | +0.011 | 8.6 |
-| MB7 | 16/16 | 1 | 0.52 | 1.182 | 2.135 | +1.978 | 10.7 |
-| MB8 | 5/1 | 1 | 0.52 | 0.875 | 0.875 | +0.818 | 19.2 |
-| MB9 | 1/10 | 1 | 0.52 | 1.165 | 0.290 | +0.009 | 4.7 |
-| MB10 | 16/4 | 1 | 0.51 | 0.780 | 1.902 | +1.841 | 18.1 |
-| MB11 | 10/1 | 1 | 0.51 | 1.091 | 1.091 | +1.024 | 19.7 |
-| MB12 | 1/6 | 1 | 0.51 | 1.398 | 0.307 | -0.085 | 3.4 |
-| MN1A | 20/4 | 8 | 3.78 | 1.005 | 2.398 | +2.337 | 19.7 |
-| MN1B | 20/4 | 8 | 3.78 | 1.005 | 2.398 | +2.337 | 19.7 |
-| MP1A | 16/16 | 14 | 6.89 | 1.182 | 0.258 | +0.101 | 10.9 |
-| MP1B | 16/16 | 14 | 6.89 | 1.182 | 0.258 | +0.101 | 10.9 |
-| MP2A | 10/1 | 2 | 3.10 | 1.140 | 0.610 | +0.515 | 16.9 |
-| MP2B | 10/1 | 2 | 3.10 | 1.140 | 0.638 | +0.543 | 16.9 |
-| MPFA | 5/0.5 | 3 | 3.10 | 1.124 | 1.451 | +1.374 | 17.7 |
-| MNFA | 2/0.5 | 3 | 0.00 | 0.634 | 1.451 | +1.406 | 19.3 |
-| MPAB | 5/0.5 | 3 | 1.83 | 1.095 | 1.670 | +1.603 | 18.8 |
-| MNAB | 2/0.5 | 3 | 1.27 | 0.881 | 1.670 | +1.621 | 18.3 |
-| MN2A | 5/1 | 2 | 3.10 | 0.920 | 0.736 | +0.658 | 17.3 |
-| MN2B | 5/1 | 2 | 3.10 | 0.920 | 0.489 | +0.411 | 17.3 |
-| MN3A | 8/10 | 2 | 3.10 | 0.981 | 0.245 | +0.073 | 8.7 |
-| MN3B | 8/10 | 2 | 3.10 | 0.981 | 0.245 | +0.072 | 8.7 |
-| MB13 | 16/16 | 1 | 0.52 | 1.182 | 1.685 | +1.528 | 10.8 |
-| MB14 | 2/0.5 | 1 | 0.52 | 0.911 | 0.911 | +0.858 | 18.3 |
-| MB15 | 5/0.5 | 1 | 0.52 | 0.704 | 0.704 | +0.658 | 17.8 |
-| MB16 | 16/4 | 1 | 0.50 | 0.780 | 1.308 | +1.247 | 18.1 |
-| MB17 | 5/0.5 | 1 | 0.50 | 1.099 | 1.099 | +1.034 | 19.2 |
-| MB18 | 5/0.5 | 1 | 0.50 | 0.892 | 0.892 | +0.832 | 17.9 |
-| MPO | 5/0.5 | 4 | 3.05 | 0.896 | 1.650 | +1.586 | 17.3 |
-| MNO | 5/0.5 | 2 | 3.05 | 0.734 | 1.650 | +1.601 | 17.2 |
-| MC1 | 20/16 | 4 | capacitor | +1.392 (gate to well) | | | |
-| MC2 | 20/16 | 4 | capacitor | -1.405 (gate to well) | | | |
+| MB1 | 16/4 | 2 | 1.03 | 0.782 | 0.782 | +0.720 | 18.1 |
+| MB2 | 16/4 | 2 | 1.05 | 0.782 | 2.115 | +2.053 | 18.0 |
+| MB3 | 20/20 | 2 | 1.05 | 1.185 | 1.185 | +1.026 | 10.7 |
+| MT1 | 16/4 | 16 | 7.81 | 0.782 | 0.151 | +0.090 | 18.0 |
+| MT2 | 10/1 | 8 | 7.81 | 0.830 | 0.492 | +0.436 | 19.2 |
+| MB4 | 20/20 | 1 | 0.54 | 1.185 | 2.319 | +2.159 | 10.6 |
+| MB5 | 10/1 | 1 | 0.54 | 0.807 | 0.807 | +0.757 | 19.3 |
+| MB6 | 2/6 | 1 | 0.54 | 0.981 | 0.175 | +0.010 | 8.5 |
+| MB7 | 20/20 | 1 | 0.54 | 1.185 | 2.129 | +1.970 | 10.6 |
+| MB8 | 5/1 | 1 | 0.54 | 0.878 | 0.878 | +0.820 | 19.1 |
+| MB9 | 1/10 | 1 | 0.54 | 1.171 | 0.293 | +0.009 | 4.7 |
+| MB10 | 16/4 | 1 | 0.52 | 0.782 | 1.895 | +1.833 | 18.1 |
+| MB11 | 10/1 | 1 | 0.52 | 1.093 | 1.093 | +1.026 | 19.6 |
+| MB12 | 1/6 | 1 | 0.52 | 1.405 | 0.312 | -0.087 | 3.4 |
+| MN1A | 20/4 | 8 | 3.90 | 1.007 | 2.378 | +2.317 | 19.7 |
+| MN1B | 20/4 | 8 | 3.90 | 1.007 | 2.378 | +2.316 | 19.7 |
+| MP1A | 20/20 | 12 | 6.10 | 1.185 | 0.279 | +0.120 | 10.8 |
+| MP1B | 20/20 | 12 | 6.10 | 1.185 | 0.279 | +0.120 | 10.8 |
+| MP2A | 10/1 | 2 | 2.20 | 1.126 | 0.610 | +0.526 | 18.0 |
+| MP2B | 10/1 | 2 | 2.20 | 1.126 | 0.620 | +0.536 | 18.0 |
+| MPFA | 5/0.5 | 3 | 2.08 | 1.106 | 1.467 | +1.397 | 18.6 |
+| MNFA | 2/0.5 | 3 | 0.12 | 0.800 | 1.467 | +1.421 | 19.2 |
+| MPAB | 5/0.5 | 3 | 1.70 | 1.096 | 1.519 | +1.453 | 19.0 |
+| MNAB | 2/0.5 | 3 | 0.50 | 0.862 | 1.519 | +1.472 | 18.9 |
+| MN2A | 5/1 | 2 | 2.20 | 0.907 | 0.680 | +0.610 | 18.2 |
+| MN2B | 5/1 | 2 | 2.20 | 0.907 | 0.618 | +0.547 | 18.2 |
+| MN3A | 8/10 | 2 | 2.20 | 0.944 | 0.264 | +0.117 | 10.2 |
+| MN3B | 8/10 | 2 | 2.20 | 0.944 | 0.264 | +0.117 | 10.2 |
+| MB13 | 20/20 | 1 | 0.53 | 1.185 | 1.556 | +1.397 | 10.7 |
+| MB14 | 2/0.5 | 1 | 0.53 | 0.932 | 0.932 | +0.879 | 18.4 |
+| MB15 | 5/2 | 1 | 0.53 | 0.812 | 0.812 | +0.744 | 17.4 |
+| MB16 | 16/4 | 1 | 0.52 | 0.782 | 1.305 | +1.243 | 18.1 |
+| MB17 | 5/0.5 | 1 | 0.52 | 1.101 | 1.101 | +1.035 | 19.1 |
+| MB18 | 5/0.5 | 1 | 0.52 | 0.894 | 0.894 | +0.834 | 17.9 |
+| MPO | 5/0.5 | 4 | 3.21 | 0.899 | 1.650 | +1.585 | 17.2 |
+| MNO | 5/2 | 2 | 3.21 | 0.882 | 1.650 | +1.550 | 14.0 |
+| MC1 | 20/16 | 5 | capacitor | +1.371 (gate to well) | | | |
+| MC2 | 20/16 | 4 | capacitor | -1.386 (gate to well) | | | |
 
-The narrowest margins over the corners at input common modes of 1.2 V, VDD/2 and VDD - 0.9 V (`python3 benches/opamp_operating_point.py CORNER COMMON` at every corner) are 0.05 V for MP2A at fs_hot and for MP1A and MP1B at sf_cold, and 0.055 V for MP1A at ff_cold. MT2 keeps 0.06 V at an input common mode of 1.2 V at fs_hot. At fs_hot the output PMOS needs only 0.67 V of gate drive, which leaves about 0.64 V for MP1 and MP2 together. The headroom under the PMOS output gate is the tightest constraint of the design.
+`python3 benches/opamp_operating_point.py CORNER COMMON` at every corner and at input common modes of 1.2 V, VDD/2 and VDD - 0.9 V gives a least margin (Vds - Vdsat, leaving out the triode halves) of 0.076 V for MT1 at ff_cold and 1.2 V, and 0.077 V for MP1A and MP1B at sf_cold; MT2 keeps 0.097 V at fs_hot and 1.2 V. With `--temp 125 --vdd 2.97` at sf_cold, MN2B keeps 0.242 V and MN3B 0.178 V (`python3 benches/opamp_operating_point.py sf_cold --temp 125 --vdd 2.97`).
 
-The quiescent output current spreads from 1.4 uA (sf_cold) to 6.5 uA (fs_hot), because the two translinear loops track NMOS and PMOS separately. The phase margin holds at both ends, and the supply current at fs_hot stays 6.4 uA under the 44 uA row.
+The quiescent output current (MPO's row) spreads from 2.02 uA (sf_cold) to 4.93 uA (fs_hot) at the five corners, and from 1.73 uA (fs_hot models, -40 C, 2.97 V) to 6.70 uA (ff_cold models, 125 C, 3.63 V) with `--temp` and `--vdd` at the crossings, because the two translinear loops track NMOS and PMOS separately and the bias rises with temperature. The phase margin holds at both ends.
 
 ## Miller capacitors
 
-Each Miller capacitor is one pfet_g5v0d10v5 of four fingers of 20/16 um (1280 um2), with its gate on the inner node and its source, drain and well on OUT, so the well's junction capacitance loads the output and not the inner node. We ran the C-V curve of one finger at tt (ac at 1 kHz from the gate, -3 to +3 V in 0.1 V steps). Its depletion minimum is 0.95 fF/um2 at -0.5 V, it is 2.58 fF/um2 at -1.5 V and 2.79 fF/um2 at +1.5 V, and its maximum is 2.87 fF/um2. Each capacitor is therefore 1.22 pF at the dip and up to 3.7 pF.
+Each Miller capacitor is a pfet_g5v0d10v5 of 20/16 um fingers, MC1 of five (1600 um2) and MC2 of four (1280 um2), with its gate on the inner node and its source, drain and well on OUT, so the well's junction capacitance loads the output and not the inner node. `python3 benches/studies/run_mos_cv.py` runs the C-V curve of one finger at tt (ac at 1 kHz from the gate, -3 to +3 V in 0.1 V steps, tests/test_mos_cv.py). Its depletion minimum is 0.955 fF/um2 at -0.5 V, it is 2.58 fF/um2 at -1.5 V and 2.79 fF/um2 at +1.5 V, and its maximum is 2.87 fF/um2, 2.3% under the oxide's 2.94 fF/um2 (toxe of 11.75 nm in the kit's model).
 
-At the operating point of the table MC1 sits at +1.39 V (3.56 pF) and MC2 at -1.41 V (3.18 pF). MC1 stays in accumulation for every output below VDD - 0.8 V. MC2 reaches its dip only with OUT near 0.75 V, which unity feedback never reaches, because the input common mode cannot fall below 1.2 V. With OUT at 1.2 V (the 1.2 V column of the loop bench) MC2 sits at -0.95 V, about 1.6 fF/um2, the gain-bandwidth rises to 2.0 MHz at tt and the phase margin is still 72.7 to 74.1 degrees over the three common modes. We sized both capacitors so that the lowest of these margins stays above 65 degrees and the gain-bandwidth at ff_cold, where both capacitors are near their maximum, stays above 1.2 MHz. The case of A3 with OUT near 0.75 V, where MC2 is at its dip, runs with the stage-2 feedback factor of 1/3 and is left to the stage-2 bench.
+At the operating point of the table MC1 sits at +1.37 V and MC2 at -1.39 V; tests/test_opamp.py reads them at those voltages as 4.45 pF and 3.14 pF. MC1 stays in accumulation for every output below VDD - 0.8 V. MC2 reaches its dip only with OUT near 0.75 V, which unity feedback never reaches, because the input common mode cannot fall below 1.2 V. The case of A3 with OUT near 0.75 V, where MC2 is at its dip, runs with the stage-2 feedback factor of 1/3 and is left to the stage-2 bench. MC1 has five fingers because with four the least margin over 40 mismatch samples at sf_cold was 59.7 degrees against 64.9 with five (`python3 benches/studies/run_opamp_variant.py mc1_four_fingers opamp_ac --corner sf_cold --samples 40`).
 
 ## Benches
 
-The bias of every bench is an ideal source of 1 uA x ((T + 273.15)/300.15)^2, which follows the master bias (1/(mobility x R^2), 0.60 of its room-temperature value at -40 C and 1.76 at 125 C). It is fed from the supply outside the current sense, so idd_ua is the amplifier's own. OUT carries 10 pF and 80 kOhm returned to VDD/2 (R4 of four 20 kOhm units).
+The bias of every bench is the master bias's model: an ideal voltage of 78.11 mV x (T/300.15 K)^0.963 across two kit units of the master bias's R1 (res_xhigh_po 0.69/12 um), whose current a current-controlled source feeds into IBIAS from the supply outside the current sense, so idd_ua is the amplifier's own. `python3 benches/bias_model.py` fits the law to the cell from -40 to 125 C (largest error 0.096%), and the model follows the resistor corner as the cell does (doc/bias.md). OUT carries 10 pF and R4 as the stage-2 network draws it: four res_xhigh_po units of 5.73 x 60 um (about 21 kOhm each) in series, returned to VDD/2. Diodes to 0.3 V beyond the rails hold the nodes between the load's units: without them Newton's op reached a false state with OUT 3.8 V off and milliamperes of supply in the review's runs.
 
 | Bench | Circuit | Prints |
 |---|---|---|
@@ -87,31 +89,56 @@ The bias of every bench is an ideal source of 1 uA x ((T + 273.15)/300.15)^2, wh
 | benches/opamp_range.sp | the servo holds OUT at 0.4 V and at VDD - 0.4 V | range_loop_gain_db, the open-loop gain less 9.54 dB (A3's feedback factor of 1/3) |
 | benches/opamp_noise.sp | unity feedback, .noise from 1 Hz to 1 kHz | vn_uvrms, referred to the input |
 
-Each deck checks its operating point before it prints a figure (servo not railed, OUT within 1 mV of its target or within 5 mV of INP, supply current between 5 and 200 uA, IBIAS between 0.3 and 1.6 V in the dc bench), and quits with an error otherwise. The loop bench also requires a loop gain of at least 100 at 10 Hz lagging by less than 90 degrees, so a loop closed with the wrong sign cannot print a margin. The rules are those of benches/README.md.
+Each deck checks its operating point before it prints a figure (servo not railed, OUT within 1 mV of its target or within 5 mV of INP, supply current between 5 and 200 uA, IBIAS between 0.3 and 1.6 V in the dc bench, every inner node of the cell and every node of the load within 0.1 V of the rails), and quits with an error otherwise. tests/test_opamp.py gives each deck a false state (a supply current in milliamperes, an inner node below the rail, a load node far outside the rails) and each run is void. The loop bench also requires a loop gain of at least 100 at 10 Hz lagging by less than 90 degrees, so a loop closed with the wrong sign cannot print a margin. The rules are those of benches/README.md.
 
 ## Figures over corners
 
-From `signoff run signoff/frontend_sky130.toml` on the schematic (items ROW/schematic), with the rows of that configuration. The ranges are over the common modes of each bench, and for the range row over both ends and both supplies (2.97 V and 3.63 V).
+From `signoff sim signoff/frontend_sky130.toml opamp_dc opamp_ac opamp_range opamp_noise --corner X --schematic --samples 40` at each corner (the corner's own point and the rows' `at` points; the same figures as the items ROW/schematic of `signoff run signoff/frontend_sky130.toml`). The ranges are over the common modes of each bench, and for the range row over both ends and both supplies (2.97 V and 3.63 V).
 
 | Corner | DC gain (dB) | GBW (MHz) | PM (deg) | CMRR at VDD/2, 1.2 V (dB) | PSRR (dB) | idd (uA) | Range loop gain (dB) | Noise (uVrms) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 93.5 to 93.8 | 1.67 to 2.04 | 72.7 to 74.1 | 120.0, 114.0 | 109.6 | 20.4 | 92.3 to 97.0 | 4.23 |
-| ss_hot | 88.2 to 88.4 | 2.34 to 2.70 | 68.7 to 71.8 | 114.9, 108.9 | 103.0 | 35.1 | 90.1 to 93.2 | 4.55 |
-| ff_cold | 91.8 to 92.2 | 1.27 to 1.60 | 74.2 to 74.8 | 121.2, 114.8 | 108.6 | 13.0 | 88.0 to 97.8 | 4.00 |
-| sf_cold | 87.5 to 87.8 | 1.28 to 1.81 | 70.2 to 74.4 | 118.6, 114.8 | 109.2 | 11.6 | 88.5 to 100.2 | 4.01 |
-| fs_hot | 91.1 to 91.6 | 2.21 to 2.45 | 71.7 to 73.6 | 117.7, 107.9 | 104.0 | 37.6 | 88.0 to 92.0 | 4.53 |
+| tt | 102.4 to 102.8 | 1.54 to 1.93 | 71.9 to 74.0 | 138.6, 130.8 | 117.8 | 19.1 | 96.3 to 105.1 | 4.03 |
+| ss_hot | 99.5 to 99.7 | 1.40 to 1.65 | 71.5 to 73.3 | 134.9, 129.6 | 115.2 | 21.6 | 94.5 to 102.4 | 4.64 |
+| ff_cold | 103.9 to 104.4 | 1.78 to 2.35 | 72.0 to 74.3 | 142.1, 132.2 | 118.2 | 18.3 | 95.8 to 106.4 | 3.53 |
+| sf_cold | 100.5 to 100.7 | 1.80 to 2.74 | 67.2 to 72.5 | 136.5, 130.9 | 120.0 | 16.4 | 96.9 to 109.0 | 3.53 |
+| fs_hot | 100.4 to 100.9 | 1.36 to 1.50 | 73.3 to 74.7 | 140.8, 130.9 | 113.4 | 23.4 | 91.6 to 100.0 | 4.63 |
 | Limit | at least 80 | at least 1 | at least 60 | at least 90 | at least 70 | at most 44 (24 at tt) | at least 60 | at most 3 (stretch) |
 
-With 40 mismatch samples at tt (same run) the offset is 2.0 mV at 3 sigma about the mean (-2.23 to +2.00 mV), the least CMRR is 85.4 dB at VDD/2 and 81.3 dB at 1.2 V, and every other row holds in every sample. We also ran each bench with 40 samples at every corner (`signoff sim signoff/frontend_sky130.toml BENCH --corner X --schematic --samples 40`, 41 runs for each bench and corner). No run was void. The offset stays within -1.56 to +1.34 mV, the gain above 84.3 dB, the gain-bandwidth above 1.21 MHz and the margin above 66.7 degrees (ss_hot). At an input common mode of 1.2 V the least CMRR is 79.5 dB at ff_cold and 80.0 dB (79.96) at sf_cold, both in sample 1. The 40-sample row is judged at tt only, so this is listed as project:miss:opamp-cmrr-low-cold with its case in tests/test_opamp_misses.py.
+The rows' `at` points at every corner (same runs): the gain at 125 C and 2.97 V is at least 97.87 dB (ff_cold) and at -40 C and 2.97 V at least 98.18 dB (fs_hot), the margin at 125 C and 2.97 V at least 69.5 degrees (sf_cold), and the supply current at 125 C and 3.63 V at most 31.70 uA (ff_cold).
+
+With 40 mismatch samples at each corner (same runs, 41 runs for each bench and corner) no run was void. At tt the offset is 1.40 mV at 3 sigma about a mean of +0.04 mV (-1.36 to +1.45 mV, the row's figure), and the worst of the 40 samples are -0.87 and +1.28 mV; at the other corners 3 sigma is 1.39 to 1.41 mV. The least CMRR is 87.8 dB at VDD/2 and 83.5 dB at 1.2 V at tt (rows opamp_cmrr_samples and opamp_cmrr_low_samples), and over every corner 86.8 dB (sf_cold) and 83.2 dB (ff_cold). The gain stays above 95.5 dB, the gain-bandwidth above 1.31 MHz (fs_hot), the margin above 64.9 degrees (sf_cold), the range loop gain above 92.3 dB, the supply current under 25.1 uA (fs_hot), and the noise within 3.49 to 4.67 uVrms.
+
+## Full grid of temperature and supply
+
+The rows hold the op-amp at the points where it binds. The whole grid, -40, 27 and 125 C at 2.97 and 3.63 V at every corner's process and passives (30 points, each bench), was run once outside CI:
+
+```
+signoff sim signoff/frontend_sky130.toml opamp_dc opamp_ac opamp_range opamp_noise --corner X --schematic --samples 0 --at temp=-40,27,125 --at vdd=2.97,3.63
+```
+
+for X in tt, ss_hot, ff_cold, sf_cold and fs_hot. No run was void. The worst figures:
+
+| Figure | Worst over the grid | Where | Limit |
+|---|---|---|---|
+| DC gain | 97.87 dB | ff_cold models, 125 C, 2.97 V | at least 80 |
+| Phase margin | 67.2 degrees | sf_cold models, -40 C, 2.97 V | at least 60 |
+| Gain-bandwidth | 1.29 MHz | fs_hot models, -40 C, 2.97 V | at least 1 |
+| CMRR at VDD/2, 1.2 V | 133.2 dB, 123.3 dB | fs_hot models, -40 C, 2.97 V | at least 90 |
+| PSRR | 111.5 dB | ff_cold models, 125 C, 2.97 V | at least 70 |
+| Supply current | 31.70 uA | ff_cold models, 125 C, 3.63 V | at most 44 |
+| Range loop gain | 91.6 dB | fs_hot models, 125 C, 2.97 V | at least 60 |
+| Noise | 4.65 uVrms | fs_hot models, 125 C, 2.97 V | at most 3 (stretch) |
+
+The worst supply current is with the ff devices and low resistance at 125 C and 3.63 V, where the bias is highest (1.59 uA) and the quiescent output current reaches 6.70 uA. fs_hot at its own point draws 23.4 uA.
 
 ## What limits each figure
 
-- **Phase margin and gain-bandwidth.** The gain-bandwidth is gm1/(2 pi (C1 + C2)) and follows I/T of the weak-inversion input pair, 0.77 to 1.32 times its tt value over the corners, and the capacitors' C-V curve adds the spread between common modes. The margin is set by the output pole (the quiescent current into 10 pF), by the capacitance at gate_n (0.2 pF more there costs 6 degrees at sf_cold) and by the pole of the cascode mirror at sum_a_bottom. The input pair was shortened from L = 8 um to 4 um at equal W, which halved its gate capacitance and raised the least margin from 65.8 to 68.7 degrees.
-- **DC gain.** It is least at sf_cold (87.5 dB), where the mirror MN3 and the tail have the least margin over saturation.
-- **CMRR under mismatch.** Any offset that is a current rather than a gate voltage (MP1, MN3, the input pair's current factor) is divided by gm1, and gm1 of a weak-inversion pair moves 6% to 9% for each volt of common mode, because the slope factor follows the source-to-body voltage. The nominal amplifier with MP1A made 1% wider has 0.93 mV of offset and 81.2 dB of CMRR at 1.2 V (84.8 dB at VDD/2). The 16/16 um fingers of MP1 and the 8/10 um fingers of MN3 keep these offsets small.
-- **Offset.** 2.0 mV at 3 sigma, against the 3.5 mV row, from the input pair's 640 um2 and the current mismatch of MP1 and MN3.
-- **Supply current.** 20.4 uA at tt. The bias current scales as T^2, so ss_hot and fs_hot carry 35.1 and 37.6 uA. fs_hot is the highest, because the quiescent output current rises to 6.5 uA there.
-- **Noise.** 4.0 to 4.5 uVrms, missing the 3 uVrms stretch row. By the contributions of `.noise` at tt, the input pair gives about three quarters of the noise power and the mirror MN3 most of the rest. The input pair's gate area was halved for the stability of the stage-1 common-mode loop (see below), which raised the noise from 3.4 uVrms.
+- **Phase margin and gain-bandwidth.** The gain-bandwidth is gm1/(2 pi (C1 + C2)) and follows I/T of the weak-inversion input pair; the PTAT bias holds it between 1.29 and 2.74 MHz over the grid, and the capacitors' C-V curve adds the spread between common modes. The margin is set by the output pole (the quiescent current into 10 pF), by the capacitance at gate_n and by the pole of the cascode mirror at sum_a_bottom. A capacitor of 0.208 pF more at gate_n (one pfet_g5v0d10v5 finger of 7.5/10 um on VDD) costs 15.4 degrees at sf_cold, from 67.2 to 51.8 degrees, and 10.8 degrees at 125 C and 2.97 V (`python3 benches/studies/run_opamp_variant.py gate_n_02pf opamp_ac --corner sf_cold`), so the layout must keep gate_n short. The input pair at L = 8 um in place of 4 um at equal W loses 2.7 to 3.3 degrees at tt and gains 0.93 uVrms of noise back (`python3 benches/studies/run_opamp_variant.py input_l8 opamp_ac opamp_noise --corner tt`).
+- **DC gain.** It is least with the ff_cold models at 125 C and 2.97 V (97.87 dB), where the output resistance of the cascode branches is lowest.
+- **CMRR under mismatch.** Any offset that is a current rather than a gate voltage (MP1, MN3) is divided by gm1, and gm1 of a weak-inversion pair moves with the common mode, because the slope factor follows the source-to-body voltage. The nominal amplifier with MP1A 1% wider has -0.78 mV of offset, 86.0 dB of CMRR at VDD/2 and 82.3 dB at 1.2 V at tt (`python3 benches/studies/run_opamp_variant.py mp1a_one_percent opamp_dc --corner tt`). The cascode branches carry 2.2 uA (MP1 of 12 fingers), which keeps MN3's current offset small, and MP1's 20 um wide fingers keep its own (design review OA6).
+- **Offset.** 1.40 mV at 3 sigma, against the 3.5 mV row, from the input pair's 640 um2 and the current offsets of MP1 and MN3.
+- **Supply current.** 19.1 uA at tt, at most 31.7 uA over the grid (ff_cold models, 125 C, 3.63 V). The bias rises 1.31 times from 27 to 125 C.
+- **Noise.** 3.5 to 4.7 uVrms, missing the 3 uVrms stretch row. `python3 benches/studies/run_opamp_noise_split.py tt` splits the output noise power of the noise bench at tt: the input pair gives 80.3%, the mirror MN3 17.5% and MP1 2.0%. The input pair's gate area was halved for the stability of the stage-1 common-mode loop (see below); at L = 8 um the noise is 3.09 uVrms.
 
 ## Second routes
 
@@ -119,14 +146,14 @@ tests/test_opamp.py compares the figures that signoff does not re-simulate with 
 
 | Figure | Second route | Result |
 |---|---|---|
-| pm_deg at VDD/2, 72.69 degrees | 10 mV step in unity feedback with the same load; the two-pole overshoot for 72.69 degrees is 0.34% | no overshoot, so the margin is at least 76.35 degrees (critical damping), within the 8 degrees allowed |
-| gbw_mhz at VDD/2, 1.731 MHz | gm1 = 74.66 uS from the operating point, C1 = 3.561 pF and C2 = 3.176 pF from one capacitor finger at the operating voltages | 1.764 MHz, 1.9% above (30% allowed) |
-| gbw_mhz and pm_deg together | 10% to 90% rise time of the same step against 0.35 over the closed-loop bandwidth of a two-pole loop | 129.6 ns against 142.3 ns (a factor of 1.6 allowed) |
+| pm_deg at VDD/2, 71.89 degrees | 10 mV step in unity feedback with the same load; the two-pole overshoot for 71.89 degrees is 0.60% | no overshoot, so the margin is at least 76.35 degrees (critical damping), within the 8 degrees allowed |
+| gbw_mhz at VDD/2, 1.605 MHz | gm1 = 76.98 uS from the operating point, C1 = 4.448 pF (five fingers) and C2 = 3.144 pF (four) from one capacitor finger at the operating voltages | 1.614 MHz, 0.5% above (30% allowed) |
+| gbw_mhz and pm_deg together | 10% to 90% rise time of the same step against 0.35 over the closed-loop bandwidth of a two-pole loop | 131.4 ns against 151.4 ns (a factor of 1.6 allowed) |
 | Tian's formula | the deck's control section on a behavioural stand-in whose loop gain is known in closed form, with and without a capacitor from OUT to INN | within 0.01% and 0.01 degrees without; 0.1% and 0.1 degrees with 2 pF against the two-port expression |
 
 A loop gain halved or doubled moves the margin by 10 to 20 degrees and the rise time by more than a factor of 2, so these tolerances catch a factor of 2 or a swapped sign. Without overshoot the step bounds the margin from below only, and the rise time covers the other side.
 
-The planted faults opamp_miller_quarter (one finger of four in each Miller capacitor, which leaves at most 40 degrees of margin at tt) and opamp_fold_source_short (MP1B one finger short, -6.6 mV of offset at tt) must fail opamp_pm and opamp_offset in `signoff run`, and both do.
+The planted faults opamp_miller_one_finger (one finger in each Miller capacitor, which leaves at most 35.5 degrees of margin at any corner and common mode) and opamp_fold_source_short (MP1B one of its 12 fingers short, -8.24 mV of offset) must fail opamp_pm and opamp_offset in `signoff run signoff/frontend_sky130.toml`, and both do.
 
 ## Stage-1 common-mode loop through Rf
 
@@ -157,6 +184,6 @@ The study does not model the n-well of the bypass devices against the substrate,
 
 ## Known limits
 
-- The 40-sample CMRR at 1.2 V is 79.5 dB at ff_cold and 80.0 dB at sf_cold (project:miss:opamp-cmrr-low-cold). For the front end, A3's common-mode error is divided by the stage-1 gain of 50.
-- The noise row (stretch) is missed by 1.0 to 1.5 uVrms.
+- The noise row (stretch) is missed by 0.5 to 1.7 uVrms.
+- benches/studies/opamp_rf_line.sp still biases the op-amp with the earlier model (an ideal 1 uA x (T/300.15 K)^2 source) and loads it with an ideal 80 kOhm; its figures above come from the earlier netlist and were not rerun with this one. The stage-1 stability bench supersedes it.
 - The op-amp has no layout yet. Every row stands in signoff/pending until it holds after extraction.
