@@ -17,7 +17,7 @@ Resistor array ratio
 * carries.
 
 * STAGE2 ARRAY
-.param unit_stage2={sheet*20/5.73}
+.param unit_stage2={sheet*60/5.73}
 .csparam unit_stage2={unit_stage2}
 VLOW_STAGE2_R3A stage2_r3a_1 0 {idle}
 VHIGH_STAGE2_R3A stage2_r3a_2 0 {idle}
@@ -29,14 +29,16 @@ VLOW_STAGE2_R4B stage2_r4b_1 0 {idle}
 VHIGH_STAGE2_R4B stage2_r4b_2 0 {idle}
 XSTAGE2 stage2_r3a_1 stage2_r3a_2 stage2_r3b_1 stage2_r3b_2 stage2_r4a_1 stage2_r4a_2 stage2_r4b_1 stage2_r4b_2 0 resarray_stage2
 
-* GAIN ARRAY
-.param unit_gain={sheet*20.005/0.69}
-.csparam unit_gain={unit_gain}
-VLOW_GAIN_RF gain_rf_1 0 {idle}
-VHIGH_GAIN_RF gain_rf_2 0 {idle}
-VLOW_GAIN_RG gain_rg_1 0 {idle}
-VHIGH_GAIN_RG gain_rg_2 0 {idle}
-XGAIN gain_rf_1 gain_rf_2 gain_rg_1 gain_rg_2 0 resarray_gain
+* STAGE1 ARRAY
+.param unit_stage1={sheet*7.1/2.85}
+.csparam unit_stage1={unit_stage1}
+VLOW_STAGE1_RFA stage1_rfa_1 0 {idle}
+VHIGH_STAGE1_RFA stage1_rfa_2 0 {idle}
+VLOW_STAGE1_RG stage1_rg_1 0 {idle}
+VHIGH_STAGE1_RG stage1_rg_2 0 {idle}
+VLOW_STAGE1_RFB stage1_rfb_1 0 {idle}
+VHIGH_STAGE1_RFB stage1_rfb_2 0 {idle}
+XSTAGE1 stage1_rfa_1 stage1_rfa_2 stage1_rg_1 stage1_rg_2 stage1_rfb_1 stage1_rfb_2 0 resarray_stage1
 
 * DIVIDER ARRAY
 .param unit_divider={sheet*10/2.85}
@@ -83,20 +85,27 @@ let current_stage2_r4b = -i(VHIGH_STAGE2_R4B)
 let return_stage2_r4b = i(VLOW_STAGE2_R4B)
 alter VLOW_STAGE2_R4B dc=$&idle
 alter VHIGH_STAGE2_R4B dc=$&idle
-alter VLOW_GAIN_RF dc=$&foot
-alter VHIGH_GAIN_RF dc=$&top
+alter VLOW_STAGE1_RFA dc=$&foot
+alter VHIGH_STAGE1_RFA dc=$&top
 op
-let current_gain_rf = -i(VHIGH_GAIN_RF)
-let return_gain_rf = i(VLOW_GAIN_RF)
-alter VLOW_GAIN_RF dc=$&idle
-alter VHIGH_GAIN_RF dc=$&idle
-alter VLOW_GAIN_RG dc=$&foot
-alter VHIGH_GAIN_RG dc=$&top
+let current_stage1_rfa = -i(VHIGH_STAGE1_RFA)
+let return_stage1_rfa = i(VLOW_STAGE1_RFA)
+alter VLOW_STAGE1_RFA dc=$&idle
+alter VHIGH_STAGE1_RFA dc=$&idle
+alter VLOW_STAGE1_RG dc=$&foot
+alter VHIGH_STAGE1_RG dc=$&top
 op
-let current_gain_rg = -i(VHIGH_GAIN_RG)
-let return_gain_rg = i(VLOW_GAIN_RG)
-alter VLOW_GAIN_RG dc=$&idle
-alter VHIGH_GAIN_RG dc=$&idle
+let current_stage1_rg = -i(VHIGH_STAGE1_RG)
+let return_stage1_rg = i(VLOW_STAGE1_RG)
+alter VLOW_STAGE1_RG dc=$&idle
+alter VHIGH_STAGE1_RG dc=$&idle
+alter VLOW_STAGE1_RFB dc=$&foot
+alter VHIGH_STAGE1_RFB dc=$&top
+op
+let current_stage1_rfb = -i(VHIGH_STAGE1_RFB)
+let return_stage1_rfb = i(VLOW_STAGE1_RFB)
+alter VLOW_STAGE1_RFB dc=$&idle
+alter VHIGH_STAGE1_RFB dc=$&idle
 alter VLOW_DIVIDER_RA dc=$&foot
 alter VHIGH_DIVIDER_RA dc=$&top
 op
@@ -153,28 +162,38 @@ else
   let valid = 0
 end
 unlet current leak
-let current = op5.current_gain_rf
-let leak = abs(current - op5.return_gain_rf)
-let expected = 0.1/(49*unit_gain)
+let current = op5.current_stage1_rfa
+let leak = abs(current - op5.return_stage1_rfa)
+let expected = 0.1/(49*unit_stage1)
 if current gt expected/3 and current lt 3*expected and leak lt 1e-4*current
 else
-  echo Error: resarray_gain has no valid operating point at RF
+  echo Error: resarray_stage1 has no valid operating point at RFA
   print current expected leak
   let valid = 0
 end
 unlet current leak
-let current = op6.current_gain_rg
-let leak = abs(current - op6.return_gain_rg)
-let expected = 0.1/(2*unit_gain)
+let current = op6.current_stage1_rg
+let leak = abs(current - op6.return_stage1_rg)
+let expected = 0.1/(2*unit_stage1)
 if current gt expected/3 and current lt 3*expected and leak lt 1e-4*current
 else
-  echo Error: resarray_gain has no valid operating point at RG
+  echo Error: resarray_stage1 has no valid operating point at RG
   print current expected leak
   let valid = 0
 end
 unlet current leak
-let current = op7.current_divider_ra
-let leak = abs(current - op7.return_divider_ra)
+let current = op7.current_stage1_rfb
+let leak = abs(current - op7.return_stage1_rfb)
+let expected = 0.1/(49*unit_stage1)
+if current gt expected/3 and current lt 3*expected and leak lt 1e-4*current
+else
+  echo Error: resarray_stage1 has no valid operating point at RFB
+  print current expected leak
+  let valid = 0
+end
+unlet current leak
+let current = op8.current_divider_ra
+let leak = abs(current - op8.return_divider_ra)
 let expected = 0.1/(4*unit_divider)
 if current gt expected/3 and current lt 3*expected and leak lt 1e-4*current
 else
@@ -183,8 +202,8 @@ else
   let valid = 0
 end
 unlet current leak
-let current = op8.current_divider_rb
-let leak = abs(current - op8.return_divider_rb)
+let current = op9.current_divider_rb
+let leak = abs(current - op9.return_divider_rb)
 let expected = 0.1/(4*unit_divider)
 if current gt expected/3 and current lt 3*expected and leak lt 1e-4*current
 else
@@ -200,21 +219,26 @@ let resistance_stage2_r3a = 0.1/op1.current_stage2_r3a
 let resistance_stage2_r3b = 0.1/op2.current_stage2_r3b
 let resistance_stage2_r4a = 0.1/op3.current_stage2_r4a
 let resistance_stage2_r4b = 0.1/op4.current_stage2_r4b
-let resistance_gain_rf = 0.1/op5.current_gain_rf
-let resistance_gain_rg = 0.1/op6.current_gain_rg
-let resistance_divider_ra = 0.1/op7.current_divider_ra
-let resistance_divider_rb = 0.1/op8.current_divider_rb
+let resistance_stage1_rfa = 0.1/op5.current_stage1_rfa
+let resistance_stage1_rg = 0.1/op6.current_stage1_rg
+let resistance_stage1_rfb = 0.1/op7.current_stage1_rfb
+let resistance_divider_ra = 0.1/op8.current_divider_ra
+let resistance_divider_rb = 0.1/op9.current_divider_rb
 let ratio_error_stage2_r4a_r3a_pct = 100*(resistance_stage2_r4a/resistance_stage2_r3a*2/4 - 1)
 let ratio_error_stage2_r4b_r3b_pct = 100*(resistance_stage2_r4b/resistance_stage2_r3b*2/4 - 1)
 let ratio_error_stage2_r3b_r3a_pct = 100*(resistance_stage2_r3b/resistance_stage2_r3a*2/2 - 1)
 let ratio_error_stage2_r4b_r4a_pct = 100*(resistance_stage2_r4b/resistance_stage2_r4a*4/4 - 1)
-let ratio_error_gain_rf_rg_pct = 100*(resistance_gain_rf/resistance_gain_rg*2/49 - 1)
+let ratio_error_stage1_rfa_rg_pct = 100*(resistance_stage1_rfa/resistance_stage1_rg*2/49 - 1)
+let ratio_error_stage1_rfb_rg_pct = 100*(resistance_stage1_rfb/resistance_stage1_rg*2/49 - 1)
+let ratio_error_stage1_rfb_rfa_pct = 100*(resistance_stage1_rfb/resistance_stage1_rfa*49/49 - 1)
 let ratio_error_divider_rb_ra_pct = 100*(resistance_divider_rb/resistance_divider_ra*4/4 - 1)
 print ratio_error_stage2_r4a_r3a_pct
 print ratio_error_stage2_r4b_r3b_pct
 print ratio_error_stage2_r3b_r3a_pct
 print ratio_error_stage2_r4b_r4a_pct
-print ratio_error_gain_rf_rg_pct
+print ratio_error_stage1_rfa_rg_pct
+print ratio_error_stage1_rfb_rg_pct
+print ratio_error_stage1_rfb_rfa_pct
 print ratio_error_divider_rb_ra_pct
 let ratio_error_pct = ratio_error_stage2_r4a_r3a_pct
 print ratio_error_pct
@@ -224,7 +248,11 @@ let ratio_error_pct = ratio_error_stage2_r3b_r3a_pct
 print ratio_error_pct
 let ratio_error_pct = ratio_error_stage2_r4b_r4a_pct
 print ratio_error_pct
-let ratio_error_pct = ratio_error_gain_rf_rg_pct
+let ratio_error_pct = ratio_error_stage1_rfa_rg_pct
+print ratio_error_pct
+let ratio_error_pct = ratio_error_stage1_rfb_rg_pct
+print ratio_error_pct
+let ratio_error_pct = ratio_error_stage1_rfb_rfa_pct
 print ratio_error_pct
 let ratio_error_pct = ratio_error_divider_rb_ra_pct
 print ratio_error_pct

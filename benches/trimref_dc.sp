@@ -1,6 +1,6 @@
-Trim reference DC figures: I x R into an Rf-type resistor, its error and spread over supply, supply current
+Trim reference DC figures: I x R into an Rf-type resistor, its error and spread over supply, supply current, output copy error
 .param vdd=3.3
-.param ixr_design=182.71
+.param ixr_design=168.09
 .csparam ixr_design={ixr_design}
 
 * SUPPLIES
@@ -41,8 +41,11 @@ XDUT vdd_dut 0 iout trimref
 * them, so the cell settles into the designed state without a start-up. Its
 * values at 1 ms are the corner's operating point. With six more inner nodes
 * held, the first time step left the designed state in one sample of 40 at
-* fs_hot.
-.ic v(xdut.rp)={vdd - 0.09} v(xdut.nb)=0.85 v(xdut.cg)=0.6 v(xdut.st)=0.01
+* fs_hot. The CTAT loop's high-impedance node is held as well. Since the CTAT
+* diode has a cascode, the t = 0 point with that node at a rail (the CTAT
+* gate held below its value) sent the first time step to the CTAT gate at
+* -0.6 V or 152 kV in 3 of 200 mismatch samples.
+.ic v(xdut.rp)={vdd - 0.09} v(xdut.nb)=0.85 v(xdut.cg)=0.6 v(xdut.st)=0.01 v(xdut.cd)=1.6
 .options reltol=1e-6 method=gear
 
 * MEASUREMENT
@@ -50,13 +53,18 @@ XDUT vdd_dut 0 iout trimref
 * fails.
 .control
 let valid = 1
+* The diode currents are read from the devices of the schematic (signoff sim
+* --schematic); an extracted netlist renames them.
+save all @m.xdut.xmp1_0.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmp1_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmp1_2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmp1_3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmpc_0.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmpc_1.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 10u 9m 0 20u
 unlet supply output drop settle_drop settle_supply rail rp_drop st nb pg pcas ncas cg cd cm p2m
-unlet drop_high drop_mid drop_low output_low output_moved moved
+unlet drop_high drop_mid drop_low output_low output_moved moved p1m pcm
+unlet diodes diodes_high diodes_low output_high copy_error_pct
 let output_wave = i(VHOLD)
 let ixr_wave = output_wave*ixr_design*1e-3/(-i(VLOAD))
 let supply_wave = i(VSENSE)
 let rp_wave = v(vdd_dut) - v(xdut.rp)
+let diode_wave = @m.xdut.xmp1_0.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xmp1_1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xmp1_2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xmp1_3.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xmpc_0.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xmpc_1.msky130_fd_pr__pfet_g5v0d10v5[id]
 meas tran supply find supply_wave at=1m
 meas tran output find output_wave at=1m
 meas tran drop find ixr_wave at=1m
@@ -73,11 +81,17 @@ meas tran cg find v(xdut.cg) at=1m
 meas tran cd find v(xdut.cd) at=1m
 meas tran cm find v(xdut.cm) at=1m
 meas tran p2m find v(xdut.p2m) at=1m
+meas tran p1m find v(xdut.p1m) at=1m
+meas tran pcm find v(xdut.pcm) at=1m
 meas tran drop_high find ixr_wave at=3m
 meas tran drop_mid find ixr_wave at=5m
 meas tran drop_low find ixr_wave at=7m
 meas tran output_low find output_wave at=7m
 meas tran output_moved find output_wave at=9m
+meas tran diodes find diode_wave at=1m
+meas tran diodes_high find diode_wave at=3m
+meas tran diodes_low find diode_wave at=7m
+meas tran output_high find output_wave at=3m
 
 if supply ge 0.5e-6 and supply le 20e-6 and output ge 0.1e-6 and output le 2e-6 and drop ge 0.5e-3*ixr_design and drop le 2e-3*ixr_design
 else
@@ -88,10 +102,10 @@ end
 * A state with the output near its value can still be a false one, so inner
 * nodes must lie between the rails, the PTAT resistor must drop 20 to 300 mV,
 * and the start-up node must be released.
-if rp_drop ge 0.02 and rp_drop le 0.3 and st ge 0 and st le 0.2 and nb ge 0 and nb le rail and pg ge 0 and pg le rail and pcas ge 0 and pcas le rail and ncas ge 0 and ncas le rail and cg ge 0 and cg le rail and cd ge 0 and cd le rail and cm ge 0 and cm le rail and p2m ge 0 and p2m le rail
+if rp_drop ge 0.02 and rp_drop le 0.3 and st ge 0 and st le 0.2 and nb ge 0 and nb le rail and pg ge 0 and pg le rail and pcas ge 0 and pcas le rail and ncas ge 0 and ncas le rail and cg ge 0 and cg le rail and cd ge 0 and cd le rail and cm ge 0 and cm le rail and p2m ge 0 and p2m le rail and p1m ge 0 and p1m le rail and pcm ge 0 and pcm le rail
 else
   echo Error: trimref inner nodes are outside the rails or its start-up is held on
-  print rp_drop st nb pg pcas ncas cg cd cm p2m
+  print rp_drop st nb pg pcas ncas cg cd cm p2m p1m pcm
   let valid = 0
 end
 if abs(drop/settle_drop - 1) le 1e-4 and abs(supply/settle_supply - 1) le 1e-3
@@ -115,6 +129,16 @@ else
   print moved
   let valid = 0
 end
+
+* OUTPUT COPIES
+* IOUT against the sum of the currents of the diodes MP1 and MPC that MPOP and
+* MPOC copy 1:1, at the corner's supply, at 3.63 V and at 2.97 V.
+if diodes ge 0.1e-6 and diodes le 2e-6 and diodes_high ge 0.1e-6 and diodes_high le 2e-6 and diodes_low ge 0.1e-6 and diodes_low le 2e-6 and output_high ge 0.1e-6 and output_high le 2e-6
+else
+  echo Error: trimref diode currents are missing or outside 0.1 to 2 uA
+  print diodes diodes_high diodes_low output_high
+  let valid = 0
+end
 if valid eq 0
   quit 1
 end
@@ -131,5 +155,11 @@ print ixr_mv
 print ixr_error_pct
 print ixr_supply_spread_pct
 print idd_ua
+let copy_error_pct = 100*(output/diodes - 1)
+print copy_error_pct
+let copy_error_pct = 100*(output_high/diodes_high - 1)
+print copy_error_pct
+let copy_error_pct = 100*(output_low/diodes_low - 1)
+print copy_error_pct
 .endc
 .end

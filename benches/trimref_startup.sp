@@ -34,22 +34,25 @@ XDIP dip 0 dip_out trimref
 * An op at the final supplies finds, besides the designed state, states that
 * no circuit can hold (see the dc deck), and gmin stepping printed error
 * lines in about one mismatch sample of 40. In phase 1 the .ic values hold
-* each copy's PTAT resistor node, PTAT mirror gate, CTAT gate and start-up
-* node near the designed state while the t = 0 point is solved; the transient
-* releases them, and the copy settles there without a start-up. Without the
-* PTAT resistor node, that t = 0 point printed a unit's overflow in 2 of 40
-* samples at ss_hot. A copy's values after 1 ms are its
-* operating point. Each copy has its own mismatch, which a run keeps across
+* each copy's PTAT resistor node, PTAT mirror gate, CTAT gate, CTAT loop node
+* and start-up node near the designed state while the t = 0 point is solved;
+* the transient releases them, and the copy settles there without a start-up.
+* Without the PTAT resistor node, that t = 0 point printed a unit's overflow
+* in 2 of 40 samples at ss_hot. A copy's values after 1 ms are its operating
+* point. Each copy has its own mismatch, which a run keeps across
 * alterparam and reset, so phase 2 compares each copy with itself. In phase
 * 2 the same lines hold those nodes at 0 V with the supplies at 0 V.
-.ic v(xfast.rp)={on*(vdd - 0.09)} v(xfast.nb)={on*0.85} v(xfast.cg)={on*0.6} v(xfast.st)={on*0.01}
-.ic v(xslow.rp)={on*(vdd - 0.09)} v(xslow.nb)={on*0.85} v(xslow.cg)={on*0.6} v(xslow.st)={on*0.01}
-.ic v(xdip.rp)={on*(2.97 - 0.09)} v(xdip.nb)={on*0.85} v(xdip.cg)={on*0.6} v(xdip.st)={on*0.01}
+.ic v(xfast.rp)={on*(vdd - 0.09)} v(xfast.nb)={on*0.85} v(xfast.cg)={on*0.6} v(xfast.st)={on*0.01} v(xfast.cd)={on*1.6}
+.ic v(xslow.rp)={on*(vdd - 0.09)} v(xslow.nb)={on*0.85} v(xslow.cg)={on*0.6} v(xslow.st)={on*0.01} v(xslow.cd)={on*1.6}
+.ic v(xdip.rp)={on*(2.97 - 0.09)} v(xdip.nb)={on*0.85} v(xdip.cg)={on*0.6} v(xdip.st)={on*0.01} v(xdip.cd)={on*1.6}
 
 * With steps of up to 20 us the 10 ms ramp's copy at ff_cold and -40 C took
 * one step of 1.25 us, as its loop came on at 1.41 V, into a state with the
 * PTAT resistor's node at -1 kV; the transients take steps of 5 us at most.
-.options reltol=1e-4 method=gear
+* At reltol=1e-4 the dip copy at ff_cold and 27 C stepped from 12 mV to 38 V
+* on the CTAT gate in 0.12 us as its CTAT loop came on after the 1 us ramp,
+* and stayed at 135 kV; reltol=1e-5 follows it.
+.options reltol=1e-5 method=gear
 
 * MEASUREMENT
 * A copy that fails to start gives a settled error near -100%, which is a
@@ -73,21 +76,21 @@ meas tran dip_early find i(VOUT_DIP) at=0.5m
 unlet last rail
 let last = length(time) - 1
 let rail = v(fast)[last]
-if fast_dc ge 0.1e-6 and fast_dc le 2e-6 and abs(fast_dc/fast_early - 1) le 1e-4 and rail - v(xfast.rp)[last] ge 0.02 and rail - v(xfast.rp)[last] le 0.3 and v(xfast.st)[last] ge 0 and v(xfast.st)[last] le 0.2 and v(xfast.nb)[last] ge 0 and v(xfast.nb)[last] le rail and v(xfast.pg)[last] ge 0 and v(xfast.pg)[last] le rail and v(xfast.pcas)[last] ge 0 and v(xfast.pcas)[last] le rail and v(xfast.ncas)[last] ge 0 and v(xfast.ncas)[last] le rail and v(xfast.cg)[last] ge 0 and v(xfast.cg)[last] le rail and v(xfast.cd)[last] ge 0 and v(xfast.cd)[last] le rail and v(xfast.cm)[last] ge 0 and v(xfast.cm)[last] le rail and v(xfast.p2m)[last] ge 0 and v(xfast.p2m)[last] le rail
+if fast_dc ge 0.1e-6 and fast_dc le 2e-6 and abs(fast_dc/fast_early - 1) le 1e-4 and rail - v(xfast.rp)[last] ge 0.02 and rail - v(xfast.rp)[last] le 0.3 and v(xfast.st)[last] ge 0 and v(xfast.st)[last] le 0.2 and v(xfast.nb)[last] ge 0 and v(xfast.nb)[last] le rail and v(xfast.pg)[last] ge 0 and v(xfast.pg)[last] le rail and v(xfast.pcas)[last] ge 0 and v(xfast.pcas)[last] le rail and v(xfast.ncas)[last] ge 0 and v(xfast.ncas)[last] le rail and v(xfast.cg)[last] ge 0 and v(xfast.cg)[last] le rail and v(xfast.cd)[last] ge 0 and v(xfast.cd)[last] le rail and v(xfast.cm)[last] ge 0 and v(xfast.cm)[last] le rail and v(xfast.p2m)[last] ge 0 and v(xfast.p2m)[last] le rail and v(xfast.p1m)[last] ge 0 and v(xfast.p1m)[last] le rail and v(xfast.pcm)[last] ge 0 and v(xfast.pcm)[last] le rail
 else
   echo Error: trimref fast copy is not in its designed state in phase 1
   print fast_dc fast_early
   let valid = 0
 end
 let rail = v(slow)[last]
-if slow_dc ge 0.1e-6 and slow_dc le 2e-6 and abs(slow_dc/slow_early - 1) le 1e-4 and rail - v(xslow.rp)[last] ge 0.02 and rail - v(xslow.rp)[last] le 0.3 and v(xslow.st)[last] ge 0 and v(xslow.st)[last] le 0.2 and v(xslow.nb)[last] ge 0 and v(xslow.nb)[last] le rail and v(xslow.pg)[last] ge 0 and v(xslow.pg)[last] le rail and v(xslow.pcas)[last] ge 0 and v(xslow.pcas)[last] le rail and v(xslow.ncas)[last] ge 0 and v(xslow.ncas)[last] le rail and v(xslow.cg)[last] ge 0 and v(xslow.cg)[last] le rail and v(xslow.cd)[last] ge 0 and v(xslow.cd)[last] le rail and v(xslow.cm)[last] ge 0 and v(xslow.cm)[last] le rail and v(xslow.p2m)[last] ge 0 and v(xslow.p2m)[last] le rail
+if slow_dc ge 0.1e-6 and slow_dc le 2e-6 and abs(slow_dc/slow_early - 1) le 1e-4 and rail - v(xslow.rp)[last] ge 0.02 and rail - v(xslow.rp)[last] le 0.3 and v(xslow.st)[last] ge 0 and v(xslow.st)[last] le 0.2 and v(xslow.nb)[last] ge 0 and v(xslow.nb)[last] le rail and v(xslow.pg)[last] ge 0 and v(xslow.pg)[last] le rail and v(xslow.pcas)[last] ge 0 and v(xslow.pcas)[last] le rail and v(xslow.ncas)[last] ge 0 and v(xslow.ncas)[last] le rail and v(xslow.cg)[last] ge 0 and v(xslow.cg)[last] le rail and v(xslow.cd)[last] ge 0 and v(xslow.cd)[last] le rail and v(xslow.cm)[last] ge 0 and v(xslow.cm)[last] le rail and v(xslow.p2m)[last] ge 0 and v(xslow.p2m)[last] le rail and v(xslow.p1m)[last] ge 0 and v(xslow.p1m)[last] le rail and v(xslow.pcm)[last] ge 0 and v(xslow.pcm)[last] le rail
 else
   echo Error: trimref slow copy is not in its designed state in phase 1
   print slow_dc slow_early
   let valid = 0
 end
 let rail = v(dip)[last]
-if dip_dc ge 0.1e-6 and dip_dc le 2e-6 and abs(dip_dc/dip_early - 1) le 1e-4 and rail - v(xdip.rp)[last] ge 0.02 and rail - v(xdip.rp)[last] le 0.3 and v(xdip.st)[last] ge 0 and v(xdip.st)[last] le 0.2 and v(xdip.nb)[last] ge 0 and v(xdip.nb)[last] le rail and v(xdip.pg)[last] ge 0 and v(xdip.pg)[last] le rail and v(xdip.pcas)[last] ge 0 and v(xdip.pcas)[last] le rail and v(xdip.ncas)[last] ge 0 and v(xdip.ncas)[last] le rail and v(xdip.cg)[last] ge 0 and v(xdip.cg)[last] le rail and v(xdip.cd)[last] ge 0 and v(xdip.cd)[last] le rail and v(xdip.cm)[last] ge 0 and v(xdip.cm)[last] le rail and v(xdip.p2m)[last] ge 0 and v(xdip.p2m)[last] le rail
+if dip_dc ge 0.1e-6 and dip_dc le 2e-6 and abs(dip_dc/dip_early - 1) le 1e-4 and rail - v(xdip.rp)[last] ge 0.02 and rail - v(xdip.rp)[last] le 0.3 and v(xdip.st)[last] ge 0 and v(xdip.st)[last] le 0.2 and v(xdip.nb)[last] ge 0 and v(xdip.nb)[last] le rail and v(xdip.pg)[last] ge 0 and v(xdip.pg)[last] le rail and v(xdip.pcas)[last] ge 0 and v(xdip.pcas)[last] le rail and v(xdip.ncas)[last] ge 0 and v(xdip.ncas)[last] le rail and v(xdip.cg)[last] ge 0 and v(xdip.cg)[last] le rail and v(xdip.cd)[last] ge 0 and v(xdip.cd)[last] le rail and v(xdip.cm)[last] ge 0 and v(xdip.cm)[last] le rail and v(xdip.p2m)[last] ge 0 and v(xdip.p2m)[last] le rail and v(xdip.p1m)[last] ge 0 and v(xdip.p1m)[last] le rail and v(xdip.pcm)[last] ge 0 and v(xdip.pcm)[last] le rail
 else
   echo Error: trimref dip copy is not in its designed state in phase 1
   print dip_dc dip_early

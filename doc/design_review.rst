@@ -98,15 +98,17 @@ Cases from the specification's owner
        behavioural study gives -4.3 degrees at 412 kHz and an oscillating step.
      - high
      - A MOS capacitor across each Rf (2 pF gives 96 degrees), and the stability bench of CR5.
-     - ``ngspice -b benches/studies/stage1_cm_loop.sp`` (benches/studies/stage1_cm_loop.md), and with the
-       transistor-level op-amp ``python3 benches/studies/run_opamp_rf_line.py`` (doc/opamp.md, finding OA2).
-       Not built yet: rule in project:block:ina-\*, case in project:miss:stage1-cm-loop.
+     - Rows stage1_cm_pm, stage1_diff_pm and stage1_cm_overshoot on the stability bench at every
+       corner (76 and 101 degrees, 19.5 to 21.7% over 40 samples at tt), and on the extracted stage-1
+       array ``python3 benches/studies/run_stage1_extracted.py`` (doc/ina.md). After extraction of
+       bridge_afe: project:miss:stage1-cm-loop.
    * - SR2
      - A 5 mV offset trimmed at 3.3 V leaves 0.5 mV at 2.97 V when the DAC's unit scales with VDD.
      - high
      - The trim reference (CR1), and the trim bench keeps the code found at 3.3 V.
-     - Hand calculation in the architecture. Not built yet: rule in project:block:trimdac-\*, case in
-       project:miss:trim-code-over-supply.
+     - Rows trim_supply (dac_supply bench, codes 0 and 63 from 2.97 to 3.63 V on the front end) and
+       trimdac_supply at every corner. The code found by a search and held over supply waits for the
+       search: project:miss:trim-code-over-supply.
    * - SR3
      - No window setting puts a threshold below 0.9 V or a span above 0.6 V.
      - medium
@@ -614,15 +616,18 @@ opamp_noise --corner X --schematic --samples 0 --at temp=-40,27,125 --at vdd=2.9
      - The trim reference's output copies sit at 0.27 and 0.24 V of source-drain voltage against 0.90
        and 1.10 V at their diodes, so its output is 6.6% below the sum that it copies.
      - medium
-     - Not fixed yet: the trim DAC's work matches the copies' drain voltage.
-     - Not built yet: project:block:trimdac-sky130.
+     - MP1 and MPC are wide-swing diodes behind cascodes like their copies'; RC went from 21 to 28
+       units to flatten I x R again (doc/bias.md).
+     - Row trimref_copy within 1% at every corner and temperature (0.010 to 0.075%);
+       tests/test_trimref.py puts the bare diodes back and reads -6.0%.
    * - OB6
      - A res_xhigh_po unit of 0.5 or 0.505 um fails Magic's poly.1a, while the KLayout deck, LVS and
        extraction pass it; the kit table's floor is 0.5 um.
      - medium
-     - Not fixed yet: the stage-1 work raises the kit table's floor to Magic's 0.51 um and refuses a
-       shorter unit.
-     - None yet; the generator still accepts 0.5 um.
+     - The kit table's generator takes res_width + 2 x 0.08 um = 0.51 um, and the resistor generator
+       refuses a shorter unit with a message that names the unit length.
+     - tests/test_resarray.py: 0.505 um refused, 0.51 um clean in Magic's full rules, and a 0.505 um
+       array drawn past the refusal fails poly.1a.
 
 Change review of the bias, the stage-1 units and the crossing rows
 ------------------------------------------------------------------
@@ -647,12 +652,12 @@ Change review of the bias, the stage-1 units and the crossing rows
      - Rf of 250 kOhm as 0.69 x 1.62 um units spreads G1 over -0.55 to +0.60 dB in 40 samples.
      - high
      - Rf and Rg from 2.85 x 7.1 um units.
-     - Not built yet: project:block:ina-sky130.
+     - Row gain over 40 samples at every corner: 39.81 to 40.14 dB.
    * - CR8
      - A 2 pF bypass with 0.2 pF at the Rf and Rg junction overshoots 26.3 to 30.8% at every corner.
      - high
-     - At least 4 pF, with the junction's capacitance in the stability bench.
-     - Not built yet: project:block:ina-sky130, project:miss:stage1-cm-loop.
+     - 4.44 to 4.50 pF, with 0.45 pF on each junction in the stability bench.
+     - Row stage1_cm_overshoot at every corner; tests/test_frontend.py holds the bypass at 4 pF or more.
    * - CR9
      - Rows at every temperature and supply on eight benches would take half of frontend_sky130's CI
        budget in model loading.
@@ -664,8 +669,82 @@ Change review of the bias, the stage-1 units and the crossing rows
    * - CR10
      - A 25 nA trim unit leaves the range at +-6.9 mV at the trim reference's worst sample.
      - high
-     - A unit near 28 nA.
-     - Not built yet: project:block:trimdac-sky130.
+     - A unit of 27.8 nA at tt (the trim reference over 24).
+     - Row trim_range at every corner (8.55 to 9.13 mV); over 40 samples at tt, ss_hot and ff_cold the
+       least is 7.93 mV (dac bench).
+
+Stage 1, stage 2 and trim DAC findings
+--------------------------------------
+
+The SKY130 amplifier and trim DAC (doc/ina.md, doc/trimdac.md) raised these cases while they were
+built and characterised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - IN1
+     - From a cold start Newton fails on the whole front end at every operating point; gmin stepping
+       then takes 10 to 20 s for each, and at some points printed overflow errors of the resistor
+       model, which void a run.
+     - medium
+     - A nodeset for every node off the rails from the front end's own solution at each corner and
+       supply (benches/frontend_op.csv), picked in the deck by the kit's threshold shift and the supply.
+     - tests/test_frontend.py (every corner and supply picks its column); the CI times in the README.
+   * - IN2
+     - The master bias's outputs for the window comparator and the current sensor floated when left
+       open, and Newton then failed from any start.
+     - medium
+     - They return to VSS in bridge_afe until those blocks take them.
+     - Every front-end bench.
+   * - IN3
+     - The code source's first B sources rounded some codes wrong (code 7 gave bits of 3); the dac
+       bench's single bits did not see it.
+     - high
+     - A rounding offset of 1e-6 in place of 0.25 and 0.125.
+     - tests/test_frontend.py: every code's levels read back in one DC sweep, and all 64 codes against
+       the dac bench's sum of bits.
+   * - IN4
+     - With 1 MOhm on the bypass's gate node a common-mode step left a tail of 6% of the step with an
+       18 us time constant.
+     - medium
+     - About 10 MOhm (14 units of 0.35 x 100 um); the overshoot is read against the start plus the step.
+     - Row stage1_cm_overshoot; tests/test_stability.py.
+   * - IN5
+     - The common-mode step overshoots about 20% with 76 degrees of loop margin: the bypass against the
+       junction's and A1's input capacitance lifts the high-frequency feedback factor, so the margin
+       does not predict the step.
+     - low
+     - None needed inside the 25% row; a larger bypass would lower it at the cost of area.
+     - tests/test_stability.py: the transient against the closed-loop response's step, within 2 points.
+   * - IN6
+     - Near DC Tian's two runs give loop gains of 1e5 and more, whose combination loses its sign
+       (-177 degrees at 0.1 Hz at sf_cold).
+     - medium
+     - The sense of the loop is judged where the loop gain first falls below 30.
+     - tests/test_stability.py (positive feedback refused).
+   * - IN7
+     - Magic's extraction puts 172 fF of wiring on one Rf beside the kit's 133 fF of body, 2.4 times
+       the architecture's estimate.
+     - medium
+     - None needed: the loops hold with it.
+     - ``python3 benches/studies/run_stage1_extracted.py`` at every corner (doc/ina.md).
+   * - IN8
+     - The input noise from 1 Hz to 1 kHz is 5.0 to 6.6 uVrms against the 5 uVrms stretch row.
+     - low
+     - Not fixed: it is the op-amps' NMOS flicker noise (doc/opamp.md).
+     - The noise bench at every corner; stretch row noise.
+   * - IN9
+     - With the wide-swing diodes the trim reference's output overshoots up to 24.9% after a supply dip
+       comes back in 1 us (12.1% before).
+     - low
+     - Not fixed: it settles within 2 us, before any search step.
+     - Stretch row trimref_dip_overshoot, project:miss:trimref-dip-overshoot.
 
 Known limits of the repaired checks, each written down here and not listed as a miss because no case
 of ours fails on it:

@@ -30,12 +30,12 @@ SWEEPS = {
                       ring_width=0.505),
         CascodeMirror("mirror_pfet_odd", "pfet_g5v0d10v5", w=2.005, l=1.505, cascode_l=0.755, ratio=1, tap="ntap",
                       ring_width=0.555),
-        # Resistor arrays of the gain path
-        ResArray("resarray_stage2", w=5.73, l=20.0, resistors=(("R3A", 2), ("R3B", 2), ("R4A", 4), ("R4B", 4)),
+        # Resistor arrays of the gain path: 20 kOhm stage-2 units, and 5 kOhm stage-1 units for Rf near 250 kOhm
+        ResArray("resarray_stage2", w=5.73, l=60.0, resistors=(("R3A", 2), ("R3B", 2), ("R4A", 4), ("R4B", 4)),
                  order="common_centroid", dummies=1,
                  ratios=(("R4A", "R3A"), ("R4B", "R3B"), ("R3B", "R3A"), ("R4B", "R4A"))),
-        ResArray("resarray_gain", w=0.69, l=20.005, resistors=(("RF", 49), ("RG", 2)), order="interdigitated",
-                 dummies=1, ratios=(("RF", "RG"),)),
+        ResArray("resarray_stage1", w=2.85, l=7.1, resistors=(("RFA", 49), ("RG", 2), ("RFB", 49)), order="mirrored",
+                 dummies=1, ratios=(("RFA", "RG"), ("RFB", "RG"), ("RFB", "RFA"))),
         ResArray("resarray_divider", w=2.85, l=10.0, resistors=(("RA", 4), ("RB", 4)), order="common_centroid",
                  dummies=1, ratios=(("RB", "RA"),)),
     ],

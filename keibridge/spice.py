@@ -94,3 +94,17 @@ def run_deck(text, timeout=300):
                                   env=os.environ | {"SPICE_USERINIT_DIR": folder}, timeout=timeout)
         except subprocess.TimeoutExpired:
             raise SimulationError(f"ngspice did not finish in {timeout} s") from None
+
+
+def corner_deck(text, corner, cells):
+    """A bench deck made runnable outside signoff at a front-end corner: the kit's section with the
+    corner's passives, the given cell files and the corner's temperature after the title line, and
+    the deck's supply parameter set to the corner's."""
+    settings = frontend_corner(corner)
+    lines = text.splitlines()
+    if not lines or not any(line.startswith(".param vdd=") for line in lines):
+        raise SimulationError("the deck has no title line or no .param vdd")
+    head = [*kit_section(settings["process"], settings.get("res"), settings.get("cap")),
+            *(f".include {Path(cell).resolve()}" for cell in cells), f".temp {settings['temp']}"]
+    body = [f".param vdd={settings['vdd']}" if line.startswith(".param vdd=") else line for line in lines[1:]]
+    return "\n".join([lines[0], *head, *body]) + "\n"

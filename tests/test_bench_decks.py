@@ -16,6 +16,10 @@ loader = importlib.util.spec_from_file_location("write_benches", BENCHES / "writ
 write_benches = importlib.util.module_from_spec(loader)
 loader.loader.exec_module(write_benches)
 
+loader = importlib.util.spec_from_file_location("frontend", BENCHES / "frontend.py")
+frontend = importlib.util.module_from_spec(loader)
+loader.loader.exec_module(frontend)
+
 
 def test_committed_decks_are_the_generator_output():
     decks = write_benches.kit_decks()
@@ -25,15 +29,16 @@ def test_committed_decks_are_the_generator_output():
 
 
 HAND_WRITTEN = {"opamp_dc.sp", "opamp_ac.sp", "opamp_range.sp", "opamp_noise.sp",
-                "bias_dc.sp", "bias_startup.sp", "trimref_dc.sp", "trimref_startup.sp"}
+                "bias_dc.sp", "bias_startup.sp", "trimref_dc.sp", "trimref_startup.sp", "trimdac_dc.sp"}
+FRONT_END = set(frontend.DECKS)  # typed out by benches/frontend.py, checked in tests/test_frontend.py
 
 
 def test_every_committed_deck_is_written_from_the_sweep_or_by_hand():
     committed = {str(path.relative_to(BENCHES)) for path in BENCHES.rglob("*.sp") if "studies" not in path.parts}
     generated = set(write_benches.kit_decks())
-    assert HAND_WRITTEN <= committed
-    assert not HAND_WRITTEN & generated
-    assert sorted(committed - HAND_WRITTEN) == sorted(generated)
+    assert HAND_WRITTEN | FRONT_END <= committed
+    assert not (HAND_WRITTEN | FRONT_END) & generated
+    assert sorted(committed - HAND_WRITTEN - FRONT_END) == sorted(generated)
 
 
 @pytest.mark.parametrize("kit, specs", [("sky130", SWEEPS["sky130"]), ("sg13g2", STAND_INS)])

@@ -1,5 +1,9 @@
 import json
+import os
 import random
+import re
+import shutil
+import subprocess
 import tomllib
 from collections import Counter, defaultdict
 from dataclasses import replace
@@ -11,9 +15,9 @@ import pytest
 
 from keibridge.build import SWEEPS
 from keibridge.devices.shapes import check_cell
-from keibridge.primitives.resarray import (DUMMY, ResArray, build_resarray, chains, ports, resarray_netlist, spread,
-                                           unit_order, write_resarray)
-from keibridge.tech import load
+from keibridge.primitives.resarray import (DUMMY, ORDERS, ResArray, build_resarray, chains, ports, resarray_netlist,
+                                           spread, unit_order, write_resarray)
+from keibridge.tech import Tech, load
 
 TECH = load("sky130")
 REPO = Path(__file__).resolve().parents[1]
@@ -120,13 +124,14 @@ class Shapes:
 # SWEEP
 
 def test_sweep_arrays():
-    assert list(SWEEP) == ["resarray_stage2", "resarray_gain", "resarray_divider"]
-    stage2, gain, divider = SWEEP.values()
-    assert (stage2.w, stage2.l, stage2.order) == (5.73, 20.0, "common_centroid")
+    assert list(SWEEP) == ["resarray_stage2", "resarray_stage1", "resarray_divider"]
+    stage2, stage1, divider = SWEEP.values()
+    assert (stage2.w, stage2.l, stage2.order) == (5.73, 60.0, "common_centroid")
     assert stage2.resistors == (("R3A", 2), ("R3B", 2), ("R4A", 4), ("R4B", 4))
     assert stage2.ratios == (("R4A", "R3A"), ("R4B", "R3B"), ("R3B", "R3A"), ("R4B", "R4A"))
-    assert (gain.w, gain.l, gain.order, gain.resistors) == (0.69, 20.005, "interdigitated", (("RF", 49), ("RG", 2)))
-    assert gain.ratios == (("RF", "RG"),)
+    assert (stage1.w, stage1.l, stage1.order) == (2.85, 7.1, "mirrored")
+    assert stage1.resistors == (("RFA", 49), ("RG", 2), ("RFB", 49))
+    assert stage1.ratios == (("RFA", "RG"), ("RFB", "RG"), ("RFB", "RFA"))
     assert (divider.w, divider.l, divider.order, divider.resistors) == (2.85, 10.0, "common_centroid",
                                                                        (("RA", 4), ("RB", 4)))
     assert divider.ratios == (("RB", "RA"),)
@@ -170,6 +175,43 @@ def test_common_centroid_takes_one_odd_count_in_the_middle():
     assert order[len(order) // 2] == "B"
 
 
+def exchanged(order, first, last):
+    return [last if name == first else first if name == last else name for name in order]
+
+
+def test_stage1_row_has_rg_at_the_centre_and_rfa_and_rfb_as_mirror_images():
+    order = unit_order(SWEEP["resarray_stage1"])
+    assert len(order) == 102 and order[0] is DUMMY and order[-1] is DUMMY
+    assert order[50:52] == ["RG", "RG"]
+    assert order[1:50] == ["RFA", "RFB"] * 24 + ["RFA"]
+    assert order[::-1] == exchanged(order, "RFA", "RFB")
+    found = chains(order)
+    assert [len(found[name]) for name in ("RFA", "RG", "RFB")] == [49, 2, 49]
+    middle = (len(order) - 1) / 2
+    assert sum(found["RFA"] + found["RFB"]) / 98 == pytest.approx(middle)
+    assert sum(found["RFA"]) / 49 + sum(found["RFB"]) / 49 == pytest.approx(2 * middle)
+
+
+@pytest.mark.parametrize("resistors", [
+    (("A", 4), ("B", 4)),
+    (("A", 3), ("C", 3), ("B", 3)),
+    (("A", 5), ("C", 4), ("D", 2), ("B", 5)),
+], ids=repr)
+def test_mirrored_row_exchanges_its_first_and_last_resistors(resistors):
+    spec = ResArray("x", 0.69, 10.0, resistors, "mirrored", dummies=2)
+    order = unit_order(spec)
+    (first, count), *centred, (last, _) = resistors
+    assert order[::-1] == exchanged(order, first, last)
+    middle = (len(order) - 1) / 2
+    found = chains(order)
+    for name, units in centred:
+        assert len(found[name]) == units
+        assert sum(found[name]) / units == pytest.approx(middle)
+    core = sum(units for _, units in centred)
+    start = spec.dummies + count
+    assert set(order[start:start + core]) == {name for name, _ in centred}
+
+
 # NETLIST
 
 @pytest.mark.parametrize("name", list(SWEEP))
@@ -205,7 +247,7 @@ def test_netlist_series_order(name):
 
 
 def test_netlist_has_no_multiplier():
-    netlist = resarray_netlist(TECH, SWEEP["resarray_gain"])
+    netlist = resarray_netlist(TECH, SWEEP["resarray_stage1"])
     assert "m=" not in netlist.lower()
 
 
@@ -225,7 +267,7 @@ def test_interdigitated_links_are_equal(tmp_path, spec):
 
 def test_links_of_unequal_counts_hop_the_other_units(tmp_path):
     # RF's links hop over an RG unit in two places, so they come in two lengths; RG has one long link.
-    spec = SWEEP["resarray_gain"]
+    spec = ResArray("gain", 0.69, 20.005, (("RF", 49), ("RG", 2)), "interdigitated")
     shapes = Shapes(written(tmp_path, spec))
     tracks = shapes.links()
     lengths = sorted(length for found in tracks.values() for length in found)
@@ -235,6 +277,14 @@ def test_links_of_unequal_counts_hop_the_other_units(tmp_path):
     assert Counter(lengths)[lengths[1] if lengths[1] != lengths[0] else lengths[46]] == 2
     assert lengths[46] == pytest.approx(lengths[0] + pitch)
     assert lengths[-1] == pytest.approx(lengths[0] + 25 * pitch)
+
+
+def test_stage1_links_of_rfa_and_rfb_are_alike(tmp_path):
+    # Every link of RFA and RFB hops one unit of the other, except the one that crosses RG's two units.
+    spec = SWEEP["resarray_stage1"]
+    lengths = sorted(length for found in Shapes(written(tmp_path, spec)).links().values() for length in found)
+    pitch = spec.w + TECH.rule("res_space")
+    assert Counter(round((length - lengths[0]) / pitch, 6) for length in lengths) == {0: 1, 1: 94, 3: 2}
 
 
 @pytest.mark.parametrize("spec", [
@@ -306,7 +356,7 @@ def test_ring_keeps_the_resistor_spacing(tmp_path, name):
 
 
 def test_units_keep_the_resistor_spacing(tmp_path):
-    shapes = Shapes(written(tmp_path, SWEEP["resarray_gain"]))
+    shapes = Shapes(written(tmp_path, SWEEP["resarray_stage1"]))
     poly, dbu = shapes.region("poly")
     limit = round(TECH.rule("res_space") / dbu)
     assert poly.space_check(limit).is_empty()
@@ -314,7 +364,7 @@ def test_units_keep_the_resistor_spacing(tmp_path):
 
 
 def test_odd_grid_length_is_written_on_the_grid(tmp_path):
-    spec = SWEEP["resarray_gain"]
+    spec = ResArray("odd_length", 0.69, 20.005, (("RFA", 5), ("RG", 2), ("RFB", 5)), "mirrored")
     library = gdstk.read_gds(written(tmp_path, spec), unit=1e-9)
     step = round(TECH.grid * 1000)
     for cell in library.top_level():
@@ -330,10 +380,15 @@ BASE = ResArray("x", 0.69, 10.0, (("A", 2), ("B", 2)))
 
 @pytest.mark.parametrize("change, message", [
     ({"tap": "ntap"}, r"takes a ptap ring, not 'ntap'"),
-    ({"order": "random"}, r"order 'random' is not one of interdigitated, common_centroid"),
+    ({"order": "random"}, r"order 'random' is not one of interdigitated, common_centroid, mirrored"),
     ({"resistors": ()}, r"no resistors"),
     ({"resistors": (("A", 3), ("B", 3)), "order": "common_centroid"},
      r"at most one resistor with an odd unit count, here A, B"),
+    ({"resistors": (("A", 2), ("B", 3), ("C", 3), ("D", 2)), "order": "mirrored"},
+     r"at most one resistor with an odd unit count, here B, C"),
+    ({"resistors": (("A", 3), ("B", 2), ("C", 4)), "order": "mirrored"},
+     r"x: a mirrored row needs equal unit counts in its first and last resistors, here A 3 and C 4"),
+    ({"resistors": (("A", 2),), "order": "mirrored"}, r"x: a mirrored row needs a first and a last resistor"),
     ({"resistors": (("A", 2), ("a", 2))}, r"resistor a is listed twice"),
     ({"resistors": (("R_1", 2),)}, r"resistor name 'R_1' must be"),
     ({"resistors": (("1R", 2),)}, r"resistor name '1R' must be"),
@@ -342,7 +397,7 @@ BASE = ResArray("x", 0.69, 10.0, (("A", 2), ("B", 2)))
     ({"dummies": -1}, r"dummies = -1 is below 0"),
     ({"ratios": (("A", "C"),)}, r"ratio \('A', 'C'\) must name two of the array's resistors"),
     ({"w": 0.7}, r"res_xhigh_po W = 0\.7 um is not one of the kit's widths \(0\.35, 0\.69, 1\.41, 2\.85, 5\.73 um\)"),
-    ({"l": 0.495}, r"res_xhigh_po L = 0\.495 um is below the kit's minimum of 0\.5 um"),
+    ({"l": 0.505}, r"x: res_xhigh_po unit length L = 0\.505 um is below the kit's minimum of 0\.51 um"),
     ({"l": 10.0025}, r"res_xhigh_po L = 10\.0025 um is off the kit's grid"),
     ({"ring_width": 0.5025}, r"ring width = 0\.5025 um is off the kit's grid"),
     ({"resistors": tuple((f"R{index}", 1) for index in range(6))}, r"6 resistors need 6 link tracks over each head, "
@@ -363,12 +418,75 @@ def test_count_that_is_no_whole_number_is_refused(change):
 
 @pytest.mark.parametrize("change", [
     {"resistors": tuple((f"R{index}", 1) for index in range(5))},
-    {"dummies": 0}, {"l": 0.5}, {"w": 0.35, "ring_width": 0.29},
+    {"dummies": 0}, {"l": 0.51}, {"w": 0.35, "ring_width": 0.29},
     {"resistors": (("A", 3), ("B", 2)), "order": "common_centroid"},
+    {"resistors": (("A", 1), ("B", 1)), "order": "mirrored"},
+    {"resistors": (("A", 3), ("B", 3), ("C", 2), ("D", 3)), "order": "mirrored"},
 ], ids=repr)
 def test_spec_at_the_limits_is_drawn(change):
     cell, _ = build_resarray(TECH, replace(BASE, **change))
     check_cell(cell, TECH.grid)
+
+
+# LENGTH FLOOR
+# Magic reads each head 0.08 um into the body and holds the rest to the 0.35 um of poly.1a, so the table's
+# floor is 0.51 um, where the kit's device generator, its KLayout deck and LVS allow 0.5 um.
+
+FLOOR = ResArray("floor", 0.35, 0.51, (("A", 1), ("B", 1)))
+MAGIC_DRC = """crashbackups stop
+if {[catch {
+drc off
+gds read GDS
+load CELL
+select top cell
+expand
+drc euclidean on
+drc style drc(full)
+box grow center 10um
+drc check
+drc catchup
+foreach {why boxes} [drc listall why] { puts "MARK [llength $boxes] $why" }
+} problem]} { puts "Error: $problem" } else { puts "SCRIPT FINISHED" }
+quit -noprompt
+"""
+
+
+def magic_drc(folder, gds, cell):
+    """Magic's full rules on one cell, as signoff runs them: the count of marks by explanation."""
+    root = os.environ.get("PDK_ROOT")
+    rcfile = Path(root or "") / "sky130A/libs.tech/magic/sky130A.magicrc"
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH")
+    if not rcfile.is_file():
+        pytest.fail(f"no sky130A Magic set-up under $PDK_ROOT ({root})")
+    script = folder / "drc.tcl"
+    script.write_text(MAGIC_DRC.replace("GDS", str(gds)).replace("CELL", cell))
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)], cwd=folder,
+                          capture_output=True, text=True, timeout=120)
+    log = done.stdout + done.stderr
+    assert "SCRIPT FINISHED" in log and "Reading \"" + cell + "\"" in log, log[-2000:]
+    return {why: int(count) for count, why in re.findall(r"(?m)^MARK (\d+) (.+)$", log)}
+
+
+def test_unit_under_the_length_floor_is_refused():
+    with pytest.raises(ValueError, match=r"^floor: res_xhigh_po unit length L = 0\.505 um is below the kit's minimum "
+                                         r"of 0\.51 um$"):
+        build_resarray(TECH, replace(FLOOR, l=0.505))
+
+
+@pytest.mark.parametrize("width", [0.35, 5.73])
+def test_unit_at_the_length_floor_passes_magic(tmp_path, width):
+    spec = replace(FLOOR, w=width)
+    assert magic_drc(tmp_path, written(tmp_path, spec), spec.name) == {}
+
+
+def test_unit_under_the_floor_fails_magic_poly_1a(tmp_path):
+    table = tomllib.loads((REPO / "keibridge" / "tech" / "sky130.toml").read_text(encoding="utf-8"))
+    table["recipes"]["res_xhigh_po"]["min_length"] = 0.5
+    spec = replace(FLOOR, l=0.505)
+    gds = tmp_path / f"{spec.name}.gds"
+    write_resarray(Tech("sky130", table), spec, gds, tmp_path / f"{spec.name}.spice")
+    assert magic_drc(tmp_path, gds, spec.name) == {"uhrpoly resistor width < 0.35um (P+ poly.1a)": 4}
 
 
 # RANDOM DRAW
@@ -380,13 +498,15 @@ def random_arrays(seed, count=10):
     widths = TECH.recipe("res_xhigh_po")["widths"]
     specs = []
     for index in range(count):
-        order = ("interdigitated", "common_centroid")[index % 2]
+        order = ORDERS[index % len(ORDERS)]
         resistors = []
         for number in range(rng.randint(2, 4)):
             units = rng.randint(1, 8)
-            if order == "common_centroid" and units % 2 and number:
+            if order != "interdigitated" and units % 2 and number:
                 units = units + 1 if units < 8 else units - 1
             resistors.append((f"R{number}", units))
+        if order == "mirrored":
+            resistors[-1] = (resistors[-1][0], resistors[0][1])
         length = round(rng.randint(round(2 / TECH.grid), round(30 / TECH.grid)) * TECH.grid, 3)
         specs.append(ResArray(f"random_{index}", rng.choice(widths), length, tuple(resistors), order,
                               dummies=rng.randint(0, 2)))
@@ -395,7 +515,7 @@ def random_arrays(seed, count=10):
 
 def test_random_arrays_are_drawn_on_the_grid(tmp_path):
     specs = random_arrays(10)
-    assert {spec.order for spec in specs} == {"interdigitated", "common_centroid"}
+    assert {spec.order for spec in specs} == set(ORDERS)
     assert {spec.w for spec in specs} == set(TECH.recipe("res_xhigh_po")["widths"])
     assert sum(round(spec.l / TECH.grid) % 2 for spec in specs) >= 3
     for spec in specs:

@@ -35,7 +35,7 @@ def array_cell(spec, counts=None, opened=None, ideal=None, extra=()):
     lines = [f".subckt {spec.name} {ports} B", *extra, f"XDUMMY B B B {device} l={spec.l}"]
     for resistor, count in spec.resistors:
         if resistor in (ideal or {}):
-            lines.append(f"R{resistor} {resistor}_1 {resistor}_2 {ideal[resistor]:.6g}")
+            lines.append(f"R{resistor} {resistor}_1 {resistor}_2 {ideal[resistor]:.10g}")
             continue
         count = (counts or {}).get(resistor, count)
         nodes = [f"{resistor}_1", *(f"{resistor}_{unit}x" for unit in range(1, count)), f"{resistor}_2"]
@@ -70,16 +70,17 @@ def printed(log):
 
 def test_sweep_holds_the_counts_of_the_hand_values():
     assert [(spec.name, spec.w, spec.l, spec.resistors, spec.ratios) for spec in ARRAYS] == [
-        ("resarray_stage2", 5.73, 20.0, (("R3A", 2), ("R3B", 2), ("R4A", 4), ("R4B", 4)),
+        ("resarray_stage2", 5.73, 60.0, (("R3A", 2), ("R3B", 2), ("R4A", 4), ("R4B", 4)),
          (("R4A", "R3A"), ("R4B", "R3B"), ("R3B", "R3A"), ("R4B", "R4A"))),
-        ("resarray_gain", 0.69, 20.005, (("RF", 49), ("RG", 2)), (("RF", "RG"),)),
+        ("resarray_stage1", 2.85, 7.1, (("RFA", 49), ("RG", 2), ("RFB", 49)),
+         (("RFA", "RG"), ("RFB", "RG"), ("RFB", "RFA"))),
         ("resarray_divider", 2.85, 10.0, (("RA", 4), ("RB", 4)), (("RB", "RA"),)),
     ]
 
 
 def test_every_ratio_prints_its_figure():
     assert DECK.splitlines()[0] and not DECK.startswith(("*", "."))
-    assert DECK.count("\nprint ratio_error_pct\n") == len(FIGURES) == 6
+    assert DECK.count("\nprint ratio_error_pct\n") == len(FIGURES) == 8
     for figure in FIGURES:
         assert f"\nprint {figure}\n" in DECK
         assert f"\nlet ratio_error_pct = {figure}\n" in DECK
@@ -109,9 +110,9 @@ def test_two_resistors_with_one_name_are_refused():
 
 
 def test_two_arrays_with_one_bench_name_are_refused():
-    spec = BY_NAME["resarray_gain"]
-    with pytest.raises(ValueError, match="gain"):
-        write_benches.decks([spec, replace(spec, name="array_gain")])
+    spec = BY_NAME["resarray_stage1"]
+    with pytest.raises(ValueError, match="stage1"):
+        write_benches.decks([spec, replace(spec, name="array_stage1")])
 
 
 # RATIOS
@@ -124,7 +125,7 @@ def test_drawn_counts_give_no_ratio_error(tmp_path):
 
 PLANTS = {
     "resarray_stage2": {"R3A": 3},
-    "resarray_gain": {"RF": 50},
+    "resarray_stage1": {"RFA": 50},
     "resarray_divider": {"RB": 3},
 }
 
@@ -138,7 +139,9 @@ def test_planted_unit_counts_give_hand_values(tmp_path):
     assert found["ratio_error_stage2_r3b_r3a_pct"] == pytest.approx(-100 / 3, abs=0.01)
     assert abs(found["ratio_error_stage2_r4b_r3b_pct"]) < 0.01
     assert abs(found["ratio_error_stage2_r4b_r4a_pct"]) < 0.01
-    assert found["ratio_error_gain_rf_rg_pct"] == pytest.approx(100 / 49, abs=0.01)
+    assert found["ratio_error_stage1_rfa_rg_pct"] == pytest.approx(100 / 49, abs=0.01)
+    assert abs(found["ratio_error_stage1_rfb_rg_pct"]) < 0.01
+    assert found["ratio_error_stage1_rfb_rfa_pct"] == pytest.approx(-2, abs=0.01)
     assert found["ratio_error_divider_rb_ra_pct"] == pytest.approx(-25, abs=0.01)
 
     for name, counts in PLANTS.items():
@@ -166,7 +169,7 @@ def test_every_sample_prints_physical_figures(tmp_path):
     for seed, log in enumerate(sample_logs(tmp_path, "ss_hot", array_cells()), 1):
         found = printed(log)
         wrong += [f"sample {seed}: {text}" for text in array_outside(found)]
-        errors.append(found["ratio_error_gain_rf_rg_pct"])
+        errors.append(found["ratio_error_stage1_rfa_rg_pct"])
     assert not wrong, "; ".join(wrong)
     assert statistics.stdev(errors) > 0.1, "the samples show no mismatch"
 
@@ -174,7 +177,7 @@ def test_every_sample_prints_physical_figures(tmp_path):
 @pytest.mark.parametrize("value, fails", [(9.99, False), (-9.99, False), (10.01, True), (-10.01, True),
                                           (math.nan, True)])
 def test_sample_range_is_judged_at_its_limits(value, fails):
-    assert bool(array_outside({"ratio_error_gain_rf_rg_pct": 0.0, "ratio_error_divider_rb_ra_pct": value})) == fails
+    assert bool(array_outside({"ratio_error_stage1_rfa_rg_pct": 0.0, "ratio_error_divider_rb_ra_pct": value})) == fails
 
 
 @pytest.fixture(scope="module")
@@ -231,9 +234,9 @@ def assert_void(code, log, cell, resistor):
 
 VOIDS = {
     "open unit": ("resarray_stage2", "R4B", {"opened": "R4B"}),
-    "shorted resistor": ("resarray_gain", "RG", {"extra": ["RSHORT RG_1 RG_2 1m"]}),
+    "shorted resistor": ("resarray_stage1", "RG", {"extra": ["RSHORT RG_1 RG_2 1m"]}),
     "two resistors joined": ("resarray_stage2", "R3A", {"extra": ["RJOIN R3A_2 R3B_1 1"]}),
-    "leak to the body": ("resarray_gain", "RF", {"extra": ["RLEAK RF_1 B 100meg"]}),
+    "leak to the body": ("resarray_stage1", "RFA", {"extra": ["RLEAK RFA_1 B 100meg"]}),
     "one unit of four": ("resarray_divider", "RB", {"counts": {"RB": 1}}),
 }
 
@@ -246,10 +249,10 @@ def test_broken_array_voids_the_run(tmp_path, case):
     assert_void(code, log, name, resistor)
 
 
-# RF and RG as ideal resistors, RF at its nominal 49 x 2 kOhm/sq x 20.005 / 0.69. The current of RG
+# RFA, RFB and RG as ideal resistors, RFA and RFB at their nominal 49 x 2 kOhm/sq x 7.1 / 2.85. The current of RG
 # against the nominal, and a leak from RG_1 to the body against the current, are each set just inside
 # and just past the check's limit.
-UNIT_NOMINAL = 2000 * 20.005 / 0.69
+UNIT_NOMINAL = 2000 * 7.1 / 2.85
 
 
 @pytest.mark.parametrize("scale, leak, fails", [
@@ -260,14 +263,16 @@ def test_checks_are_judged_at_their_limits(tmp_path, scale, leak, fails):
     resistance = scale * 2 * UNIT_NOMINAL
     foot = 3.3 / 2 - 0.05  # RG_1 while RG is measured
     extra = [f"RLEAK RG_1 B {foot / 0.1 * resistance / leak:.6g}"] if leak else []
-    cell = array_cell(BY_NAME["resarray_gain"], ideal={"RF": 49 * UNIT_NOMINAL, "RG": resistance}, extra=extra)
-    code, log = run_void(tmp_path, "resarray_ratio.sp", array_cells(resarray_gain=cell))
+    ideal = {"RFA": 49 * UNIT_NOMINAL, "RG": resistance, "RFB": 49 * UNIT_NOMINAL}
+    cell = array_cell(BY_NAME["resarray_stage1"], ideal=ideal, extra=extra)
+    code, log = run_void(tmp_path, "resarray_ratio.sp", array_cells(resarray_stage1=cell))
     if fails:
-        assert_void(code, log, "resarray_gain", "RG")
+        assert_void(code, log, "resarray_stage1", "RG")
     else:
         assert code == 0 and "Error" not in log, log[-2000:]
         found = printed(log)
-        assert found["ratio_error_gain_rf_rg_pct"] == pytest.approx(100 * (1 / scale - 1), abs=1e-4)
+        assert found["ratio_error_stage1_rfa_rg_pct"] == pytest.approx(100 * (1 / scale - 1), abs=1e-4)
+        assert found["ratio_error_stage1_rfb_rg_pct"] == pytest.approx(100 * (1 / scale - 1), abs=1e-4)
 
 
 # Each condition of the checks, pushed past the value that a sound tt run gives, must void the run.
@@ -285,9 +290,9 @@ def test_each_check_voids_the_run(tmp_path, condition, pushed):
 
 # ngspice reads a missing vector as false, and keeps the last value of a vector it cannot assign.
 @pytest.mark.parametrize("present, missing, cell, resistor", [
-    ("let current = op1.current_stage2_r3a", "let current = op9.current_stage2_r3a", "resarray_stage2", "R3A"),
+    ("let current = op1.current_stage2_r3a", "let current = op12.current_stage2_r3a", "resarray_stage2", "R3A"),
     ("let current = op4.current_stage2_r4b", "let current = op4.current_stage2_r4x", "resarray_stage2", "R4B"),
-    ("op6.return_gain_rg)", "op6.return_gain_rx)", "resarray_gain", "RG"),
+    ("op6.return_stage1_rg)", "op6.return_stage1_rx)", "resarray_stage1", "RG"),
 ])
 def test_missing_vector_voids_the_run(tmp_path, present, missing, cell, resistor):
     assert DECK.count(present) == 1

@@ -42,7 +42,7 @@ def grown(box, margin):
 
 # DRAWN UNIT
 
-@pytest.mark.parametrize("l", [20.0, 20.005, 0.5])
+@pytest.mark.parametrize("l", [20.0, 20.005, 0.51])
 @pytest.mark.parametrize("w", WIDTHS)
 def test_unit_is_written_on_the_grid(tmp_path, w, l):
     cell = unit_cell(w, l)
@@ -101,7 +101,7 @@ def test_head_li_and_metal(w):
         assert any(inside(mcon, pad, TECH.rule("met1_enclose_mcon_end")) for pad in met1)
 
 
-@pytest.mark.parametrize("l", [20.0, 0.5])
+@pytest.mark.parametrize("l", [20.0, 0.51])
 @pytest.mark.parametrize("w", WIDTHS)
 def test_markers_enclose_the_resistor(w, l):
     cell = unit_cell(w, l)
@@ -149,11 +149,12 @@ def test_width_that_is_no_number_is_refused(w):
 
 @pytest.mark.parametrize("l, message", [
     (20.0025, r"res_xhigh_po L = 20\.0025 um is off the kit's grid; it must be a multiple of 0\.005 um"),
-    (0.5001, r"res_xhigh_po L = 0\.5001 um is off the kit's grid"),
+    (0.5101, r"res_xhigh_po L = 0\.5101 um is off the kit's grid"),
     (math.nan, r"res_xhigh_po L = nan um is off the kit's grid"),
     (math.inf, r"res_xhigh_po L = inf um is off the kit's grid"),
-    (0.495, r"res_xhigh_po L = 0\.495 um is below the kit's minimum of 0\.5 um"),
-    (-20.0, r"res_xhigh_po L = -20\.0 um is below the kit's minimum"),
+    (0.505, r"res_xhigh_po unit length L = 0\.505 um is below the kit's minimum of 0\.51 um"),
+    (0.5, r"res_xhigh_po unit length L = 0\.5 um is below the kit's minimum of 0\.51 um"),
+    (-20.0, r"res_xhigh_po unit length L = -20\.0 um is below the kit's minimum"),
 ])
 def test_length_is_refused(l, message):
     with pytest.raises(ValueError, match=message):
@@ -167,4 +168,4 @@ def test_length_that_is_no_number_is_refused():
 
 def test_length_at_the_kit_minimum_is_drawn():
     cell = unit_cell(0.35, RECIPE["min_length"])
-    assert boxes(cell, "poly_rs") == [(0, 0, 0.35, 0.5)]
+    assert boxes(cell, "poly_rs") == [(0, 0, 0.35, 0.51)]

@@ -41,8 +41,10 @@ def unit_cell(w, l):
 
 def test_sweep_has_the_sky130_arrays():
     assert list(SWEEP) == ["resarray_stage2", "resarray_gain", "resarray_divider"]
-    for name, spec in SWEEP.items():
-        other = SKY130[name]
+    # SKY130's stage-1 array (RFA, RG, RFB) has replaced its RF and RG array; SG13G2 keeps it until it is sized.
+    assert "resarray_gain" not in SKY130 and "resarray_stage1" in SKY130
+    for name in ("resarray_stage2", "resarray_divider"):
+        spec, other = SWEEP[name], SKY130[name]
         assert (spec.resistors, spec.order, spec.ratios, spec.dummies, spec.tap) == (
             other.resistors, other.order, other.ratios, other.dummies, other.tap), name
 

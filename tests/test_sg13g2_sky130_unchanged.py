@@ -31,7 +31,8 @@ def sweep_digests(root):
             for spec in SWEEPS["sky130"]}
 
 
-# The digests were taken from the sweep as drawn before the SG13G2 table and roles came in.
+# The digests were taken from the sweep as drawn before the SG13G2 table and roles came in; the two
+# gain arrays were taken again when they moved to the stage-1 and stage-2 units of doc/ina.md.
 def test_sky130_sweep_is_drawn_as_before(tmp_path):
     build("sky130", tmp_path)
     expected = json.loads(DIGESTS.read_text(encoding="utf-8"))

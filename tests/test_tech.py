@@ -177,7 +177,8 @@ def test_res_xhigh_po_recipe(sky130, table):
     assert recipe["widths"] == [0.35, 0.69, 1.41, 2.85, 5.73]
     assert recipe["models"] == [f"sky130_fd_pr__res_xhigh_po_{tag}" for tag in ("0p35", "0p69", "1p41", "2p85", "5p73")]
     assert recipe["model"] == "sky130_fd_pr__res_xhigh_po"
-    assert recipe["min_length"] == 0.5
+    assert recipe["min_length"] == 0.51
+    assert "poly.1a" in recipe["size_source"]
     assert recipe["layers"] == ["poly", "poly_rs", "urpm", "psdm", "npc", "licon", "li"]
     assert sky130.layer("poly_rs") == (66, 13)
     assert sky130.layer("urpm") == (79, 20)

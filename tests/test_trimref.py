@@ -52,7 +52,7 @@ def settled(log):
 def assert_void(code, log):
     assert code != 0, "the run ended normally"
     assert re.search(r"(?m)^Error: trimref ", log), log[-2000:]
-    assert not re.search(r"(?m)^\s*(ixr_\w+|idd_ua|settled_error_pct|state_error_mv|ringing_pct|dip_overshoot_pct)\s*=", log), "a figure was printed"
+    assert not re.search(r"(?m)^\s*(ixr_\w+|idd_ua|copy_error_pct|settled_error_pct|state_error_mv|ringing_pct|dip_overshoot_pct)\s*=", log), "a figure was printed"
 
 
 def device(name):
@@ -94,20 +94,32 @@ wrdata nfet.txt -i(VN)
 """
 
 
+def copy_errors(log):
+    """The output's error against its diodes at the corner's supply, 3.63 V and 2.97 V."""
+    values = [float(value) for value in re.findall(r"(?m)^copy_error_pct = (\S+)$", log)]
+    assert len(values) == 3 and all(math.isfinite(value) for value in values), log[-2000:]
+    return values
+
+
 @pytest.fixture(scope="module")
-def tt_dc(tmp_path_factory):
+def tt_log(tmp_path_factory):
     code, log = run(tmp_path_factory.mktemp("dc_tt"), "trimref_dc.sp")
     assert code == 0, log[-2000:]
-    return figures(log, DC_FIGURES)
+    return log
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="project:miss:trimref-hand-ixr: the simulated I x R is 10% below the hand value (182.7 against 203.3 mV): "
-                   "the PTAT pair is in moderate inversion, so n Vt ln K overstates its share")
+@pytest.fixture(scope="module")
+def tt_dc(tt_log):
+    return figures(tt_log, DC_FIGURES)
+
+
 def test_ixr_matches_the_hand_calculation(tmp_path, tt_dc):
     """I x R = units of the load x (a n Vt ln K / RP + b Vgs / RC), with n the slope of one
     PMOS finger and Vgs of the CTAT device at the PTAT current, both from the kit. The pair is
     not deep in weak inversion (n is 1.89 at the unit's current density and lower at the
-    wide side's), so n is taken at the geometric mean of the two densities."""
+    wide side's), so n is taken at the geometric mean of the two densities. The hand value is
+    171.6 mV against 168.1 mV simulated; with bare diodes, whose copies lost 6.6%, it was 11%
+    above."""
     *_, (pmos_w, pmos_l), unit_fingers = device("MP1")
     ratio = device("MP2")[7] / unit_fingers
     *_, (nmos_w, nmos_l), ctat_fingers = device("MNC1")
@@ -135,7 +147,38 @@ def test_ixr_matches_the_hand_calculation(tmp_path, tt_dc):
     vgs = numpy.interp(math.log(current / ctat_fingers), numpy.log(nmos[:, 1]), nmos[:, 0])
     hand_mv = 1000 * LOAD_UNITS * unit * (ptat_weight * current + ctat_weight * vgs / ctat_resistance)
     assert 1.2 < n < 2.5
-    assert tt_dc["ixr_mv"] == pytest.approx(hand_mv, rel=0.10), f"n = {n:.3f}, Vgs = {vgs:.3f} V"
+    assert tt_dc["ixr_mv"] == pytest.approx(hand_mv, rel=0.05), f"n = {n:.3f}, Vgs = {vgs:.3f} V"
+
+
+# OUTPUT COPIES
+
+def bare_diodes():
+    """The cell with MP1 and MPC as plain diodes, as before their cascodes."""
+    cell = re.sub(r"(?m)^X(MP1C|MPCC)_\d+ .*\n", "", TRIMREF)
+    cell = re.sub(r"(?m)^(XMP1_\d+) p1m ", r"\1 pg ", cell)
+    return re.sub(r"(?m)^(XMPC_\d+) pcm ", r"\1 cm ", cell)
+
+
+def test_output_copies_its_diodes(tt_log):
+    assert all(abs(value) < 0.2 for value in copy_errors(tt_log))
+
+
+def test_bare_diodes_leave_the_copies_low(tmp_path):
+    """The copies at 0.27 and 0.24 V against diodes at 0.9 and 1.1 V lost 6.6% at tt."""
+    cell = bare_diodes()
+    assert " p1m " not in cell and " pcm " not in cell
+    text = (BENCHES / "trimref_dc.sp").read_text().replace("v(xdut.p1m)", "v(xdut.pg)").replace("v(xdut.pcm)", "v(xdut.cm)")
+    code, log = run(tmp_path, "trimref_dc.sp", cell=cell, text=text)
+    assert code == 0, log[-2000:]
+    assert all(-10 < value < -3 for value in copy_errors(log))
+
+
+def test_dc_deck_voids_a_missing_diode_current(tmp_path):
+    text = (BENCHES / "trimref_dc.sp").read_text()
+    assert text.count("@m.xdut.xmpc_1.") == 2
+    code, log = run(tmp_path, "trimref_dc.sp", text=text.replace("@m.xdut.xmpc_1.", "@m.xdut.xmpc_7."))
+    assert_void(code, log)
+    assert "Error: trimref diode currents are missing or outside 0.1 to 2 uA" in log
 
 
 # TRIM OVER SUPPLY

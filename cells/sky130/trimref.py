@@ -28,12 +28,16 @@ LOOP_CAPACITOR = (10, 10)
 
 # Unit counts of the resistors
 PTAT_UNITS = 5
-CTAT_UNITS = 21
+CTAT_UNITS = 28
 
 # name, device, drain, gate, source, body, (W, L), fingers
 DEVICES = [
     # PTAT CORE, 1:8 with the wells on the sources
-    ("MP1", PFET, "pg", "pg", "VDD", "VDD", CORE_P, 4),
+    # MP1 and MPC are cascoded as their output copies are, so that each copy sits at its
+    # diode's source-drain voltage. With bare diodes the copies ran at 0.27 and 0.24 V against
+    # 0.90 and 1.10 V, and IOUT was 6.6% below the sum of the diode currents.
+    ("MP1", PFET, "p1m", "pg", "VDD", "VDD", CORE_P, 4),
+    ("MP1C", PFET, "pg", "pcas", "p1m", "VDD", CASCODE_P, 2),
     ("MP2", PFET, "p2m", "pg", "rp", "rp", CORE_P, 32),
     ("MP2C", PFET, "nb", "pcas", "p2m", "VDD", CASCODE_P, 2),
     ("MN2", NFET, "nb", "nb", "VSS", "VSS", MIRROR_N, 2),
@@ -71,7 +75,8 @@ DEVICES = [
     ("MP6C", PFET, "cd", "pcas", "p6m", "VDD", CASCODE_P, 2),
     ("MNC1", NFET, "cd", "cg", "VSS", "VSS", CTAT_N, 2),
     ("MNC2", NFET, "cm", "cd", "cg", "VSS", FOLLOWER_N, 2),
-    ("MPC", PFET, "cm", "cm", "VDD", "VDD", CTAT_P, 2),
+    ("MPC", PFET, "pcm", "cm", "VDD", "VDD", CTAT_P, 2),
+    ("MPCC", PFET, "cm", "pcas", "pcm", "VDD", CASCODE_P, 2),
     ("MCC", NFET, "VSS", "cd", "VSS", "VSS", LOOP_CAPACITOR, 1),
 
     # OUTPUT

@@ -78,7 +78,7 @@ def check_size(tech, size):
     _number(entry["name"], "L", size.l)
     require_on_grid(f"{entry['name']} L", size.l, tech.grid)
     if size.l < least - 1e-9:
-        raise ValueError(f"{entry['name']} L = {size.l} um is below the kit's minimum of {least} um")
+        raise ValueError(f"{entry['name']} unit length L = {size.l} um is below the kit's minimum of {least} um")
     return model
 
 

@@ -10,7 +10,7 @@ from keibridge.devices.row import bus_height
 from keibridge.devices.shapes import Box, cut_array, label, rect, snap_down, snap_up
 from keibridge.primitives.guardring import declaration, draw_ring, frame, inner_box, subckt, write_cell
 
-ORDERS = ("interdigitated", "common_centroid")
+ORDERS = ("interdigitated", "common_centroid", "mirrored")
 DUMMY = None
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9]*")
 
@@ -58,11 +58,22 @@ def check_spec(tech, spec):
         unknown = [name for name in pair if name.upper() not in seen]
         if len(pair) != 2 or unknown:
             raise ValueError(f"{spec.name}: ratio {pair!r} must name two of the array's resistors")
-    odd = [name for name, count in spec.resistors if count % 2]
-    if spec.order == "common_centroid" and len(odd) > 1:
+    centred = spec.resistors
+    if spec.order == "mirrored":
+        if len(spec.resistors) < 2:
+            raise ValueError(f"{spec.name}: a mirrored row needs a first and a last resistor to interleave")
+        (first, first_count), *centred, (last, last_count) = spec.resistors
+        if first_count != last_count:
+            raise ValueError(f"{spec.name}: a mirrored row needs equal unit counts in its first and last resistors, "
+                             f"here {first} {first_count} and {last} {last_count}")
+    odd = [name for name, count in centred if count % 2]
+    if spec.order in ("common_centroid", "mirrored") and len(odd) > 1:
         raise ValueError(f"{spec.name}: a common-centroid row takes at most one resistor with an odd unit count, "
                          f"here {', '.join(odd)}")
-    return check_size(tech, ResistorSize(spec.w, spec.l))
+    try:
+        return check_size(tech, ResistorSize(spec.w, spec.l))
+    except ValueError as error:
+        raise ValueError(f"{spec.name}: {error}") from None
 
 
 # ORDER
@@ -77,20 +88,38 @@ def spread(counts):
     return [name for *_, name in sorted(places)]
 
 
+def centroid(counts):
+    """Mirrored halves of an even spread, with the one odd unit between them."""
+    half = spread([(name, count // 2) for name, count in counts if count >= 2])
+    centre = [name for name, count in counts if count % 2]
+    return half + centre + half[::-1]
+
+
+def mirrored(counts):
+    """The first and last resistors alternate on either side of the others, which sit at the centre in
+    common-centroid order. The right side is the left side mirrored with the first and last resistors
+    exchanged, so each of the two is the other's mirror image (the two feedback resistors about the gain
+    resistor of an instrumentation amplifier)."""
+    (first, count), *centred, (last, _) = counts
+    left = [first if index % 2 == 0 else last for index in range(count)]
+    right = [last if name == first else first for name in reversed(left)]
+    return left + centroid(centred) + right
+
+
 def unit_order(spec):
     """Resistor of each place along the row, DUMMY at both ends.
 
     Links of one resistor come out equal only where its units recur at a fixed step, which
-    interdigitated resistors of equal counts do. Unequal counts, and the mirrored halves of a
-    common-centroid row, give some links a longer span.
+    interdigitated resistors of equal counts do. Unequal counts, the mirrored halves of a
+    common-centroid row and the centre of a mirrored row give some links a longer span.
     """
     counts = list(spec.resistors)
     if spec.order == "interdigitated":
         middle = spread(counts)
+    elif spec.order == "common_centroid":
+        middle = centroid(counts)
     else:
-        half = spread([(name, count // 2) for name, count in counts if count >= 2])
-        centre = [name for name, count in counts if count % 2]
-        middle = half + centre + half[::-1]
+        middle = mirrored(counts)
     return [DUMMY] * spec.dummies + middle + [DUMMY] * spec.dummies
 
 

@@ -1016,7 +1016,7 @@ def read_recipes(kit, root, rules, layers):
         entry["layers"] = list(recipe_layers)
         recipes[recipe] = entry
     for recipe, model, recipe_layers in kit.resistors:
-        recipes[recipe] = read_resistor(kit, root, model, recipe_layers, layers)
+        recipes[recipe] = read_resistor(kit, root, model, recipe_layers, layers, rules)
     return recipes
 
 
@@ -1081,7 +1081,7 @@ def _generator_defaults(path, names):
     return found
 
 
-def read_resistor(kit, root, model, recipe_layers, layers):
+def read_resistor(kit, root, model, recipe_layers, layers, rules):
     missing = [layer for layer in recipe_layers if layer not in layers]
     if missing:
         raise KitFileError(f"recipe of {model} uses layers missing from the table: {', '.join(missing)}")
@@ -1103,6 +1103,11 @@ def read_resistor(kit, root, model, recipe_layers, layers):
             if _decimal(defaults[name][key], where) != width:
                 raise KitFileError(f"{where}: {key} {defaults[name][key]} differs from the model's w = {width}")
         lengths.append(_decimal(defaults[name]["lmin"], where))
+
+    # Magic reads each head this far into the body marker and checks what is left against the
+    # resistor's width rule (poly.1a), so a body at the generator's lmin fails Magic's DRC.
+    body = Decimal(repr(rules["res_width"]["value"])) + 2 * Decimal(repr(rules["poly_rs_head_overlap"]["value"]))
+    lengths.append(body)
     wrapper_files = sorted({wrapper for _, (_, wrapper) in ordered})
     return {
         "model": model,
@@ -1111,7 +1116,9 @@ def read_resistor(kit, root, model, recipe_layers, layers):
         "models": [name for name, _ in ordered],
         "models_file": ["$PDK_ROOT/" + wrapper.relative_to(root).as_posix() for wrapper in wrapper_files],
         "min_length": _float(max(lengths)),
-        "size_source": f"widths from the fixed-width subcircuits of {model}; min_length is lmin of the kit's device generator",
+        "size_source": (f"widths from the fixed-width subcircuits of {model}; min_length is the longer of lmin of the "
+                        "kit's device generator and res_width + 2 poly_rs_head_overlap, the least body that Magic's "
+                        "poly.1a passes"),
         "layers": list(recipe_layers),
     }
 

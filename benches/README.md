@@ -91,7 +91,15 @@ tests/test_opamp.py runs the decks with the kit's models on the schematic: the v
 
 ## Master bias and trim reference
 
-bias_dc.sp, bias_startup.sp, trimref_dc.sp and trimref_startup.sp are hand-written and described in doc/bias.md. The bias decks load every output with an NMOS diode of the op-amp's bias input, solve their operating points by op from nodesets, with clamp diodes to 0.3 V beyond the rails on every inner node of the cell and every node between its resistor units, and check them before any figure. bias_dc.sp moves the supply with alterparam and reset, so its nodesets follow the supply. The trim reference's decks use no op on the cell, because ngspice also finds states of it that no circuit can hold: they hold four inner nodes near the designed state by .ic, let the transient release them, and refuse a state with inner nodes outside the rails, the start-up held on, or an output that has not settled. trimref_dc.sp holds the output at VDD/2 + 182.71 mV and measures four Rf-type units apart; trimref_startup.sp reads each copy's own operating point in a first phase and starts the same copy from 0 V in a second (alterparam and reset keep the sample's mismatch). The start-up decks ramp the supply in 1 us and in 10 ms and dip a 2.97 V supply to 1 V. A cell that does not start prints a settled error near -100%, which is a figure and not a void run; a transient that stops early voids the run. One run of a dc deck takes under 3 s, one of bias_startup.sp 7 to 11 s, and one of trimref_startup.sp 15 to 35 s.
+bias_dc.sp, bias_startup.sp, trimref_dc.sp and trimref_startup.sp are hand-written and described in doc/bias.md. The bias decks load every output with an NMOS diode of the op-amp's bias input, solve their operating points by op from nodesets, with clamp diodes to 0.3 V beyond the rails on every inner node of the cell and every node between its resistor units, and check them before any figure. bias_dc.sp moves the supply with alterparam and reset, so its nodesets follow the supply. The trim reference's decks use no op on the cell, because ngspice also finds states of it that no circuit can hold: they hold five inner nodes near the designed state by .ic (the CTAT loop's cd among them), let the transient release them, and refuse a state with inner nodes outside the rails, the start-up held on, or an output that has not settled. trimref_dc.sp holds the output at VDD/2 + 168.09 mV and measures four Rf-type units apart, and prints copy_error_pct, the output against the drain currents of the two diodes that it copies (read by device name, so on the schematic only); trimref_startup.sp reads each copy's own operating point in a first phase and starts the same copy from 0 V in a second (alterparam and reset keep the sample's mismatch). The start-up decks ramp the supply in 1 us and in 10 ms and dip a 2.97 V supply to 1 V. A cell that does not start prints a settled error near -100%, which is a figure and not a void run; a transient that stops early voids the run. One run of a dc deck takes under 3 s, one of bias_startup.sp 7 to 11 s, and one of trimref_startup.sp 15 to 35 s.
+
+## Trim DAC
+
+trimdac_dc.sp is hand-written and described in doc/trimdac.md. A trim reference feeds the DAC in a transient that reads the unit current at code 32 and the move over supply at codes 0 and 63; DC sweeps of the code and of both junctions follow in the same session, with the reference's current replayed by a source because its own operating point cannot be solved from scratch.
+
+## Front end
+
+ac.sp, dc.sp, dac.sp, dac_supply.sp and noise.sp are typed out by benches/frontend.py, and stability.py is a command bench; doc/ina.md describes them. Every front-end deck carries the nodeset table benches/frontend_op.csv, written by `python3 benches/frontend.py --ops` from the front end's own solution at each corner and at 2.97 and 3.63 V. Write it again after a change of any cell's nodes: a stale table costs gmin stepping (10 to 20 s an operating point), not a wrong figure, because every deck checks its state. One run of ac, dc or noise takes about 5 s after the model load, dac about 20 s, dac_supply about 10 s and stability about 35 s.
 
 ## SG13G2
 

@@ -89,26 +89,28 @@ tests/test_bias.py compares output_ua at tt with two routes. The core alone (MN1
 
 ## Trim reference
 
-The trim reference (cells/sky130/trimref.spice, written by cells/sky130/trimref.py) gives the trim DAC its unit current. It adds a PTAT current from its own beta multiplier to a CTAT current Vgs/R. Both currents are set by res_xhigh_po_0p69 units of L = 20.005 um, the unit of Rf, so I x Rf depends on the two voltages alone and tracks Rf over process and temperature. The master bias's PTAT current alone would make I x R rise with temperature (1.31 times from 27 C to 125 C), so the reference sums a PTAT share of its own with a CTAT one.
+The trim reference (cells/sky130/trimref.spice, written by cells/sky130/trimref.py) gives the trim DAC its unit current. It adds a PTAT current from its own beta multiplier to a CTAT current Vgs/R. Both currents are set by res_xhigh_po_0p69 units of L = 20.005 um, so I x R in a unit of the same kind depends on the two voltages alone and tracks the resistor over process and temperature. The master bias's PTAT current alone would make I x R rise with temperature (1.31 times from 27 C to 125 C), so the reference sums a PTAT share of its own with a CTAT one.
 
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 3.3 V +-10% |
-| IOUT | current out | cascoded PMOS output, 0.72 uA at tt, sourced into the DAC |
+| IOUT | current out | cascoded PMOS output, 0.67 uA at tt, sourced into the DAC |
 
-IOUT is 0.72 uA at tt, and the DAC scales it down to its unit. A step of 0.25 mV with Rf = 1 MOhm and G1 = 50 needs about 6 nA a unit, about 1/115 of IOUT. The reference runs at the larger current so that leakage at 125 C and the mirrors' offsets stay small against it.
+The trim DAC mirrors IOUT down by 24 to its unit of 27.8 nA (doc/trimdac.md). The reference runs at the larger current so that leakage at 125 C and the mirrors' offsets stay small against it.
 
 ### Circuit
 
-- PTAT core. MP1 (4 fingers) and MP2 (32 fingers, K = 8) share their gate, and MP2's source and well sit on RP (5 units, 315 kOhm). The NMOS mirror MN1/MN2 with the cascode MN1C forces equal currents, so I_P = n Vt ln 8 / RP, 0.28 uA at tt. MP2C cascodes MP2 against the supply. The wells of MP1 and MP2 are on their sources, so the difference of their gate voltages is n Vt ln K with no body term.
-- CTAT core. MP6 copies I_P into MNC1 (2 fingers of 20/2 um, weak inversion). The follower MNC2 puts MNC1's Vgs across RC (21 units, 1.33 MOhm), so I_C = Vgs/RC, 0.49 uA at tt. The diode MPC carries I_C. MCC (100 um2 of NMOS gate) on the loop's high-impedance node sets its dominant pole.
+- PTAT core. MP1 (4 fingers) and MP2 (32 fingers, K = 8) share their gate, and MP2's source and well sit on RP (5 units, 315 kOhm). The NMOS mirror MN1/MN2 with the cascode MN1C forces equal currents, so I_P = n Vt ln 8 / RP, 0.29 uA at tt. MP2C cascodes MP2 against the supply. The wells of MP1 and MP2 are on their sources, so the difference of their gate voltages is n Vt ln K with no body term.
+- CTAT core. MP6 copies I_P into MNC1 (2 fingers of 20/2 um, weak inversion). The follower MNC2 puts MNC1's Vgs across RC (28 units, 1.76 MOhm), so I_C = Vgs/RC, 0.38 uA at tt. The diode MPC carries I_C. MCC (100 um2 of NMOS gate) on the loop's high-impedance node cd sets its dominant pole.
 - Cascode bias. MN3 with the self-cascode stack MP3/MP4 gives pcas, and MP5 with MN4/MN5 gives ncas, both from I_P.
-- Output. MPOP (4 fingers against MP1's 4) and MPOC (2 fingers against MPC's 2) sum their currents into IOUT through the cascodes MPOPC and MPOCC.
-- Start-up. A chain of ten PMOS (0.42/20 um, gates on VSS, each in its own well on its source) pulls st up with 0.11 to 0.35 uA (0.20 uA at tt). While the loop is off, the diode MSD (2 fingers of 1/4 um) takes that current, and MS1 and MS4 (1 finger each) mirror half of it: MS1 pulls the PMOS gate pg down, and MS4 pulls pcas down, because pcas comes from I_P and holds MP2C off until the loop runs. Once nb rises, MS2 (8 fingers, 4 times MN2) takes the pull-up current and holds st near 10 mV, where MS1, MS4 and MSD are off. Without MS1 and MS4 the loop does not start from a ramp at sf_cold.
+- Diodes. MP1 and MPC are cascoded as their copies are: MP1C and MPCC (gates on pcas) sit between each diode and the node that drives its gate (pg and cm), so each diode's drain is at the same voltage as its copy's.
+- Output. MPOP (4 fingers against MP1's 4) and MPOC (2 fingers against MPC's 2) copy the two currents 1:1 into IOUT through the cascodes MPOPC and MPOCC.
+- Start-up. A chain of ten PMOS (0.42/20 um, gates on VSS, each in its own well on its source) pulls st up with 0.11 to 0.35 uA (0.20 uA at tt). While the loop is off, the diode MSD (2 fingers of 1/4 um) takes that current, and MS1 and MS4 (1 finger each) mirror half of it: MS1 pulls the PMOS gate pg down, and MS4 pulls pcas down, because pcas comes from I_P and holds MP1C and MP2C off until the loop runs. Once nb rises, MS2 (8 fingers, 4 times MN2) takes the pull-up current and holds st near 10 mV, where MS1, MS4 and MSD are off. Without MS1 and MS4 the loop does not start from a ramp at sf_cold.
 
 | Device | Type | W/L (um) | Fingers | Role |
 |---|---|---|---|---|
-| MP1 | pfet | 20/2 | 4 | PTAT unit side, diode |
+| MP1 | pfet | 20/2 | 4 | PTAT unit side, diode through MP1C |
+| MP1C | pfet | 10/1 | 2 | cascode of MP1 |
 | MP2 | pfet | 20/2 | 32 | PTAT wide side, on RP |
 | MP2C | pfet | 10/1 | 2 | cascode of MP2 |
 | MN1, MN2 | nfet | 2/8 | 2 each | PTAT mirror |
@@ -117,8 +119,8 @@ IOUT is 0.72 uA at tt, and the DAC scales it down to its unit. A step of 0.25 mV
 | MP5C, MP6C, MPOPC | pfet | 10/1 | 2 each | their cascodes |
 | MNC1 | nfet | 20/2 | 2 | CTAT device |
 | MNC2 | nfet | 4/1 | 2 | follower onto RC |
-| MPC, MPOC | pfet | 4/4 | 2 each | CTAT diode and output |
-| MPOCC | pfet | 10/1 | 2 | cascode of MPOC |
+| MPC, MPOC | pfet | 4/4 | 2 each | CTAT diode (through MPCC) and output |
+| MPCC, MPOCC | pfet | 10/1 | 2 each | cascodes of MPC and MPOC |
 | MN3 | nfet | 2/8 | 2 | pcas current |
 | MP3, MP4 | pfet | 10/1, 1/6 | 1 each | pcas self-cascode |
 | MN4, MN5 | nfet | 4/1, 1/10 | 1 each | ncas self-cascode |
@@ -128,55 +130,63 @@ IOUT is 0.72 uA at tt, and the DAC scales it down to its unit. A step of 0.25 mV
 | MS2 | nfet | 2/8 | 8 | start-up release |
 | MS1, MS4 | nfet | 1/4 | 1 each | start-up pull-down of pg and pcas, half of MSD's current |
 | RP | res_xhigh_po_0p69 | 0.69/20.005 | 5 in series | PTAT resistor |
-| RC | res_xhigh_po_0p69 | 0.69/20.005 | 21 in series | CTAT resistor |
+| RC | res_xhigh_po_0p69 | 0.69/20.005 | 28 in series | CTAT resistor |
 
-The cell draws 2.75 uA at tt and 2.67 uA at ss_hot (at most 3.71 uA, at ff_cold and 125 C), inside the budget of 6 and 7 uA (I x R over corners and temperature).
+The cell draws 2.71 uA at tt and 2.62 uA at ss_hot (at most 3.61 uA, at ff_cold and 125 C), inside the budget of 6 and 7 uA.
+
+### Output copies
+
+With bare diodes the copies ran at 0.27 V (MPOP) and 0.24 V (MPOC) of source-drain voltage against 0.90 V and 1.10 V at MP1 and MPC, and IOUT was 6.6% below the sum of the two diode currents at tt (0.7245 against 0.776 uA). Cascoding each diode as its copy is cascoded puts the diode's drain at its copy's drain voltage, because the two cascodes carry the same current density under the same gate. The copies at 0.24 to 0.27 V are then matched, not merely saturated.
+
+benches/trimref_dc.sp prints copy_error_pct, IOUT against the sum of the drain currents of MP1's and MPC's fingers, at the corner's supply, at 3.63 V and at 2.97 V. It reads the devices' currents, so it needs `--schematic` until the extracted netlist keeps their names. Row trimref_copy holds it within +-1% at every corner at -40, 27 and 125 C. From `signoff sim signoff/frontend_sky130.toml trimref_dc --corner X --schematic --samples 40 -j 3`, the corner runs give +0.010% to +0.075% (fs_hot, 125 C). tests/test_trimref.py puts the bare diodes back and reads -6.0% at tt.
+
+Under mismatch the copy error spreads with a sigma of 2.6% at tt (2.0% to 3.1% over the corners, extremes -7.4% and +7.3%). The pairs (160 um2 of gate for MP1 and MPOP each, 32 um2 for MPC and MPOC) are small and near weak inversion, where sigma I/I = sigma Vt / (n Vt), so holding 1% in every sample would take about 60 times their gate area. The error is a gain error of the die's trim step, already inside the sample spread of I x R below, and the search absorbs it, so the row holds the systematic error only.
 
 ### Weights
 
-I x R of the PTAT share rises as T (70 to 119 mV across RP from -40 to 125 C at tt), and MNC1's Vgs falls by 1.5 mV/K. The first design summed the two with half of I_C (MPOC of 1 finger against 2, RC of 20 units), which left I x R rising from 117 to 139 mV. Over -40 to 125 C the PTAT part rose by 0.286 mV/K and the CTAT part fell by 0.153 mV/K, so the CTAT share had to grow by 1.87 times. The design takes the whole of I_C (MPOC of 2 fingers) and 21 units in RC (1.90 times). At the output the PTAT share is then about 0.57 of the CTAT one. This differs from the 1.10 of the architecture's candidate, because MNC1 runs in weak inversion, where its Vgs falls faster than in that candidate. The remaining slope at tt is +0.97% from -40 to 125 C (182.1 to 183.8 mV), so 22 units would flatten it slightly more.
+I x R of the PTAT share rises as T, and MNC1's Vgs falls by 1.5 mV/K. With the copies matched, I_P rises by 0.147 uA and I_C (with 21 units in RC) falls by 0.195 uA from -40 C to 125 C at tt, so the CTAT share had to shrink by 0.75 times: RC has 28 units. The PTAT share at the output is then 0.77 of the CTAT one. This differs from the 1.10 of the architecture's candidate, because MNC1 runs in weak inversion, where its Vgs falls faster than in that candidate. I x R at tt is 169.00, 168.09 and 169.15 mV at -40, 27 and 125 C, a bow of +0.6% with no slope; 27 units leave +0.85% at -40 C and +0.19% at 125 C.
 
-The hand value a n Vt ln K / RP + b Vgs / RC, with n and Vgs read from single devices, gives 203 mV, 11% above the simulated 182.7 mV. MP1 is in moderate inversion at 70 nA a finger (n = 1.89 at its current density, 1.78 at the geometric mean of the two sides), while the circuit's own drop across RP corresponds to n = 1.65. tests/test_trimref.py keeps that comparison as an expected failure.
+The hand value a n Vt ln K / RP + b Vgs / RC, with n and Vgs read from single devices, gives 171.6 mV, 2.1% above the simulated 168.1 mV, and tests/test_trimref.py holds it within 5%. With bare diodes it was 11% above, most of which was the copies' loss.
 
 ### I x R over corners and temperature
 
-benches/trimref_dc.sp holds IOUT at VDD/2 + 182.71 mV, where the DAC's units meet the Rf junctions, and four Rf-type units between the same two voltages give the resistance; I x R is the output current times that resistance. It prints ixr_mv, ixr_error_pct against the tt value of 182.71 mV, ixr_supply_spread_pct and idd_ua. tests/test_trimref.py runs the deck at tt a second way, with the four units on the output itself, and the two agree within 0.2%.
+benches/trimref_dc.sp holds IOUT at VDD/2 + 168.09 mV, where the DAC's units meet the Rf junctions, and four Rf-type units between the same two voltages give the resistance; I x R is the output current times that resistance. It prints ixr_mv, ixr_error_pct against the tt value of 168.09 mV, ixr_supply_spread_pct, idd_ua and copy_error_pct. tests/test_trimref.py runs the deck at tt a second way, with the four units on the output itself, and the two agree within 0.2%.
 
-The figures below come from `signoff sim signoff/frontend_sky130.toml trimref_dc --corner X --schematic --samples 40` at each corner, which runs the corner at -40, 27 and 125 C and 40 mismatch samples at the corner's own temperature. All 15 corner runs and all 200 mismatch runs are valid; each takes about 3 s.
+The figures below come from `signoff sim signoff/frontend_sky130.toml trimref_dc --corner X --schematic --samples 40 -j 3` at each corner, which runs the corner at -40, 27 and 125 C and 40 mismatch samples at the corner's own temperature. All 15 corner runs and all 200 mismatch runs are valid; each takes about 3 s.
 
 | Corner | -40 C (mV) | 27 C (mV) | 125 C (mV) | Error range | Supply spread | idd_ua |
 |---|---|---|---|---|---|---|
-| tt | 182.08 | 182.71 | 183.84 | -0.35 to +0.62% | 0.076 to 0.108% | 2.55 to 3.11 |
-| ss_hot | 182.75 | 183.81 | 184.79 | +0.02 to +1.14% | 0.078 to 0.123% | 2.16 to 2.67 |
-| ff_cold | 181.23 | 181.74 | 183.32 | -0.81 to +0.33% | 0.075 to 0.096% | 3.08 to 3.71 |
-| sf_cold | 173.59 | 174.03 | 175.25 | -4.99 to -4.08% | 0.069 to 0.095% | 2.81 to 3.51 |
-| fs_hot | 191.05 | 191.94 | 193.15 | +4.56 to +5.72% | 0.086 to 0.121% | 2.40 to 2.84 |
+| tt | 169.00 | 168.09 | 169.15 | 0.00 to +0.63% | 0.065 to 0.075% | 2.54 to 3.04 |
+| ss_hot | 170.88 | 169.96 | 170.80 | +1.11 to +1.66% | 0.065 to 0.080% | 2.16 to 2.62 |
+| ff_cold | 167.38 | 166.52 | 167.87 | -0.93 to -0.13% | 0.064 to 0.077% | 3.06 to 3.61 |
+| sf_cold | 163.37 | 162.50 | 163.82 | -3.33 to -2.54% | 0.056 to 0.064% | 2.84 to 3.47 |
+| fs_hot | 174.82 | 173.94 | 174.85 | +3.48 to +4.02% | 0.076 to 0.091% | 2.36 to 2.75 |
 
-The worst error is +5.72% at fs_hot and 125 C, against +-12%. The process spread comes from the two device types' thresholds (sf against fs), which move Vgs of MNC1. The supply current is 2.75 uA at tt and at most 3.71 uA (ff_cold, 125 C), against the budget's 6 and 7 uA.
+The worst error is +4.02% at fs_hot and 125 C, against +-12%. The process spread comes from the two device types' thresholds (sf against fs), which move Vgs of MNC1.
 
-With mismatch, I x R spreads with a sigma of 5.1 to 6.7 mV (2.8% to 3.7%) over the 40 samples of each corner, from 160.3 mV (sf_cold, -12.3%) to 208.5 mV (fs_hot, +14.1%). The row holds the corners, not the samples; the spread is a spread of the trim step from die to die, which the trim DAC's range must cover.
+With mismatch, I x R spreads with a sigma of 5.3 to 6.7 mV (3.1% to 4.0%) over the 40 samples of each corner, from 148.2 mV (sf_cold, -11.8%) to 187.1 mV (fs_hot, +11.3%). The row holds the corners, not the samples; the spread is a spread of the trim step from die to die, which the trim DAC's range must cover.
 
 ### Supply
 
-The deck holds the corner's supply for 1 ms, then steps it to 3.63, 3.3 and 2.97 V at 0.8 V/ms and reads I x R 1.2 ms after each step. The spread (greatest less least, over the value at 3.3 V) is at most 0.123% at the corners and 0.124% over the mismatch samples. A 7.5 mV correction found at 3.3 V therefore moves by at most 9 uV over 2.97 to 3.63 V, against the 0.1 mV that tests/test_trimref.py allows at tt, ss_hot and ff_cold. The same transient raises the return by 0.1 V at 2.97 V, and the run voids if the output moves by more than 1%.
+The deck holds the corner's supply for 1 ms, then steps it to 3.63, 3.3 and 2.97 V at 0.8 V/ms and reads I x R 1.2 ms after each step. The spread (greatest less least, over the value at 3.3 V) is at most 0.091% at the corners and 0.096% over the mismatch samples (both fs_hot). A 7.5 mV correction found at 3.3 V therefore moves by at most 7 uV over 2.97 to 3.63 V, against the 0.1 mV that tests/test_trimref.py allows at tt, ss_hot and ff_cold. The same transient raises the return by 0.1 V at 2.97 V, and the run voids if the output moves by more than 1%.
 
 ### Operating point
 
 ngspice finds, besides the designed state, states of the cell that no circuit can hold. The kit's res_xhigh_po multiplies its body resistance by 1.12 - 0.12 sqrt(1 + (1.30 V Efac)^2), which turns negative above about 140 V across a unit, and with it Newton's op reached a state with RP's node near -1.3 kV and the start-up held on, whose output is close to the right one. From nodesets near the designed state, Newton's op at ff_cold and -40 C ended with the CTAT gate at -0.6 V and 14 uA out. In gmin stepping a unit's expression overflows and prints an error line, which signoff counts as a void run: 2 to 6 of 40 mismatch samples at every corner, and the corner run at sf_cold and 125 C, were void that way. A kit unit on the high-impedance output node itself sent Newton's first iterations to 1e150 V.
 
-The decks therefore use no op on the cell. Each holds RP's node, the PTAT mirror gate nb, the CTAT gate cg and the start-up node st near the designed state by .ic while the t = 0 point is solved, and the transient releases them, so the cell settles into its designed state without a start-up. The dc deck reads its operating point at 1 ms, with method=gear: with the trapezoidal rule the output swung by 0.02% with a period near 200 us at fs_hot, which a gear run with steps of 0.2 us showed to be the integration's own ringing. Each deck refuses a state with an output outside 0.1 to 2 uA, an inner node outside the rails, RP dropping less than 20 or more than 300 mV, st above 0.2 V, or an output that moved by more than 1e-4 over the last half millisecond. tests/test_trimref.py shows each refusal: a cell without MS2 (start-up held on), st's bound at 5 mV, an output read 2 us after release, and an open output.
+The decks therefore use no op on the cell. Each holds RP's node, the PTAT mirror gate nb, the CTAT gate cg, the CTAT loop node cd and the start-up node st near the designed state by .ic while the t = 0 point is solved, and the transient releases them, so the cell settles into its designed state without a start-up. cd is held since the CTAT diode has its cascode: with cg held below its value (0.6 V against 0.75 V at ff_cold and -40 C) the t = 0 point put cd at the rail, and the first time step went to the CTAT gate at -0.6 V or at 152 kV in 3 of 200 mismatch samples (tt samples 14 and 30, ff_cold sample 39). The dc deck reads its operating point at 1 ms, with method=gear: with the trapezoidal rule the output swung by 0.02% with a period near 200 us at fs_hot, which a gear run with steps of 0.2 us showed to be the integration's own ringing. Each deck refuses a state with an output outside 0.1 to 2 uA, an inner node outside the rails, RP dropping less than 20 or more than 300 mV, st above 0.2 V, or an output that moved by more than 1e-4 over the last half millisecond. tests/test_trimref.py shows each refusal: a cell without MS2 (start-up held on), st's bound at 5 mV, an output read 2 us after release, an open output and a missing diode current.
 
 ### Start-up and stability
 
-benches/trimref_startup.sp runs three copies of the cell in two phases. In phase 1 each copy holds its final supply (the corner's for fast and slow, 2.97 V for dip) and settles from the .ic values above for 1 ms; that is the copy's own operating point, with its own mismatch, which a run keeps across alterparam and reset. In phase 2 the same lines hold those nodes at 0 V with the supplies at 0 V: fast ramps to the supply in 1 us, slow in 10 ms, and dip ramps to 2.97 V in 1 us, falls to 1 V at 5 ms for 10 us and comes back in 1 us. It prints settled_error_pct for each copy's output at 12 ms against phase 1 and then for its pg, nb, cg and cm (row trimref_startup, within 2%, so that a loop left in another state fails even with its output near its value), state_error_mv for each copy (the largest difference of pg, nb, cg, cm and st from phase 1, printed without a row), ringing_pct (the largest output above its final value after the fast ramp) and dip_overshoot_pct (the same after the dipped supply has come back). Both transients take steps of 5 us at most: at 20 us, the slow copy at ff_cold and -40 C took one step of 1.25 us, as its loop came on at 1.41 V, into the -1.3 kV state. The loads are ideal 252 kOhm resistors.
+benches/trimref_startup.sp runs three copies of the cell in two phases. In phase 1 each copy holds its final supply (the corner's for fast and slow, 2.97 V for dip) and settles from the .ic values above for 1 ms; that is the copy's own operating point, with its own mismatch, which a run keeps across alterparam and reset. In phase 2 the same lines hold those nodes at 0 V with the supplies at 0 V: fast ramps to the supply in 1 us, slow in 10 ms, and dip ramps to 2.97 V in 1 us, falls to 1 V at 5 ms for 10 us and comes back in 1 us. It prints settled_error_pct for each copy's output at 12 ms against phase 1 and then for its pg, nb, cg and cm (row trimref_startup, within 2%, so that a loop left in another state fails even with its output near its value), state_error_mv for each copy (the largest difference of pg, nb, cg, cm and st from phase 1, printed without a row), ringing_pct (the largest output above its final value after the fast ramp) and dip_overshoot_pct (the same after the dipped supply has come back). Both transients take steps of 5 us at most: at 20 us, the slow copy at ff_cold and -40 C took one step of 1.25 us, as its loop came on at 1.41 V, into the -1.3 kV state. The deck runs at reltol=1e-5: at 1e-4 the dip copy at ff_cold and 27 C stepped from 12 mV to 38 V on the CTAT gate in 0.12 us as its CTAT loop came on after the 1 us ramp, and stayed at 135 kV. The loads are ideal 252 kOhm resistors.
 
-From `signoff sim signoff/frontend_sky130.toml trimref_startup --corner X --schematic --samples 40` at each corner, every copy starts at every corner and temperature and in every mismatch sample: the settled error is within 2e-5% and the state error within 0.5 uV, in all 15 corner runs and 200 mismatch runs. A run takes 15 to 35 s. Without MS1 and MS4 the copies do not start at sf_cold.
+From `signoff sim signoff/frontend_sky130.toml trimref_startup --corner X --schematic -j 3` at each corner, every copy starts at every corner and temperature: the settled error is within 2.6e-5% and the state error within 0.5 uV in all 15 corner runs, and the same holds in the 40 mismatch samples at tt (`--samples 40`). A run takes 25 to 35 s. Without MS1 and MS4 the copies do not start at sf_cold.
 
-The overshoot after the fast ramp is at most 1.33% (ss_hot, -40 C) at the corners and 1.77% over the mismatch samples (sf_cold). Two changes brought it there. With st bare, the pull-up raised it to the supply, and MS1 kicked the output to 590% to 980% above its final value for under a microsecond; the diode MSD now holds st at a Vgs and MS1 mirrors a share of the pull-up current. With MSD of one finger the output still overshot by 10.3% at fs_hot and -40 C, because MS1 went on pulling pg after the loop had come on, until MS2 released st; with two fingers MS1 carries half the pull-up current.
+The overshoot after the fast ramp is at most 4.50% (ss_hot, -40 C) at the corners (3.84% at sf_cold, 2.88% at tt, both at -40 C, and under 0.1% at 27 and 125 C), and at most 0.09% over the samples at tt. Two changes brought it there. With st bare, the pull-up raised it to the supply, and MS1 kicked the output to 590% to 980% above its final value for under a microsecond; the diode MSD now holds st at a Vgs and MS1 mirrors a share of the pull-up current. With MSD of one finger the output still overshot by 10.3% at fs_hot and -40 C, because MS1 went on pulling pg after the loop had come on, until MS2 released st; with two fingers MS1 carries half the pull-up current.
 
 The pull-up chain's steps each sit in their own well on their source. With the wells on VDD the 10 ms ramp took about 24 Newton iterations a time point while the supply was below a volt (2918 iterations for 121 time points over the first 30 us of the slow copy alone at ss_hot and 125 C, with signoff's ngspice settings), and the run did not end within its time-out; the chain's inner nodes were held only by junction leakage. With the wells on the sources the same 30 us take 43 iterations for 20 time points.
 
-When the dipped supply comes back from 1 V to 2.97 V in 1 us, the output rises to about twice its value during the edge and is still up to 12.1% above it as the edge ends (above 10% in 8 of the 15 corner runs, all at 27 or 125 C, and up to 13.3% over the mismatch samples); it settles within 2 us. The project's own stretch row trimref_dip_overshoot (10%) misses, and it stands as project:miss:trimref-dip-overshoot (design review BT6). In study runs outside signoff, a 5 pF ideal capacitor from RP's node or from pg to VDD, and MP2's well on VDD, each made it larger, so the cause is not the lag of RP's node alone; it is not found yet.
+When the dipped supply comes back from 1 V to 2.97 V in 1 us, the output is up to 24.9% above its value as the edge ends (fs_hot, -40 C), above 10% in 8 of the 15 corner runs, and 10.6% to 12.5% over the samples at tt; it settles within 2 us. With bare diodes it was at most 12.1%. At 1 V the loop stays on, and during the edge pg and pcas lag the supply, so the copies' gates sit low against their sources; pg now follows the edge only through MP1C. The project's own stretch row trimref_dip_overshoot (10%) misses, and it stands as project:miss:trimref-dip-overshoot (design review BT6). In study runs outside signoff, a 5 pF ideal capacitor from RP's node or from pg to VDD, and MP2's well on VDD, each made it larger with the bare diodes; the cause is not settled yet.
 
 ## Supply budget
 
