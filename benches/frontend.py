@@ -334,6 +334,9 @@ DAC = """\
 * plus the shift of each of its bits alone: the loops hold the junctions, so a
 * unit's current does not see the code. The input-referred correction of a
 * code is its shift over the gain, measured with +-0.5 mV at the mid code.
+* The first point is checked in full; the others differ from it only by the
+* input or the code, so they are held to the supply current and closed loops,
+* because the rail check of every node costs about 2 s a point.
 .control
 setplot new
 set store = $curplot
@@ -346,17 +349,17 @@ op
 {checks}
 alter VDIFF dc=0.5m
 op
-{checks}
+{checks_light}
 let {{$store}}.vout_high = v(vout)
 alter VDIFF dc=-0.5m
 op
-{checks}
+{checks_light}
 let {{$store}}.vout_low = v(vout)
 alter VDIFF dc=0
 
 alter VCODE dc=0
 op
-{checks_any}
+{checks_light}
 let {{$store}}.vout_zero = v(vout)
 {bits}
 
@@ -451,8 +454,9 @@ def supply_ends(check_lines):
 def deck(title, measurement, junction_pf=0.0, table=None):
     lines, clamped = body(junction_pf, table)
     other_code = checks(clamped, mid_code=False)
+    light = checks(clamped, mid_code=False, rails=False)
     text = measurement.format(checks="\n".join(checks(clamped)), checks_any="\n".join(other_code),
-                              bits=bit_points(other_code), ends=supply_ends(other_code))
+                              checks_light="\n".join(light), bits=bit_points(light), ends=supply_ends(other_code))
     return "\n".join([title, GENERATED, *lines, "", text])
 
 

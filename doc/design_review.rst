@@ -670,8 +670,8 @@ Change review of the bias, the stage-1 units and the crossing rows
      - A 25 nA trim unit leaves the range at +-6.9 mV at the trim reference's worst sample.
      - high
      - A unit of 27.8 nA at tt (the trim reference over 24).
-     - Row trim_range at every corner (8.55 to 9.13 mV); over 40 samples at tt, ss_hot and ff_cold the
-       least is 7.93 mV (dac bench).
+     - Row trim_range at every corner (8.55 to 9.13 mV); over 40 samples at each corner the least is
+       7.76 mV, at sf_cold (dac bench, doc/ina.md).
 
 Stage 1, stage 2 and trim DAC findings
 --------------------------------------

@@ -187,3 +187,21 @@ def test_dac_bits_add_up_to_every_code():
     ratio = summed["trim_range_mv"] / (found["span_v"] / 2)
     assert summed["trim_least_step_mv"] == pytest.approx(ratio * found["least_step_v"], rel=0.02)
     assert 90 < 1000 / ratio < 110  # the gain that turns output volts into input millivolts
+
+
+# STUDY ON THE EXTRACTED ARRAY
+
+def test_study_puts_the_extracted_array_in_place_of_the_hundred_units():
+    study = load("run_stage1_extracted", ROOT / "benches/studies/run_stage1_extracted.py")
+    cells = (ROOT / "cells/sky130/ina.spice").read_text()
+    text = study.with_array(cells, "* extracted\n")
+    assert not re.search(r"(?im)^x(rfa|rg|rfb)_\d+ ", text)
+    assert study.ARRAY in text
+    assert text.index(study.ARRAY) < text.index(".ends ina")
+
+
+def test_study_refuses_a_netlist_with_a_unit_missing():
+    study = load("run_stage1_extracted", ROOT / "benches/studies/run_stage1_extracted.py")
+    cells = re.sub(r"(?m)^XRG_1 .*\n", "", (ROOT / "cells/sky130/ina.spice").read_text())
+    with pytest.raises(RuntimeError, match="removed 99"):
+        study.with_array(cells, "")

@@ -20,9 +20,9 @@ An nfet pair sits at VDD/2. A pfet pair sits at VDD/2 - 0.3 V, because at VDD/2 
 
 `resarray_ratio.sp` measures each resistor of each swept array alone, in an operating point of its own. The measured resistor has 0.1 V across it centred on VDD/2, where the front end's gain resistors sit (VDD/2 - 0.05 V on its first port, VDD/2 + 0.05 V on its second). The other resistors of every array idle at VDD/2 + 0.15 V on both ports, and the body sits at 0 V. Its resistance is 0.1 V over the current, and the error of each ratio that the array's spec lists, (R_num / R_den) / (n_num / n_den) - 1 for unit counts n, is printed as `ratio_error_CELL_NUM_DEN_pct` (for example `ratio_error_stage2_r4a_r3a_pct`) and once more for each ratio as `ratio_error_pct`. The bench has no servo.
 
-Every resistor sees the same 0.1 V, so each sits at about the same mean potential against the body, and the body and voltage terms of the res_xhigh_po model nearly cancel in a ratio. What is left is at most 0.003%, and with the kit's units in series it is 0.0007% for R4/R3 and 0.0013% for RF/RG. The idle potentials make a short from the measured resistor to another resistor or to the body draw a current that only one of its two sources carries.
+Every resistor sees the same 0.1 V, so each sits at about the same mean potential against the body, and the body and voltage terms of the res_xhigh_po model nearly cancel in a ratio. What is left is at most 0.003%, and with the kit's units in series it is 0.0007% for R4/R3 and 0.0018% for RFA/RG and RFB/RG. The idle potentials make a short from the measured resistor to another resistor or to the body draw a current that only one of its two sources carries.
 
-On the extracted arrays the worst ratio error is -0.036% (R4A/R3A at ff_cold and sf_cold, -0.031% at tt, in `signoff run signoff/primitives_sky130.toml`). The figures hardly depend on the supply, so ss_hot equals fs_hot to 0.0001%, and they are smallest where the sheet resistance is highest, because the wire resistance then counts for less. On the schematics the bias alone leaves 0.0007% in R4/R3 and 0.0013% in RF/RG at every corner.
+On the extracted arrays the worst ratio error is -0.040% (RFB/RG and RFA/RG of resarray_stage1 at ff_cold and sf_cold, -0.034% at tt, in `signoff run signoff/primitives_sky130.toml`), and the worst stage-2 ratio is -0.012% (R4A/R3A). The figures hardly depend on the supply, so ss_hot equals fs_hot to 0.0001%, and they are smallest where the sheet resistance is highest, because the wire resistance then counts for less. On the schematics the bias alone leaves 0.0007% in R4/R3 and 0.0018% in RFA/RG and RFB/RG at every corner (`signoff sim signoff/primitives_sky130.toml resarray --schematic --samples 0`).
 
 ## Rules for every bench
 
@@ -43,6 +43,8 @@ Each check of the pair and mirror decks passes only through its `if` branch, who
 | mirror | I(DO) with DO 0.1 V nearer its source rail | within 1% | 0.11% |
 | resarray | current of each resistor against 0.1 V / (units x 2 kOhm/sq x L/W) | within a factor of 3 | 0.79 to 1.17 |
 | resarray | difference of the currents in the two ports | at most 1e-4 of the current | 5.4e-9 |
+
+The resarray figures of this table were read on the arrays of 5.73 x 20 and 0.69 x 20 um units, before the gain arrays moved to the units of doc/ina.md; they were not read again.
 
 The last mirror check finds a cascode out of saturation. It needs a first operating point with every output moved, so the mirror deck solves twice.
 
@@ -99,7 +101,7 @@ trimdac_dc.sp is hand-written and described in doc/trimdac.md. A trim reference 
 
 ## Front end
 
-ac.sp, dc.sp, dac.sp, dac_supply.sp and noise.sp are typed out by benches/frontend.py, and stability.py is a command bench; doc/ina.md describes them. Every front-end deck carries the nodeset table benches/frontend_op.csv, written by `python3 benches/frontend.py --ops` from the front end's own solution at each corner and at 2.97 and 3.63 V. Write it again after a change of any cell's nodes: a stale table costs gmin stepping (10 to 20 s an operating point), not a wrong figure, because every deck checks its state. One run of ac, dc or noise takes about 5 s after the model load, dac about 20 s, dac_supply about 10 s and stability about 35 s.
+ac.sp, dc.sp, dac.sp, dac_supply.sp and noise.sp are typed out by benches/frontend.py, and stability.py is a command bench; doc/ina.md describes them. Every front-end deck carries the nodeset table benches/frontend_op.csv, written by `python3 benches/frontend.py --ops` from the front end's own solution at each corner and at 2.97 and 3.63 V. Write it again after a change of any cell's nodes: a stale table costs gmin stepping (10 to 20 s an operating point), not a wrong figure, because every deck checks its state. One run of ac, dc or noise takes about 5 s after the model load, dac about 9 s, dac_supply about 15 s and stability about 35 s.
 
 ## SG13G2
 

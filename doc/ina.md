@@ -37,7 +37,7 @@ The gate node's resistance sets how long a common-mode step takes to leave the b
 
 ## Benches
 
-The front end's decks are typed out by benches/frontend.py (`python3 benches/frontend.py`), from one deck body: VDD from {vdd}, the bridge as an ideal differential source about VDD/2, REF at VDD/2, 10 pF on VOUT, and the TRIM levels from one code source VCODE through B sources, so that one `alter` sets a code. Every deck checks its operating point before it prints: the supply current between 20 and 400 uA, both loops of stage 1 and the loop of A3 closed within 10 mV, every inner node of the resistor chains and the watched nodes within 0.1 V of the rails, and at the mid code the DAC's drop across Rf between 0.1 and 0.4 V, which the trim reference's zero-current state would leave at zero. A test holds a dc deck with the trim reference's output cut to that failure.
+The front end's decks are typed out by benches/frontend.py (`python3 benches/frontend.py`), from one deck body: VDD from {vdd}, the bridge as an ideal differential source about VDD/2, REF at VDD/2, 10 pF on VOUT, and the TRIM levels from one code source VCODE through B sources, so that one `alter` sets a code. Every deck checks its operating point before it prints: the supply current between 20 and 400 uA, both loops of stage 1 and the loop of A3 closed within 10 mV, every inner node of the resistor chains and the watched nodes within 0.1 V of the rails, and at the mid code the DAC's drop across Rf between 0.1 and 0.4 V, which the trim reference's zero-current state would leave at zero. A test holds a dc deck with the trim reference's output cut to that failure. The dac deck checks its first point in full and the later ones (another input or code from the same state) only for the supply current and the closed loops, because the rail check of every node costs about 2 s a point.
 
 From a cold start, Newton's method fails on the whole front end at every operating point, and gmin stepping then takes 10 to 20 s for each, even next to a solved point. The decks therefore carry a nodeset for every node off the rails, taken from the front end's own solution at each corner and at 2.97 and 3.63 V, which `python3 benches/frontend.py --ops` writes to benches/frontend_op.csv. The deck picks the corner by the kit's threshold shift of nfet_g5v0d10v5 (0, 0.02, -0.02, -0.045 and 0.045 V in tt, ss, ff, sf and fs) and moves the value with the supply parameter, so that alterparam and reset to another supply start near the solution too. An operating point then takes about 0.2 s. A start away from the table (a sample, another temperature) still reaches the solution through gmin stepping, and the checks judge the state whatever the start. The table must be written again after a change of any cell's nodes.
 
@@ -66,7 +66,7 @@ Over 40 mismatch samples at each corner (`signoff sim signoff/frontend_sky130.to
 | sf_cold | 39.811 to 40.136 | 80.44 | 29.3 to 33.3 | 59.3 to 65.9 |
 | fs_hot | 39.809 to 40.132 | 82.17 | 21.7 to 23.9 | 78.9 to 86.8 |
 
-The gain spread of +-0.17 dB is the mismatch of the stage-1 and stage-2 units, and the least CMRR comes from the stage-2 imbalance of the same sample (sample 24, R4/R3 about 0.5% apart). The supply current of what is built is 62 to 82 uA at the corners and at most 111.1 uA at 125 C and 3.63 V (ff_cold's models), against the 146 uA that the budget table gives these blocks at ss_hot.
+The gain spread of +-0.17 dB is the mismatch of the stage-1 and stage-2 units. The least CMRR does not come from stage 2: in sample 24 R4A/R3A and R4B/R3B stand 0.18% apart, which alone would give 98.4 dB. A common-mode step moves each of A1 and A2 by its own input offset over its CMRR, and stage 1 amplifies the difference by G1, so the front end's CMRR follows the op-amps' (opamp_cmrr_samples, at least 80 dB in every sample). The supply current of what is built is 62 to 82 uA at the corners and at most 111.1 uA at 125 C and 3.63 V (ff_cold's models), against the 146 uA that the budget table gives these blocks at ss_hot.
 
 At the corners without mismatch (`signoff run signoff/frontend_sky130.toml`):
 
@@ -78,7 +78,7 @@ At the corners without mismatch (`signoff run signoff/frontend_sky130.toml`):
 | sf_cold | 75.46 | 102.48 | 19.70 | 0.271 | 8.55 | 0.096 | 5.00 |
 | fs_hot | 76.63 | 102.19 | 19.40 | 0.290 | 9.13 | 0.130 | 6.55 |
 
-Over 40 samples at tt the common-mode margin spans 74.9 to 77.2 degrees and the overshoot 19.5 to 21.7% (stability bench), and the least code step is 0.144 mV and the least range 8.06 mV (dac bench). At ss_hot and ff_cold the least range over 40 samples is 8.26 and 7.93 mV, and the least step 0.172 and 0.117 mV. The trim reference's worst sample of its own deck (-11.8% at sf_cold) and the DAC mirror's worst (-2.6%) would together leave +-7.37 mV; no sample of the front end has come that low.
+Over 40 samples at each corner (`signoff sim signoff/frontend_sky130.toml stability --corner X --schematic --samples 40`) the common-mode margin spans 73.4 to 77.4 degrees (least at sf_cold) and the overshoot 19.1 to 22.1%. At tt the least code step is 0.144 mV and the least range 8.06 mV (dac bench). Over 40 samples at the other corners (`signoff sim signoff/frontend_sky130.toml dac --corner X --schematic --samples 40`) the least range is 8.26 mV at ss_hot, 7.93 at ff_cold, 7.76 at sf_cold and 8.46 at fs_hot, and the least step 0.172, 0.117, 0.119 and 0.173 mV. The trim reference's worst sample of its own deck (-11.8% at sf_cold) and the DAC mirror's worst (-2.6%) would together leave +-7.37 mV; no sample of the front end has come that low.
 
 ## Stability on the extracted stage-1 array
 

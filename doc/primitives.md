@@ -10,9 +10,15 @@ Every coordinate sits on the kit's 5 nm grid. A size off the grid, or below the 
 
 ## Resistor units and arrays
 
-A res_xhigh_po unit is a vertical poly body of one of the kit's widths (0.35, 0.69, 1.41, 2.85 and 5.73 um) with a head at each end. The model's l is the length of the poly.res marker (66/13) between the heads. Each head carries the kit's 0.19 x 2.0 um slot contacts, li over the whole head, mcons and a met1 pad, and the unit sits in NPC, PSDM and URPM (79/20) as the kit's recipe asks. A width outside the kit's list, or a length off the grid or under 0.5 um, is refused with a message that names the allowed values.
+A res_xhigh_po unit is a vertical poly body of one of the kit's widths (0.35, 0.69, 1.41, 2.85 and 5.73 um) with a head at each end. The model's l is the length of the poly.res marker (66/13) between the heads. Each head carries the kit's 0.19 x 2.0 um slot contacts, li over the whole head, mcons and a met1 pad, and the unit sits in NPC, PSDM and URPM (79/20) as the kit's recipe asks. A width outside the kit's list, or a length off the grid or under 0.51 um, is refused with a message that names the allowed values. The kit's device generator allows 0.5 um, but Magic reads each head 0.08 um into the body marker and checks what is left against the 0.35 um of poly.1a, so a 0.5 um body fails Magic's DRC.
 
-The array places its units in one row at the kit's 0.21 um poly spacing, with dummy units at both ends, in interdigitated order (the units of each resistor spread evenly along the row) or in common-centroid order (one half of the row mirrored onto the other). Units of one resistor are joined in series by a met2 track of their own over every head, so links of different resistors cross without meeting. Links are of equal length where the counts are equal and the order is interdigitated, and differ where the counts differ (49:2) or the halves are mirrored. Each port leaves over the ring on a met2 stub. The dummies are tied to the ring at both heads and are written as shorted units in the netlist. A p-tap ring surrounds the array at 0.48 um from the poly (poly.9), and PSDM fills the ring's hole. The netlister writes one kit instance for each unit, in the order that the layout joins them.
+The array places its units in one row at the kit's 0.21 um poly spacing, with dummy units at both ends, in one of three orders:
+
+- interdigitated, with the units of each resistor spread evenly along the row,
+- common centroid, with one half of the row mirrored onto the other,
+- mirrored, with the first and last resistors alternating on both sides of the others, which sit in the centre in common-centroid order. The right side is the left side mirrored with the first and last resistors exchanged, so each of the two is the other's mirror image. resarray_stage1 has RG's two units in the centre and RFA and RFB alternating on both sides.
+
+Units of one resistor are joined in series by a met2 track of their own over every head, so links of different resistors cross without meeting. Links are of equal length where the counts are equal and the order is interdigitated, and differ where the counts differ or the halves are mirrored. In resarray_stage1 every link of RFA and RFB hops one unit of the other, except the two that cross RG's units, which hop three. Each port leaves over the ring on a met2 stub. The dummies are tied to the ring at both heads and are written as shorted units in the netlist. A p-tap ring surrounds the array at 0.48 um from the poly (poly.9), and PSDM fills the ring's hole. The netlister writes one kit instance for each unit, in the order that the layout joins them.
 
 ## Sweep
 
@@ -33,13 +39,13 @@ The array places its units in one row at the kit's 0.21 um poly spacing, with du
 | diffpair_pfet_odd | pfet_g5v0d10v5 | 2.005 x 1.005 | 4 a side, ABBA | n-tap, 0.555 um |
 | mirror_nfet_odd | nfet_g5v0d10v5 | 1.505 x 1.005, cascode L 0.505 | 1:2 | p-tap, 0.505 um |
 | mirror_pfet_odd | pfet_g5v0d10v5 | 2.005 x 1.505, cascode L 0.755 | 1:1 | n-tap, 0.555 um |
-| resarray_stage2 | res_xhigh_po | 5.73 x 20 | R3A 2, R3B 2, R4A 4, R4B 4, common centroid | p-tap, 0.5 um |
-| resarray_gain | res_xhigh_po | 0.69 x 20.005 | RF 49, RG 2, interdigitated | p-tap, 0.5 um |
+| resarray_stage2 | res_xhigh_po | 5.73 x 60 | R3A 2, R3B 2, R4A 4, R4B 4, common centroid | p-tap, 0.5 um |
+| resarray_stage1 | res_xhigh_po | 2.85 x 7.1 | RFA 49, RG 2, RFB 49, mirrored | p-tap, 0.5 um |
 | resarray_divider | res_xhigh_po | 2.85 x 10 | RA 4, RB 4, common centroid | p-tap, 0.5 um |
 
 The differential pair is a line of two-finger units in ABBA order, each unit sharing its drain, with one dummy at each end. The two halves have the same centroid. The cascode mirror places the mirror devices in one row and the cascodes in a second row above it, with the reference units in the middle of the output units. The cascode row is split into islands at each change of branch, because the two branches' cascode sources are different nets. Each row keeps its own buses for the middle nodes, and met1 straps at the two ends of the cell join them, so that no met1 of one row reaches the other.
 
-The five cells ending in _odd hold W, L, cascode L and ring width at odd multiples of the grid, and resarray_gain holds a unit length of 20.005 um, so that DRC in signoff holds the half-step cases. resarray_stage2 is the stage-2 network of the front end.
+The five cells ending in _odd hold W, L, cascode L and ring width at odd multiples of the grid, so that DRC in signoff holds the half-step cases. No SKY130 array has a half-step length now that resarray_stage1 has replaced resarray_gain (0.69 x 20.005 um units). tests/test_resarray.py still draws a mirrored array of 0.69 x 20.005 um units, but it only checks that every vertex and label lies on the grid, and no DRC runs on it. resarray_stage1 and resarray_stage2 are the gain networks of the front end's stage 1 and stage 2 (doc/ina.md).
 
 nwell_spacing_pfet places two PMOS ring cells with their HV n-wells 2.0 um apart, the spacing that the kit table takes from Magic's nwell.8. The KLayout deck alone would allow 1.27 um (review finding DR4). The cell passes Magic's full rules in signoff.
 
@@ -67,15 +73,16 @@ The specification holds every swept pair to +-0.1 mV of systematic offset, every
 | mirror_nfet_c ratio error (%) | 0.015 | 0.004 | 0.023 | 0.023 | 0.002 |
 | mirror_nfet_odd ratio error (%) | 0.051 | 0.039 | 0.064 | 0.062 | 0.040 |
 | mirror_pfet_odd ratio error (%) | 0.044 | 0.039 | 0.051 | 0.060 | 0.037 |
-
-| resarray_stage2 R4A/R3A (%) | -0.031 | -0.027 | -0.036 | -0.036 | -0.027 |
-| resarray_stage2 R4B/R3B (%) | -0.019 | -0.016 | -0.022 | -0.022 | -0.016 |
-| resarray_stage2 R3B/R3A (%) | -0.024 | -0.021 | -0.028 | -0.028 | -0.021 |
-| resarray_stage2 R4B/R4A (%) | -0.012 | -0.010 | -0.014 | -0.014 | -0.010 |
-| resarray_gain RF/RG (%) | -0.021 | -0.018 | -0.024 | -0.024 | -0.018 |
+| resarray_stage2 R4A/R3A (%) | -0.010 | -0.009 | -0.012 | -0.012 | -0.009 |
+| resarray_stage2 R4B/R3B (%) | -0.006 | -0.006 | -0.007 | -0.007 | -0.006 |
+| resarray_stage2 R3B/R3A (%) | -0.008 | -0.007 | -0.009 | -0.009 | -0.007 |
+| resarray_stage2 R4B/R4A (%) | -0.004 | -0.004 | -0.005 | -0.005 | -0.004 |
+| resarray_stage1 RFA/RG (%) | -0.034 | -0.029 | -0.040 | -0.040 | -0.029 |
+| resarray_stage1 RFB/RG (%) | -0.034 | -0.029 | -0.040 | -0.040 | -0.029 |
+| resarray_stage1 RFB/RFA (%) | -0.00001 | -0.00001 | -0.00001 | -0.00001 | -0.00001 |
 | resarray_divider RB/RA (%) | -0.003 | -0.002 | -0.003 | -0.003 | -0.002 |
 
-The worst array ratio is -0.036% (R4A/R3A at ff_cold), a third of the limit. The ratios move with the res corner and the temperature, and are largest where the sheet resistance is lowest, because the wire resistance then counts for more. The first drawing of the array ran each port along its track and gave -0.144% on R4A/R3A, so the ports now leave on stubs over the ring and the tracks are as tall as the heads. On the schematics the bench's bias alone leaves 0.0007% in R4/R3 and 0.0013% in RF/RG.
+The worst array ratio is -0.040% (RFB/RG at ff_cold, with RFA/RG within 0.00001% of it), 40% of the limit. The ratios move with the res corner and the temperature, and are largest where the sheet resistance is lowest, because the wire resistance then counts for more. The stage-2 ratios fell to a third of their values with 5.73 x 20 um units (-0.031% on R4A/R3A at tt), which fits wiring of the same resistance in series with units three times longer. RFA and RFB, mirror images in the row, agree to 0.00001%. The first drawing of the array ran each port along its track and gave -0.144% on R4A/R3A (with 5.73 x 20 um units), so the ports now leave on stubs over the ring and the tracks are as tall as the heads. On the schematics the bench's bias alone leaves 0.0007% in R4/R3 and 0.0018% in RFA/RG and RFB/RG at every corner (`signoff sim signoff/primitives_sky130.toml resarray --schematic --samples 0`).
 
 The worst pair is 0.023 mV (diffpair_pfet_b at sf_cold) and the worst mirror 0.068% (mirror_pfet_b at sf_cold), about a quarter and an eighth of the limits.
 
@@ -104,17 +111,21 @@ The offset bound is the trim range of the front end (+-7.5 mV at the input). The
 
 The mean of diffpair_pfet_odd, 3.36 mV, lies 4.4 standard errors from zero. `signoff sim signoff/primitives_sky130.toml pair --corner tt --samples 300` gave 0.24 +- 0.35 mV for it (sigma 6.12 mV), and the 40 schematic samples 1.22 mV, so we read the 40-sample mean as the draw and not as the layout.
 
-The array ratios are stretch rows against the 0.9% (3 sigma) of stage-2 imbalance that the architecture's CMRR budget allows. From the same run, and from `signoff sim signoff/primitives_sky130.toml resarray --corner tt --samples 300` for a firmer estimate:
+The array ratios are stretch rows against the 0.9% (3 sigma) of stage-2 imbalance that the architecture's CMRR budget allows. The last column gives each row's verdict and the mean - 3 sigma and mean + 3 sigma that it prints. The other columns give 3 sigma itself, from the same run and from `signoff sim signoff/primitives_sky130.toml resarray --corner tt --samples 300` for a firmer estimate:
 
-| Ratio | Units (um) | 3 sigma, 40 samples | 3 sigma, 300 samples | Hand estimate |
-|---|---|---|---|---|
-| resarray_stage2 R4A/R3A | 5.73 x 20, 4 and 2 | 1.29% | 1.04 to 1.12% | 1.12% |
-| resarray_stage2 R4B/R3B | 5.73 x 20, 4 and 2 | 1.08% | 1.14 to 1.17% | 1.12% |
-| resarray_stage2 R3B/R3A | 5.73 x 20, 2 and 2 | 1.33% | 1.26 to 1.28% | 1.30% |
-| resarray_stage2 R4B/R4A | 5.73 x 20, 4 and 4 | 0.77% | 0.84 to 0.87% | 0.92% |
-| resarray_gain RF/RG | 0.69 x 20.005, 49 and 2 | 1.86% | 2.54 to 2.71% | 2.70% |
+| Ratio | Units (um) | Unit counts | 3 sigma, 40 samples | 3 sigma, 300 samples | Hand estimate | Row, 40 samples |
+|---|---|---|---|---|---|---|
+| resarray_stage2 R4A/R3A | 5.73 x 60 | 4 and 2 | 0.55% | 0.65% | 0.65% | met (-0.55 to 0.54%) |
+| resarray_stage2 R4B/R3B | 5.73 x 60 | 4 and 2 | 0.66% | 0.62% | 0.65% | met (-0.69 to 0.63%) |
+| resarray_stage2 R3B/R3A | 5.73 x 60 | 2 and 2 | 0.76% | 0.71% | 0.75% | met (-0.75 to 0.76%) |
+| resarray_stage2 R4B/R4A | 5.73 x 60 | 4 and 4 | 0.62% | 0.56% | 0.53% | met (-0.64 to 0.61%) |
+| resarray_stage1 RFA/RG | 2.85 x 7.1 | 49 and 2 | 1.85% | 2.18% | 2.23% | missed (-2.07 to 1.64%) |
+| resarray_stage1 RFB/RG | 2.85 x 7.1 | 49 and 2 | 1.92% | 2.17% | 2.23% | missed (-2.16 to 1.67%) |
+| resarray_stage1 RFB/RFA | 2.85 x 7.1 | 49 and 49 | 0.56% | 0.59% | 0.63% | met (-0.59 to 0.53%) |
 
-The hand estimate takes the kit's sigma of a unit, 4.64% / sqrt(W x L), and adds the units of each resistor in quadrature: 3 x 0.433% x sqrt(1/2 + 1/2) = 1.30% for two 2-unit resistors of 5.73 x 20 um. The 300-sample figures lie within 10% of it, while the 40-sample RF/RG figure is 31% low by chance. With two stage-2 ratios near 1.1% and 1.3% instead of 0.9%, the stage-2 resistors alone give a CMRR of about 81 dB, still above the front end's 70 dB row.
+The hand estimate takes the kit's sigma of a unit, 4.64% / sqrt(W x L), and adds the units of each resistor in quadrature. A 5.73 x 60 um unit has 0.250%, so two 2-unit resistors give 3 x 0.250% x sqrt(1/2 + 1/2) = 0.75%. A 2.85 x 7.1 um unit has 1.03%, so RFA/RG gives 3 x 1.03% x sqrt(1/49 + 1/2) = 2.23%. The 300-sample figures lie within 6% of the hand estimate, and the 40-sample figures within 18%, about one and a half times the spread of a 40-sample sigma. The 40-sample means of RFA/RG and RFB/RG (-0.22% and -0.25%) share the draw of RG, and the 300 samples give -0.04% and -0.06%.
+
+Every stage-2 ratio now meets 0.9%. CMRR is set by the imbalance of the two sides, (R4B/R3B) / (R4A/R3A) - 1, which takes all four resistors and so spreads by 3 x 0.250% x sqrt(1/4 + 1/4 + 1/2 + 1/2) = 0.92% (3 sigma) by hand, right at the budget's 0.9%. Computed from the R4A/R3A and R4B/R3B that each sample prints, the two runs give 0.97% (40 samples) and 0.89% (300 samples). With G1 = 50 and G2 = 2 the stage-2 resistors alone then give a CMRR of G1 (1 + G2) / 0.92% = 84 dB, well above the front end's 70 dB row. The stage-1 rows carry the same 0.9% bound, but RFA, RG and RFB do not set the CMRR, because stage 1 passes a common-mode input with a gain of 1 whatever their values. RFA/RG and RFB/RG set G1, and by hand their miss is a 3-sigma spread of G1 of about 2.2% (0.19 dB).
 
 The architecture's CMRR table gives the spread of a divider of two equal units, simulated on a schematic. The same figure from the project's netlist of a two-unit array (tests/test_resarray_bench.py, seeds 1 to 40 at tt):
 

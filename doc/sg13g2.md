@@ -90,7 +90,7 @@ The 300-sample figures come from `signoff sim signoff/primitives_sg13g2.toml pai
 | resarray_gain RF/RG | 0.5 x 20.005 | 1.49% | 0.497% | 0.473% |
 | resarray_divider RB/RA | 1 x 10 | 1.16% | 0.386% | 0.41% |
 
-The hand sigma takes the kit's rppd mismatch (1.5% um of sheet resistance, from resistors_mod_mismatch.lib) for a unit and adds the units of each resistor in quadrature. The long stage-2 units hold every stage-2 ratio to 0.33% (3 sigma), well inside the 0.9% of the CMRR budget, where the SKY130 units of 5.73 x 20 um reach 1.3%. The narrow RF/RG misses its 0.9% stretch bound, as on SKY130. Note that the kit's mismatch section draws each rppd unit's multiplier from gauss(1,1), so a lone unit's resistance moves by about one sigma on average, which cancels in every ratio of equal units.
+The hand sigma takes the kit's rppd mismatch (1.5% um of sheet resistance, from resistors_mod_mismatch.lib) for a unit and adds the units of each resistor in quadrature. The long stage-2 units hold every stage-2 ratio to 0.33% (3 sigma), well inside the 0.9% of the CMRR budget, where the SKY130 units of 5.73 x 60 um reach 0.76% (doc/primitives.md). The narrow RF/RG misses its 0.9% stretch bound, as the SKY130 stage-1 array's RFA/RG and RFB/RG do. Note that the kit's mismatch section draws each rppd unit's multiplier from gauss(1,1), so a lone unit's resistance moves by about one sigma on average, which cancels in every ratio of equal units.
 
 ## Checks of our own
 

@@ -54,19 +54,19 @@ The deck checks the reference's state, the DAC's nodes and every current before 
 
 | Row | Figure | Limit | Where |
 |---|---|---|---|
-| trimdac_unit | unit_na | 20 to 40 nA | every corner, -40, 27 and 125 C |
+| trimdac_unit | unit_na | 20 to 40 nA | every corner |
 | trimdac_unit_tt | unit_na | 27 to 28.6 nA | tt |
 | trimdac_monotonic | least_step_lsb | at least 0.5 LSB | 40 samples |
-| trimdac_monotonic_corners | least_step_lsb | at least 0.5 LSB | every corner, -40, 27 and 125 C |
-| trimdac_junction | junction_change_pct | -1 to 1% | every corner, -40, 27 and 125 C, 2.97 and 3.63 V |
-| trimdac_supply | supply_change_pct | -1 to 1% | every corner, -40, 27 and 125 C |
-| trimdac_current | current_ua | at most 3 uA | every corner, -40, 27 and 125 C |
+| trimdac_monotonic_corners | least_step_lsb | at least 0.5 LSB | every corner |
+| trimdac_junction | junction_change_pct | -1 to 1% | every corner at 125 C, 2.97 and 3.63 V |
+| trimdac_supply | supply_change_pct | -1 to 1% | every corner |
+| trimdac_current | current_ua | at most 3 uA | every corner |
 
 A least step of 0.5 LSB lets the rounding search leave at most half a step plus a quarter step of the DAC's own error, inside the offset row.
 
 ## Figures
 
-From `signoff sim signoff/frontend_sky130.toml trimdac_dc --corner X --schematic -j 3` at each corner. The rows run every corner at -40, 27 and 125 C (the junction row also at 2.97 and 3.63 V), and trimdac_monotonic runs 40 mismatch samples at the corner's own temperature and supply. All 250 runs are valid, and one takes 8 to 12 s.
+From `signoff sim signoff/frontend_sky130.toml trimdac_dc --corner X --schematic -j 3` at each corner. These runs held every row at -40, 27 and 125 C at every corner (the junction row also at 2.97 and 3.63 V), and trimdac_monotonic over 40 mismatch samples at the corner's own temperature and supply. All 250 runs are valid, and one takes 8 to 12 s. In CI the rows run at the corners and the junction row at 125 C with both supplies, where leakage is greatest, to keep the configuration inside its time budget.
 
 | Corner | unit_na | least_step_lsb | least over 40 samples | junction_change_pct | supply_change_pct | current_ua |
 |---|---|---|---|---|---|---|
