@@ -735,7 +735,8 @@ built and characterised.
      - None needed: the loops hold with it.
      - ``python3 benches/studies/run_stage1_extracted.py`` at every corner (doc/ina.md).
    * - IN8
-     - The input noise from 1 Hz to 1 kHz is 5.0 to 6.6 uVrms against the 5 uVrms stretch row.
+     - The input noise from 1 Hz to 1 kHz is 4.9 to 6.6 uVrms over the corners and 40 samples at each,
+       against the 5 uVrms stretch row.
      - low
      - Not fixed: it is the op-amps' NMOS flicker noise (doc/opamp.md).
      - The noise bench at every corner; stretch row noise.

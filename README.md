@@ -52,15 +52,15 @@ On SG13G2 two more checks run on every layout. `make lvs-klayout` runs the kit's
 
 ## CI time
 
-The last full runs of .ci/run on a clean clone with an empty HOME (2026-12-25, commit 4a1b517: the primitive sweeps of both kits, the op-amp, master bias and trim reference rows of signoff/frontend_sky130.toml with their `at` points, and their three planted faults), as `make test` prints them:
+The last full runs of .ci/run on clean clones with an empty HOME (2026-12-25, commit 3c5d3e1: the primitive sweeps of both kits, the op-amp, master bias, trim reference and trim DAC rows of signoff/frontend_sky130.toml with their `at` points, the front end's ac, dc, dac, dac_supply, noise and stability benches on bridge_afe, and the four planted faults), as `make test` prints them. The two runs went side by side on one 8-core machine, each held to its cores by `taskset`; while the 6-core run ran pytest, two mismatch studies shared its cores 6 and 7.
 
-| Step | 8 cores | 2 cores (`taskset -c 0,1`) |
+| Step | 6 cores (`taskset -c 2-7`) | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
-| pytest | 478 s | 427 s |
-| signoff run signoff/frontend_sky130.toml | 161 s | 474 s |
-| signoff run signoff/primitives_sg13g2.toml | 18 s | 55 s |
-| signoff run signoff/primitives_sky130.toml | 19 s | 71 s |
-| the rest (packages, layouts, closure, rules, KLayout LVS) | 63 s | 70 s |
-| .ci/run in all | 739 s | 1097 s |
+| pytest | 652 s | 636 s |
+| signoff run signoff/frontend_sky130.toml | 599 s | 1421 s |
+| signoff run signoff/primitives_sg13g2.toml | 22 s | 53 s |
+| signoff run signoff/primitives_sky130.toml | 28 s | 66 s |
+| the rest (packages, layouts, closure, rules, KLayout LVS) | 63 s | 62 s |
+| .ci/run in all | 1364 s | 2238 s |
 
-The limit is 60 minutes on 2 cores, and frontend_sky130 is budgeted at 30 minutes on 2 cores for the whole front end. pytest runs its simulations on at most 2 threads, so it gains little from more cores.
+The limit is 60 minutes on 2 cores, and frontend_sky130 is budgeted at 30 minutes on 2 cores for the whole front end. It took 23.7 of those minutes in the 2-core run above, with the window comparator, the current sensor and the trim search still to come. pytest runs its simulations on at most 2 threads, so it gains little from more cores.

@@ -78,7 +78,7 @@ At the corners without mismatch (`signoff run signoff/frontend_sky130.toml`):
 | sf_cold | 75.46 | 102.48 | 19.70 | 0.271 | 8.55 | 0.096 | 5.00 |
 | fs_hot | 76.63 | 102.19 | 19.40 | 0.290 | 9.13 | 0.130 | 6.55 |
 
-Over 40 samples at each corner (`signoff sim signoff/frontend_sky130.toml stability --corner X --schematic --samples 40`) the common-mode margin spans 73.4 to 77.4 degrees (least at sf_cold) and the overshoot 19.1 to 22.1%. At tt the least code step is 0.144 mV and the least range 8.06 mV (dac bench). Over 40 samples at the other corners (`signoff sim signoff/frontend_sky130.toml dac --corner X --schematic --samples 40`) the least range is 8.26 mV at ss_hot, 7.93 at ff_cold, 7.76 at sf_cold and 8.46 at fs_hot, and the least step 0.172, 0.117, 0.119 and 0.173 mV. The trim reference's worst sample of its own deck (-11.8% at sf_cold) and the DAC mirror's worst (-2.6%) would together leave +-7.37 mV; no sample of the front end has come that low.
+The dac_supply bench moves the correction by 0.090 to 0.136% over 40 samples at each corner. Over 40 samples at each corner (`signoff sim signoff/frontend_sky130.toml stability --corner X --schematic --samples 40`) the common-mode margin spans 73.4 to 77.4 degrees (least at sf_cold) and the overshoot 19.1 to 22.1%. At tt the least code step is 0.144 mV and the least range 8.06 mV (dac bench). Over 40 samples at the other corners (`signoff sim signoff/frontend_sky130.toml dac --corner X --schematic --samples 40`) the least range is 8.26 mV at ss_hot, 7.93 at ff_cold, 7.76 at sf_cold and 8.46 at fs_hot, and the least step 0.172, 0.117, 0.119 and 0.173 mV. The trim reference's worst sample of its own deck (-11.8% at sf_cold) and the DAC mirror's worst (-2.6%) would together leave +-7.37 mV; no sample of the front end has come that low.
 
 ## Stability on the extracted stage-1 array
 
@@ -112,5 +112,5 @@ All run in tests/test_frontend.py and tests/test_stability.py. The overshoot is 
 ## Open
 
 - No layout of `ina` or `bridge_afe` exists, so every row stands on the schematic (ROW/schematic) and is pending after extraction.
-- The noise stretch row (at most 5 uVrms) is missed: 5.70 uVrms at tt, 5.00 at ff_cold and sf_cold and 6.56 at ss_hot and fs_hot. Each op-amp's NMOS pair gives 3.5 to 4.65 uVrms (doc/opamp.md), and stage 1 adds A1's and A2's.
+- The noise stretch row (at most 5 uVrms) is missed: 5.70 uVrms at tt, 5.00 at ff_cold and sf_cold and 6.56 at ss_hot and fs_hot, and 4.94 to 6.62 uVrms over 40 samples at each corner (`signoff sim signoff/frontend_sky130.toml noise --corner X --schematic --samples 40`). Each op-amp's NMOS pair gives 3.5 to 4.65 uVrms (doc/opamp.md), and stage 1 adds A1's and A2's.
 - The supply current row of the specification (idd) holds only what is built; the window comparator and the current sensor are not.
