@@ -3,11 +3,8 @@ stability bench runs: `python3 benches/frontend.py`. With --ops it first solves 
 the five corners and writes the nodeset table, benches/frontend_op.csv."""
 import argparse
 import csv
-import os
 import re
-import subprocess
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -476,25 +473,16 @@ def corner_solution(point):
     """Every node's voltage at a corner's operating point at a supply, solved from a cold start."""
     corner, supply = point
     sys.path.insert(0, str(ROOT))
-    from keibridge.spice import SPICEINIT, frontend_corner, kit_section
+    from keibridge.spice import corner_deck, run_deck
 
-    settings = frontend_corner(corner)
     lines, clamped = body(table={})
     lines = [line for line in lines if not line.startswith((".param nodeset_corner", ".nodeset"))]
-    cells = [f".include {path}" for path in sorted(CELLS.glob("*.spice"))]
     names = all_nodes()
     text = "\n".join([
-        f"Front end operating point at {corner} and {supply} V",
-        *kit_section(settings["process"], settings.get("res"), settings.get("cap")),
-        *cells, f".temp {settings['temp']}",
-        *[line.replace(".param vdd=3.3", f".param vdd={supply}") for line in lines],
+        f"Front end operating point at {corner} and {supply} V", *lines,
         ".control", "op", *checks(clamped), "set width=400",
         *[f"echo node {name} $&v({name})" for name in names], ".endc", ".end", ""])
-    with tempfile.TemporaryDirectory() as folder:
-        Path(folder, ".spiceinit").write_text(SPICEINIT)
-        Path(folder, "deck.sp").write_text(text)
-        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                             env=os.environ | {"SPICE_USERINIT_DIR": folder}, timeout=1800)
+    run = run_deck(corner_deck(text, corner, sorted(CELLS.glob("*.spice")), vdd=supply), timeout=1800)
     values = {}
     for line in run.stdout.splitlines():
         words = line.split()

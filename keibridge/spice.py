@@ -96,15 +96,24 @@ def run_deck(text, timeout=300):
             raise SimulationError(f"ngspice did not finish in {timeout} s") from None
 
 
-def corner_deck(text, corner, cells):
+def corner_header(corner, vdd=None):
+    """What signoff puts before a command bench's decks at a front-end corner: the kit's section with
+    the corner's passives, its temperature and its supply (or the one given)."""
+    settings = frontend_corner(corner)
+    return [*kit_section(settings["process"], settings.get("res"), settings.get("cap")), f".temp {settings['temp']}",
+            f".param vdd={settings['vdd'] if vdd is None else vdd}"]
+
+
+def corner_deck(text, corner, cells, vdd=None):
     """A bench deck made runnable outside signoff at a front-end corner: the kit's section with the
     corner's passives, the given cell files and the corner's temperature after the title line, and
-    the deck's supply parameter set to the corner's."""
+    the deck's supply parameter set to the corner's (or the one given)."""
     settings = frontend_corner(corner)
+    supply = settings["vdd"] if vdd is None else vdd
     lines = text.splitlines()
     if not lines or not any(line.startswith(".param vdd=") for line in lines):
         raise SimulationError("the deck has no title line or no .param vdd")
     head = [*kit_section(settings["process"], settings.get("res"), settings.get("cap")),
             *(f".include {Path(cell).resolve()}" for cell in cells), f".temp {settings['temp']}"]
-    body = [f".param vdd={settings['vdd']}" if line.startswith(".param vdd=") else line for line in lines[1:]]
+    body = [f".param vdd={supply}" if line.startswith(".param vdd=") else line for line in lines[1:]]
     return "\n".join([lines[0], *head, *body]) + "\n"

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from keibridge.spice import SPICEINIT, frontend_corner, kit_section
+from keibridge.spice import SPICEINIT, corner_header
 
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("stability", ROOT / "benches/stability.py")
@@ -48,7 +48,7 @@ def test_probed_refuses_an_amplifier_that_drives_another_node():
 
 def test_loop_gain_matches_the_hand_value_of_a_loaded_amplifier():
     # An inverting gain A behind Ro drives RL, whose voltage it senses: T = A RL/(RL + Ro). The two
-    # runs of that circuit, written out by hand (see the function's docstring), give it back.
+    # runs of that circuit, solved in closed form (see the function's docstring), give it back.
     gain, output, load = 1000.0, 5e3, 20e3
     denominator = load + output + gain * load
     network = np.array([load / denominator])
@@ -161,10 +161,8 @@ def tt_run(tmp_path_factory):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     folder = tmp_path_factory.mktemp("stability_tt")
-    settings = frontend_corner("tt")
     header = folder / "header.spice"
-    header.write_text("\n".join(["* tt", *kit_section(settings["process"]), f".temp {settings['temp']}",
-                                 f".param vdd={settings['vdd']}", ""]))
+    header.write_text("\n".join(["* tt", *corner_header("tt"), ""]))
     netlist = folder / "cells.spice"
     netlist.write_text("".join(path.read_text() for path in sorted((ROOT / "cells/sky130").glob("*.spice"))))
     (folder / ".spiceinit").write_text(SPICEINIT)

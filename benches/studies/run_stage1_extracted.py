@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import stability  # noqa: E402
-from keibridge.spice import SPICEINIT, frontend_corner, kit_section  # noqa: E402
+from keibridge.spice import SPICEINIT, corner_header  # noqa: E402
 
 EXTRACTED = ROOT / "build/studies/stage1_array_rc.spice"
 WORK = ROOT / "build/studies/stage1_extracted"
@@ -40,12 +40,10 @@ def with_array(cells, extracted):
 
 
 def corner_run(corner):
-    settings = frontend_corner(corner)
     folder = WORK / corner
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text("\n".join([f"* {corner}", *kit_section(settings["process"], settings.get("res"), settings.get("cap")),
-                                 f".temp {settings['temp']}", f".param vdd={settings['vdd']}", ""]))
+    header.write_text("\n".join([f"* {corner}", *corner_header(corner), ""]))
     cells = "".join(path.read_text() for path in sorted((ROOT / "cells/sky130").glob("*.spice")))
     netlist = folder / "cells.spice"
     netlist.write_text(with_array(cells, EXTRACTED.read_text()))

@@ -125,7 +125,7 @@ The array ratios are stretch rows against the 0.9% (3 sigma) of stage-2 imbalanc
 
 The hand estimate takes the kit's sigma of a unit, 4.64% / sqrt(W x L), and adds the units of each resistor in quadrature. A 5.73 x 60 um unit has 0.250%, so two 2-unit resistors give 3 x 0.250% x sqrt(1/2 + 1/2) = 0.75%. A 2.85 x 7.1 um unit has 1.03%, so RFA/RG gives 3 x 1.03% x sqrt(1/49 + 1/2) = 2.23%. The 300-sample figures lie within 6% of the hand estimate, and the 40-sample figures within 18%, about one and a half times the spread of a 40-sample sigma. The 40-sample means of RFA/RG and RFB/RG (-0.22% and -0.25%) share the draw of RG, and the 300 samples give -0.04% and -0.06%.
 
-Every stage-2 ratio now meets 0.9%. CMRR is set by the imbalance of the two sides, (R4B/R3B) / (R4A/R3A) - 1, which takes all four resistors and so spreads by 3 x 0.250% x sqrt(1/4 + 1/4 + 1/2 + 1/2) = 0.92% (3 sigma) by hand, right at the budget's 0.9%. Computed from the R4A/R3A and R4B/R3B that each sample prints, the two runs give 0.97% (40 samples) and 0.89% (300 samples). With G1 = 50 and G2 = 2 the stage-2 resistors alone then give a CMRR of G1 (1 + G2) / 0.92% = 84 dB, well above the front end's 70 dB row. The stage-1 rows carry the same 0.9% bound, but RFA, RG and RFB do not set the CMRR, because stage 1 passes a common-mode input with a gain of 1 whatever their values. RFA/RG and RFB/RG set G1, and by hand their miss is a 3-sigma spread of G1 of about 2.2% (0.19 dB).
+Every stage-2 ratio now meets 0.9%. CMRR is set by the imbalance of the two sides, (R4B/R3B) / (R4A/R3A) - 1, which takes all four resistors and so spreads by 3 x 0.250% x sqrt(1/4 + 1/4 + 1/2 + 1/2) = 0.92% (3 sigma) in the hand estimate, right at the budget's 0.9%. Computed from the R4A/R3A and R4B/R3B that each sample prints, the two runs give 0.97% (40 samples) and 0.89% (300 samples). With G1 = 50 and G2 = 2 the stage-2 resistors alone then give a CMRR of G1 (1 + G2) / 0.92% = 84 dB, well above the front end's 70 dB row. The stage-1 rows carry the same 0.9% bound, but RFA, RG and RFB do not set the CMRR, because stage 1 passes a common-mode input with a gain of 1 whatever their values. RFA/RG and RFB/RG set G1, and in the hand estimate their miss is a 3-sigma spread of G1 of about 2.2% (0.19 dB).
 
 The architecture's CMRR table gives the spread of a divider of two equal units, simulated on a schematic. The same figure from the project's netlist of a two-unit array (tests/test_resarray_bench.py, seeds 1 to 40 at tt):
 
